@@ -1,0 +1,28 @@
+Medrik loops bench: quiescent channel for loop-gain runs
+* ----------------------------------------------------------------------------
+* benches/loops.sp   channel at rest, one loop broken per run
+* ----------------------------------------------------------------------------
+* medrik/loops.py runs this netlist once for each loop, with the loop's cell
+* opened at a gate by a large inductor and driven through a large capacitor.
+.include tube.inc
+.include ../cells/channel.sp
+
+* supplies
+Vdda     VDDA  0  {vdd}
+Vddd     VDDD  0  {vddd}
+
+* threshold at zero, hysteresis off, mid trim code, not calibrating
+Vthp     THPS  0  {vdd/2}
+Vthn     THNS  0  {vdd/2}
+Rthp     THPS  THP  1k
+Rthn     THNS  THN  1k
+Iihys    VDDA  IHYS 0
+Vt5      T5    0  {vddd}
+Vt4      T4    0  0
+Vt3      T3    0  0
+Vt2      T2    0  0
+Vt1      T1    0  0
+Vt0      T0    0  0
+Vcal     CAL   0  0
+Vinj     INJ   0  0
+.end

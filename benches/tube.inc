@@ -1,0 +1,29 @@
+* ----------------------------------------------------------------------------
+* benches/tube.inc   tube network, injection, bias and loads
+* ----------------------------------------------------------------------------
+
+* tube at the readout end: 10 pF, 380 ohm termination, 470 pF coupling
+Ctube      T     0     10p
+Rterm      T     0     380
+Ccouple    T     IN    470p
+
+* dummy input: same coupling into 10 pF; 10 Mohm across the coupling capacitor
+* gives TB its DC path without storing charge at power-up (to ground, it held
+* PD 30 mV off for 5 ms)
+Cdummy     TB    0     10p
+Rdummy     TB    INB   10meg
+Ccoupleb   TB    INB   470p
+
+* charge injection: 50 ohm source into a 50 fF MIM capacitor on T
+Rinj       INJ   INJS  50
+Vqsense    INJS  INJC  0
+xcinj      INJC  T     cap_cmim w=5.73u l=5.73u
+
+* bias current into the channel
+Ibias      VDDA  IBIAS 20u
+
+* logic input on COMP
+Ccompload  COMP  0     5f
+
+* the channel
+xdut VDDA VDDD 0 IN INB IBIAS THP THN IHYS COMP T5 T4 T3 T2 T1 T0 CAL channel

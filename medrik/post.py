@@ -1,0 +1,251 @@
+# ----------------------------------------------------------------------------
+# medrik/post.py   figures of each bench from its waveform files
+# ----------------------------------------------------------------------------
+"""Post scripts of the Medrik benches.
+
+    python3 -m medrik.post BENCH [FOLDER]
+
+reads the waveform files that the bench wrote into FOLDER (default
+$SIGNOFF_DIR) and prints its figures as "name = value". Any missing or bad
+file ends the run with a non-zero exit and a message, never with a figure.
+"""
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from medrik import measure
+from medrik.measure import MeasureError
+
+CLOCK_PERIOD = 100e-9
+LOGIC_LEVEL_FRACTION = 0.5
+
+
+def figure(name, value, unit=""):
+    print(f"{name} = {value:.6g}" + (f"   $ {unit}" if unit else ""))
+
+
+# ---------------------------------------------------------------- pulse shapes
+def pulse_figures(table, start, stop, inject_window, base_window):
+    """(charge in fC, signed peak in V, peaking time in s) of one injection."""
+    t = table["time"]
+    charge = -measure.injected_charge(t, table["current"], *inject_window) * 1e15
+    if charge <= 0:
+        raise MeasureError(f"injected charge {charge:.4g} fC is not of the tube's (negative) sign")
+    peak, peak_time = measure.leading_peak(t, table["shaper"], base_window, start, stop)
+    midpoint = measure.edge_midpoint(t, table["inj"], inject_window[0], start + 20e-9)
+    return charge, peak, peak_time - midpoint
+
+
+def pulse(folder):
+    """Sensitivity, nonlinearity and peaking time from four injections."""
+    charges, peaks, times = [], [], []
+    for index in range(1, 5):
+        table = measure.read_table(folder / f"pulse{index}.txt", ["time", "shaper", "current", "inj"])
+        charge, peak, peaking = pulse_figures(table, 100e-9, 400e-9, (90e-9, 400e-9), (40e-9, 95e-9))
+        charges.append(charge)
+        peaks.append(peak)
+        times.append(peaking)
+        print(f"* injection {index}: {charge:.3f} fC, peak {peak * 1e3:.2f} mV, peaking {peaking * 1e9:.2f} ns")
+    slope, intercept, nonlinearity = measure.linear_fit(charges, peaks)
+    figure("sens_mv_fc", slope * 1e3, "mV/fC, schematic")
+    figure("nonlin_pct", nonlinearity, "% of full scale")
+    for peaking in times:
+        figure("tpeak_ns", peaking * 1e9, "ns")
+    print(f"* fit intercept {intercept * 1e3:.3f} mV")
+
+
+# ---------------------------------------------------------------- noise
+def read_scalars(path):
+    """name = value lines written by a deck."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    values = {}
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        if not line.strip():
+            continue
+        name, equals, value = line.partition("=")
+        try:
+            if not equals:
+                raise ValueError
+            values[name.strip().lower()] = float(value.split()[0])
+        except (ValueError, IndexError):
+            raise MeasureError(f"{path}:{number}: not a 'name = value' line: {line.strip()[:60]!r}") from None
+    if not values:
+        raise MeasureError(f"{path}: empty")
+    return values
+
+
+def noise(folder):
+    """ENC and the decision noise with CAL, estimates from .noise."""
+    values = read_scalars(folder / "noise_values.txt")
+    for name in ("onoise_shaper", "onoise_cal", "gain_da4"):
+        if name not in values:
+            raise MeasureError(f"noise_values.txt has no {name}")
+    table = measure.read_table(folder / "noise_pulse.txt", ["time", "shaper", "current", "inj"])
+    charge, peak, _ = pulse_figures(table, 100e-9, 400e-9, (90e-9, 400e-9), (40e-9, 95e-9))
+    sensitivity = peak / charge
+    if values["gain_da4"] <= 0:
+        raise MeasureError("DA4 gain is not positive")
+    figure("enc_fc", values["onoise_shaper"] / sensitivity, "fC rms, estimate from .noise")
+    figure("cal_noise_fc", values["onoise_cal"] / values["gain_da4"] / sensitivity, "fC rms, estimate from .noise")
+    print(f"* sensitivity {sensitivity * 1e3:.3f} mV/fC from {charge:.2f} fC")
+
+
+# ---------------------------------------------------------------- recovery
+def recovery(folder):
+    """Tail after the ion-tail pulse, as a share of the peak."""
+    table = measure.read_table(folder / "recovery.txt", ["time", "shaper"])
+    t, shaper = table["time"], table["shaper"]
+    start, base = 100e-9, (40e-9, 95e-9)
+    peak = measure.largest_excursion(t, shaper, base, start, start + 400e-9)
+    tail = measure.largest_excursion(t, shaper, base, start + 500e-9, start + 1500e-9)
+    early = measure.largest_excursion(t, shaper, base, start + 500e-9, start + 700e-9)
+    figure("tail_pct", 100 * tail / peak, "% of peak")
+    figure("tail_early_pct", 100 * early / peak, "% of peak")
+    print(f"* peak {peak * 1e3:.2f} mV")
+
+
+# ---------------------------------------------------------------- calibration
+def logic_edges(t, v, high, start, stop, rising=True):
+    level = LOGIC_LEVEL_FRACTION * high
+    return [time for time, edge in measure.crossings(t, v, level, start, stop) if edge == rising]
+
+
+def calib(folder):
+    """Offset before trim, residual after it, and the calibration's length."""
+    table = measure.read_table(folder / "calib.txt", ["time", "threshold", "comp", "rstn", "done", "shaper", "current", "inj"])
+    times = read_scalars(folder / "calib_times.txt")
+    t = table["time"]
+    vddd = float(np.max(table["rstn"]))
+    if vddd <= 0:
+        raise MeasureError("RSTN never rises")
+    charge, peak, _ = pulse_figures(
+        {"time": t, "shaper": table["shaper"], "current": table["current"], "inj": table["inj"]},
+        times["pulse"], times["pulse"] + 300e-9, (times["pulse"] - 10e-9, times["end"]), (times["pulse"] - 60e-9, times["pulse"] - 5e-9))
+    sensitivity = peak / charge
+    pre, _, _ = measure.trip_point(t, table["threshold"], table["comp"], LOGIC_LEVEL_FRACTION * vddd,
+                                   (times["pre_up"], times["pre_down"]), (times["pre_down"], times["pre_end"]))
+    post, _, _ = measure.trip_point(t, table["threshold"], table["comp"], LOGIC_LEVEL_FRACTION * vddd,
+                                    (times["post_up"], times["post_down"]), (times["post_down"], times["post_end"]))
+    release = logic_edges(t, table["rstn"], vddd, t[0], times["post_up"])
+    done = logic_edges(t, table["done"], vddd, t[0], times["post_up"])
+    if len(release) != 1:
+        raise MeasureError(f"RSTN rises {len(release)} times before the residual trip")
+    if len(done) != 1:
+        raise MeasureError(f"DONE rises {len(done)} times before the residual trip (calibration did not finish)")
+    figure("offset_pre_fc", pre / sensitivity, "fC, threshold trip in reset over sensitivity")
+    figure("residual_fc", abs(post) / sensitivity, "fC, threshold trip after DONE over sensitivity")
+    figure("cal_cycles", (done[0] - release[0]) / CLOCK_PERIOD, "cycles of 100 ns")
+    print(f"* trips {pre * 1e3:.3f} mV before, {post * 1e3:.3f} mV after; sensitivity {sensitivity * 1e3:.3f} mV/fC")
+
+
+# ---------------------------------------------------------------- whole channel
+def channel(folder):
+    """1 when the channel calibrates, fires once on 30 fC within 22 ns and stays quiet otherwise."""
+    table = measure.read_table(folder / "channel.txt", ["time", "comp", "done", "rstn", "inj"])
+    times = read_scalars(folder / "channel_times.txt")
+    t = table["time"]
+    vddd = float(table["rstn"][-1])
+    if vddd <= 0:
+        raise MeasureError("RSTN is low at the end of the run")
+    done = logic_edges(t, table["done"], vddd, t[0], times["big"])
+    big = measure.edge_midpoint(t, table["inj"], times["big"] - 10e-9, times["big"] + 20e-9)
+    small = measure.edge_midpoint(t, table["inj"], times["small"] - 10e-9, times["small"] + 20e-9)
+    watched = (times["big"] - 500e-9, times["end"])
+    rises = logic_edges(t, table["comp"], vddd, *watched)
+    high_at_start = table["comp"][np.searchsorted(t, watched[0])] > LOGIC_LEVEL_FRACTION * vddd
+    works = True
+    if len(done) != 1:
+        print(f"* calibration: DONE rose {len(done)} times before the first pulse")
+        works = False
+    if high_at_start:
+        print("* COMP is high on the quiet input before the first pulse")
+        works = False
+    fired = [time - big for time in rises if big <= time <= big + 500e-9]
+    stray = [time for time in rises if not big <= time <= big + 500e-9]
+    if len(fired) != 1 or not 0 <= fired[0] <= 22e-9:
+        print(f"* 30 fC pulse: COMP rose at {[round(x * 1e9, 2) for x in fired]} ns after the injection (needs one within 22 ns)")
+        works = False
+    if stray:
+        print(f"* COMP rose where it must not: {[round(x * 1e6, 4) for x in stray]} us (3 fC pulse at {small * 1e6:.4f} us)")
+        works = False
+    if fired:
+        print(f"* 30 fC pulse: COMP rose {fired[0] * 1e9:.2f} ns after the injection")
+    figure("works", 1 if works else 0)
+
+
+# ---------------------------------------------------------------- supply
+def supply(folder):
+    """Mean VDDA plus VDDD current over 1 us of a quiet transient after calibration."""
+    table = measure.read_table(folder / "supply.txt", ["time", "idda", "iddd", "done", "rstn"])
+    times = read_scalars(folder / "supply_times.txt")
+    t = table["time"]
+    done = logic_edges(t, table["done"], float(table["rstn"][-1]), t[0], times["quiet"])
+    if len(done) != 1:
+        raise MeasureError("calibration did not finish before the quiet window")
+    window = (times["quiet"], times["quiet"] + 1e-6)
+    analog = measure.baseline(t, table["idda"], *window)
+    digital = measure.baseline(t, table["iddd"], *window)
+    figure("idd_ma", (analog + digital) * 1e3, "mA, VDDA plus VDDD")
+    print(f"* VDDA {analog * 1e3:.4f} mA, VDDD {digital * 1e3:.4f} mA")
+
+
+# ---------------------------------------------------------------- start-up
+def settle_time(t, v, band, end_window):
+    """Last time v lies outside final +- band, the final value being the mean over end_window."""
+    final = measure.baseline(t, v, *end_window)
+    outside = np.nonzero(np.abs(np.asarray(v) - final) > band)[0]
+    if outside.size == 0:
+        return float(t[0]), final
+    last = int(outside[-1])
+    if t[last] >= end_window[0]:
+        raise MeasureError(f"not settled within the run: still outside +-{band:g} of {final:.4g} at {t[last]:.4g} s")
+    return float(t[min(last + 1, len(t) - 1)]), final
+
+
+def startup(folder):
+    """Time from the start of the supply ramp until every watched node sits at its operating point."""
+    table = measure.read_table(folder / "startup.txt", ["time"])
+    times = read_scalars(folder / "startup_times.txt")
+    t = table["time"]
+    end_window = (times["end"] - 0.5e-6, times["end"])
+    bands = {"in": 2e-3, "inb": 2e-3, "papd": 2e-3, "cm2": 10e-3, "cm3": 10e-3, "cm4": 10e-3}
+    worst = 0.0
+    for name, band in bands.items():
+        if name not in table:
+            raise MeasureError(f"startup.txt has no {name}")
+        settled, final = settle_time(t, table[name], band, end_window)
+        print(f"* {name}: {final:.4f} V, within +-{band * 1e3:g} mV from {settled * 1e6:.3f} us")
+        worst = max(worst, settled)
+    current = table.get("idda")
+    if current is None:
+        raise MeasureError("startup.txt has no idda")
+    final_current = measure.baseline(t, current, *end_window)
+    settled, _ = settle_time(t, current, 0.02 * abs(final_current), end_window)
+    print(f"* idda: {final_current * 1e3:.4f} mA, within 2% from {settled * 1e6:.3f} us")
+    worst = max(worst, settled)
+    figure("settle_us", (worst - times["ramp"]) * 1e6, "us from the start of the supply ramp")
+
+
+BENCHES = {"pulse": pulse, "noise": noise, "recovery": recovery, "calib": calib,
+           "channel": channel, "supply": supply, "startup": startup}
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if not argv or argv[0] not in BENCHES:
+        sys.exit(f"usage: python3 -m medrik.post {{{'|'.join(BENCHES)}}} [FOLDER]")
+    folder = Path(argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", ""))
+    if not str(folder) or not folder.is_dir():
+        sys.exit(f"medrik.post {argv[0]}: no run folder (give one or set SIGNOFF_DIR)")
+    try:
+        BENCHES[argv[0]](folder)
+    except MeasureError as error:
+        sys.exit(f"medrik.post {argv[0]}: {error}")
+
+
+if __name__ == "__main__":
+    main()
