@@ -6,12 +6,12 @@ Medrik calibration bench: offset before trim, trim search, residual
 .include ../cells/channel.sp
 .include sar.inc
 
-* supplies
-Vdda     VDDA  0  {vdd}
-Vddd     VDDD  0  {vddd}
+* supplies ramp from zero in 1 us; RSTN is held low from the start
+Vdda     VDDA  0  pwl(0 0 1u {vdd})
+Vddd     VDDD  0  pwl(0 0 1u {vddd})
 
 * threshold: VDDA/2 +- half the ramp on each side, through 1 kohm
-Vthmid   thmid 0  {vdd/2}
+Vthmid   thmid 0  pwl(0 0 1u {vdd/2})
 Vthp     THPS  thmid  pwl(0 0 1 0)
 Vthn     THNS  thmid  pwl(0 0 1 0)
 Rthp     THPS  THP  1k
@@ -27,22 +27,24 @@ Vinj     INJ   0  pwl(0 0 1 0)
 .save v(thp) v(thn) v(comp) v(rstn) v(done) v(xdut.d3p) v(xdut.d3n) i(vqsense) v(inj)
 
 .control
-* schedule: trip in reset, release, trip after DONE, 30 fC pulse
+* schedule: power-up, trip in reset, release, trip after DONE, 30 fC pulse
+* A power-up transient replaces the operating point, which did not converge for
+* every mismatch sample, and which d_cosim does not survive ahead of a transient.
 let ramp_pre  = 0.12
 let ramp_post = 0.025
-let tpre      = 0.3u
-let tpreup    = 1.8u
-let tpredn    = 3.3u
-let tprezero  = 3.4u
-let trel      = 3.5u
-let trel1     = 3.501u
-let tpost     = 6.2u
-let tpostup   = 7.2u
-let tpostdn   = 8.2u
-let tpostzero = 8.3u
-let tpulse    = 8.5u
-let tpulse1   = 8.502u
-let tend      = 8.9u
+let tpre      = 4.5u
+let tpreup    = 6.0u
+let tpredn    = 7.5u
+let tprezero  = 7.6u
+let trel      = 7.7u
+let trel1     = 7.701u
+let tpost     = 10.4u
+let tpostup   = 11.4u
+let tpostdn   = 12.4u
+let tpostzero = 12.5u
+let tpulse    = 12.7u
+let tpulse1   = 12.702u
+let tend      = 13.1u
 let lo_pre    = -ramp_pre/4
 let hi_pre    = ramp_pre/4
 let lo_post   = -ramp_post/4
@@ -51,7 +53,7 @@ alter @vthp[pwl] = [ 0 0 $&tpre $&lo_pre $&tpreup $&hi_pre $&tpredn $&lo_pre $&t
 alter @vthn[pwl] = [ 0 0 $&tpre $&hi_pre $&tpreup $&lo_pre $&tpredn $&hi_pre $&tprezero 0 $&tpost $&hi_post $&tpostup $&lo_post $&tpostdn $&hi_post $&tpostzero 0 ]
 alter @vrstctl[pwl] = [ 0 0 $&trel 0 $&trel1 1 ]
 alter @vinj[pwl] = [ 0 0 $&tpulse 0 $&tpulse1 -0.6 ]
-tran 0.2n $&tend 0 2n
+tran 0.2n $&tend 0 2n uic
 
 let threshold = v(thp) - v(thn)
 let comp = v(comp)

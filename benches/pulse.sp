@@ -38,6 +38,8 @@ let steps[3] = 1.6
 set wr_vecnames
 set wr_singlescale
 let run = 0
+* operating point first: the transient's own then starts from a solved state
+op
 while run < 4
   let amplitude = -steps[run]
   alter @vinj[pwl] = [ 0 0 100n 0 102n $&amplitude ]

@@ -35,6 +35,8 @@ Bion     T     0  i = i0ion / (1 + max(time - tstart, 0)/t0ion)
 .save v(xdut.d3p) v(xdut.d3n)
 
 .control
+* operating point first: the transient's own then starts from a solved state
+op
 tran 0.2n 1.7u 0 2n
 let shaper = v(xdut.d3p) - v(xdut.d3n)
 set wr_vecnames

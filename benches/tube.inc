@@ -22,6 +22,13 @@ xcinj      INJC  T     cap_cmim w=5.73u l=5.73u
 * bias current into the channel
 Ibias      VDDA  IBIAS 20u
 
+* level-shifter latches at the reset code 100000, not calibrating
+* The operating point otherwise falls back on a transient start, which failed
+* for some mismatch samples.
+.nodeset v(xdut.t5a)={vdd} v(xdut.t5b)=0 v(xdut.t4a)=0 v(xdut.t4b)={vdd} v(xdut.t3a)=0 v(xdut.t3b)={vdd}
+.nodeset v(xdut.t2a)=0 v(xdut.t2b)={vdd} v(xdut.t1a)=0 v(xdut.t1b)={vdd} v(xdut.t0a)=0 v(xdut.t0b)={vdd}
+.nodeset v(xdut.cala)=0 v(xdut.calb)={vdd}
+
 * logic input on COMP
 Ccompload  COMP  0     5f
 

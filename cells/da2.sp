@@ -1,7 +1,7 @@
 * ----------------------------------------------------------------------------
 * cells/da2.sp   pole-zero stage, degenerated NMOS pair
 * ----------------------------------------------------------------------------
-.subckt da2_pair INP INN OUTP OUTN CONTROL VDDA VSS
+.subckt da2 INP INN OUTP OUTN IB VCM VDDA VSS
 
 * input pair, moderate inversion for gm*Rs near 8
 xinp     OUTN   INP    sourcep  VSS  sg13_hv_nmos  w=80u  l=0.5u  ng=8  ad=15.2p  as=18.2p  pd=83u    ps=104u
@@ -27,10 +27,8 @@ Cw_sourcep    sourcep    VSS  20f   $ wire load, estimate
 Cw_sourcen    sourcen    VSS  20f   $ wire load, estimate
 Cw_midp       midp       VSS  10f   $ wire load, estimate
 Cw_midn       midn       VSS  10f   $ wire load, estimate
-.ends da2_pair
 
 * common-mode loop against VCM, drives the tail gates
-.subckt da2_cmfb OUTP OUTN IB VCM CONTROL VDDA VSS
 
 * bias input, sets the cascode gates
 xbias    IB     IB     VSS  VSS  sg13_hv_nmos  w=2u   l=2u    ng=1  ad=0.68p  as=0.68p  pd=4.68u  ps=4.68u
@@ -54,10 +52,4 @@ Cw_control    CONTROL    VSS  15f   $ wire load, estimate
 Cw_mirror     mirror     VSS  5f    $ wire load, estimate
 Cw_sense      sense      VSS  5f    $ wire load, estimate
 Cw_reference  reference  VSS  5f    $ wire load, estimate
-.ends da2_cmfb
-
-* block
-.subckt da2 INP INN OUTP OUTN IB VCM VDDA VSS
-xpair    INP INN OUTP OUTN  control  VDDA  VSS  da2_pair
-xcmfb    OUTP  OUTN  IB  VCM  control  VDDA  VSS  da2_cmfb
 .ends da2

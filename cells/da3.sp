@@ -1,7 +1,7 @@
 * ----------------------------------------------------------------------------
 * cells/da3.sp   bipolar CR shaper, degenerated NMOS pair
 * ----------------------------------------------------------------------------
-.subckt da3_pair INP INN OUTP OUTN CAL CONTROL VDDA VSS
+.subckt da3 INP INN CAL OUTP OUTN IB VCM VDDA VSS
 
 * input pair, moderate inversion for gm*Rs near 5
 xinp     OUTN   INP    sourcep  VSS  sg13_hv_nmos  w=160u  l=0.5u  ng=16  ad=30.4p  as=33.4p  pd=166u  ps=187u
@@ -30,10 +30,8 @@ Cw_sourcep    sourcep    VSS  20f   $ wire load, estimate
 Cw_sourcen    sourcen    VSS  20f   $ wire load, estimate
 Cw_midp       midp       VSS  10f   $ wire load, estimate
 Cw_midn       midn       VSS  10f   $ wire load, estimate
-.ends da3_pair
 
 * common-mode loop against VCM, drives the tail gates
-.subckt da3_cmfb OUTP OUTN IB VCM CONTROL VDDA VSS
 
 * bias input, sets the cascode gates
 xbias    IB     IB     VSS  VSS  sg13_hv_nmos  w=2u   l=2u    ng=1  ad=0.68p  as=0.68p  pd=4.68u  ps=4.68u
@@ -57,10 +55,4 @@ Cw_control    CONTROL    VSS  15f   $ wire load, estimate
 Cw_mirror     mirror     VSS  5f    $ wire load, estimate
 Cw_sense      sense      VSS  5f    $ wire load, estimate
 Cw_reference  reference  VSS  5f    $ wire load, estimate
-.ends da3_cmfb
-
-* block
-.subckt da3 INP INN CAL OUTP OUTN IB VCM VDDA VSS
-xpair    INP INN OUTP OUTN CAL  control  VDDA  VSS  da3_pair
-xcmfb    OUTP  OUTN  IB  VCM  control  VDDA  VSS  da3_cmfb
 .ends da3

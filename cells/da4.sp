@@ -53,8 +53,9 @@ XMC4    CMC     VCM     CB      VDDA    sg13_hv_pmos w=20u  l=0.5u ng=2 ad=3.8p 
 XMCX    CMX     CMX     VSS     VSS     sg13_hv_nmos w=2u   l=1u   ng=1 ad=0.68p as=0.68p pd=4.68u  ps=4.68u
 XMCY    CMC     CMX     VSS     VSS     sg13_hv_nmos w=2u   l=1u   ng=1 ad=0.68p as=0.68p pd=4.68u  ps=4.68u
 
-* dominant pole of the common-mode loop
-XCC     CMC     VSS     cap_cmim w=26u l=26u
+* dominant pole of the common-mode loop, 5 pF
+* With 1 pF the loop crossed unity at 114 MHz with 28 deg of margin.
+XCC     CMC     VSS     cap_cmim w=58u l=58u
 
 * wire loads, estimate
 Cw_PB     PB      VSS  10f

@@ -1,11 +1,9 @@
 * ----------------------------------------------------------------------------
 * cells/preamp.sp   charge-sensitive preamplifier with power-up clamp
 * ----------------------------------------------------------------------------
+.subckt preamp IN OUT IB VDDA VSS
 
-* ============================================================================
 * amplifier: input device, regulated cascode, cascoded load, follower
-* ============================================================================
-.subckt preamp_amplifier IN OUT FEEDBACK IB VDDA VSS
 
 * input device, 4800/0.45 at 1 mA, gm about 24 mS
 * Split in ten instances because the kit's model lumps a fixed gate and well
@@ -67,12 +65,7 @@ Cw_load_middle  load_middle  VSS  10f  $ wire load, estimate
 Cw_pgate        pgate        VSS  10f  $ wire load, estimate
 Cw_pcascode     pcascode     VSS  5f   $ wire load, estimate
 
-.ends preamp_amplifier
-
-* ============================================================================
 * feedback: Rf parallel Cf, and the power-up clamp
-* ============================================================================
-.subckt preamp_feedback FEEDBACK IN VDDA VSS
 
 * Rf 419 k parallel Cf 0.43 pF, tau 180 ns
 * Cf sets 2.6 mV/fC with the follower's gain of 0.89, and lowers Zin.
@@ -85,13 +78,5 @@ Xfeedback_capacitor  FEEDBACK  IN  cap_cmim  w=16.87u  l=16.87u
 * its VGS is zero at DC and at most 0.25 V at 80 fC, far below threshold.
 Xclamp  VDDA  FEEDBACK  IN  VSS  sg13_hv_nmos  w=10u  l=0.5u  ng=2  ad=1.9p  as=3.4p  pd=10.76u  ps=21.36u
 
-.ends preamp_feedback
-
-* ============================================================================
-* preamp
-* ============================================================================
-.subckt preamp IN OUT IB VDDA VSS
-Xamplifier  IN  OUT  feedback  IB  VDDA  VSS  preamp_amplifier
-Xfeedback   feedback  IN  VDDA  VSS  preamp_feedback
 Cw_feedback  feedback  VSS  15f  $ wire load, estimate
 .ends preamp

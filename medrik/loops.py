@@ -28,11 +28,11 @@ ROOT = Path(__file__).resolve().parent.parent
 
 # loop: (subcircuit opened, its gates as (instance, pin number from 1), path of the probed copy, figure)
 LOOPS = [
-    ("preamp_active", "preamp_amplifier", [("xfollower", 2)], "xpa.xamplifier", "pm_preamp_deg"),
-    ("preamp_dummy", "preamp_amplifier", [("xfollower", 2)], "xpd.xamplifier", "pm_preamp_deg"),
-    ("cmfb_da2", "da2_cmfb", [("xsensep", 2), ("xsensen", 2)], "xda2.xcmfb", "pm_cmfb_deg"),
-    ("cmfb_da3", "da3_cmfb", [("xsensep", 2), ("xsensen", 2)], "xda3.xcmfb", "pm_cmfb_deg"),
-    ("cmfb_da4", "da4_cmfb", [("xsensep", 2), ("xsensen", 2)], "xda4.xcmfb", "pm_cmfb_deg"),
+    ("preamp_active", "preamp", [("xfollower", 2)], "xpa", "pm_preamp_deg"),
+    ("preamp_dummy", "preamp", [("xfollower", 2)], "xpd", "pm_preamp_deg"),
+    ("cmfb_da2", "da2", [("xsensep", 2), ("xsensen", 2)], "xda2", "pm_cmfb_deg"),
+    ("cmfb_da3", "da3", [("xsensep", 2), ("xsensen", 2)], "xda3", "pm_cmfb_deg"),
+    ("cmfb_da4", "da4", [("xmc1", 2), ("xmc3", 2)], "xda4", "pm_cmfb_deg"),
 ]
 
 
