@@ -30,7 +30,7 @@ Vinj     INJ   0  pwl(0 0 1 0)
 * schedule: power-up, trip in reset, release, trip after DONE, 30 fC pulse
 * A power-up transient replaces the operating point, which did not converge for
 * every mismatch sample, and which d_cosim does not survive ahead of a transient.
-let ramp_pre  = 0.12
+let ramp_pre  = 0.3
 let ramp_post = 0.025
 let tpre      = 4.5u
 let tpreup    = 6.0u

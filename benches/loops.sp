@@ -25,4 +25,6 @@ Vt1      T1    0  0
 Vt0      T0    0  0
 Vcal     CAL   0  0
 Vinj     INJ   0  0
+
+.options method=gear reltol=1e-4
 .end

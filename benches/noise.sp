@@ -21,8 +21,9 @@ Vt3      T3    0  0
 Vt2      T2    0  0
 Vt1      T1    0  0
 Vt0      T0    0  0
-Vcalctl  calctl 0 0
-Bcal     CAL   0  v = v(VDDD) * v(calctl)
+* CAL follows VDDD with a gain of 0 or 1 (a linear source: a behavioural one
+* spoiled the operating point at ff_cold)
+Ecal     CAL   0  VDDD  0  0
 Vinj     INJ   0  pwl(0 0 1 0)
 
 .options method=gear reltol=1e-4
@@ -49,7 +50,7 @@ set wr_singlescale
 wrdata noise_pulse.txt shaper current inj
 
 * DA4 output noise while calibrating
-alter vcalctl dc = 1
+alter ecal gain = 1
 noise v(xdut.d4p, xdut.d4n) vthp dec 10 1k 10g
 let onoise_cal = onoise_total
 echo onoise_cal = $&onoise_cal >> noise_values.txt

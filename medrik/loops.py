@@ -9,7 +9,9 @@ moved to a break node, held at the operating point by a 1 MH inductor from
 the original net (through a 0 V source, so the return has a name inside the cell) and driven through 1 F from one AC source, so the DC point
 does not move. The return ratio is T = -v(return) / v(drive), the mean over
 the opened nets; the phase margin is 180 deg plus the phase of T where |T|
-falls through 1.
+falls through 1. The intact channel's operating point is solved first and set
+as .nodeset in each opened copy, whose own operating point does not always
+converge from scratch with the 1 F and 1 MH elements in it.
 
     python3 -m medrik.loops [FOLDER]
 """
@@ -107,7 +109,44 @@ def phase_margin(frequency, magnitude, phase):
     return 180 + crossing, unity
 
 
-def run_loop(folder, header, netlist, name, cell, gates, instance):
+def run_ngspice(folder, deck, name):
+    log = folder / f"{name}.log"
+    with log.open("w") as out:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
+    text = log.read_text()
+    if done.returncode != 0 or re.search(r"(?m)^\s*(Error|ERROR)\b|simulation\(s\) aborted", text):
+        raise MeasureError(f"ngspice failed on {name}; see {log}")
+    return text
+
+
+def intact_point(folder, header, netlist):
+    """Node voltages of the intact channel at rest, as .nodeset lines."""
+    deck = folder / "loop_intact.sp"
+    deck.write_text("\n".join([
+        "* intact channel at rest",
+        f".include {header}",
+        netlist,
+        bench_body(),
+        ".control",
+        "op",
+        "print all > loop_intact_point.txt",
+        ".endc",
+        ".end",
+    ]) + "\n")
+    run_ngspice(folder, deck, "loop_intact")
+    lines = []
+    for line in (folder / "loop_intact_point.txt").read_text().splitlines():
+        name, equals, value = line.partition("=")
+        name = name.strip()
+        if not equals or "#" in name or not name:
+            continue
+        lines.append(f".nodeset v({name})={float(value):.9g}")
+    if not lines:
+        raise MeasureError("the intact channel's operating point gave no node voltages")
+    return "\n".join(lines)
+
+
+def run_loop(folder, header, netlist, point, name, cell, gates, instance):
     text, nets = opened(netlist, cell, gates)
     returns = " + ".join(f"v(xdut.{instance}.loopreturn{index})" for index in range(1, len(nets) + 1))
     deck = folder / f"loop_{name}.sp"
@@ -116,6 +155,7 @@ def run_loop(folder, header, netlist, name, cell, gates, instance):
         f".include {header}",
         text,
         bench_body(),
+        point,
         ".control",
         "op",
         "ac dec 40 1k 20g",
@@ -128,12 +168,7 @@ def run_loop(folder, header, netlist, name, cell, gates, instance):
         ".endc",
         ".end",
     ]) + "\n")
-    log = folder / f"loop_{name}.log"
-    with log.open("w") as out:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
-    text = log.read_text()
-    if done.returncode != 0 or re.search(r"(?m)^\s*(Error|ERROR)\b|simulation\(s\) aborted", text):
-        raise MeasureError(f"ngspice failed on loop {name}; see {log}")
+    run_ngspice(folder, deck, f"loop_{name}")
     table = measure.read_table(folder / f"loop_{name}.txt", ["frequency", "magnitude", "phase"])
     return phase_margin(table["frequency"], table["magnitude"], table["phase"])
 
@@ -146,10 +181,14 @@ def main(argv=None):
     if not str(folder) or not folder.is_dir() or not header or not cells:
         sys.exit("medrik.loops: run as a signoff command bench (SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST)")
     netlist = Path(cells).read_text()
+    try:
+        point = intact_point(folder, header, netlist)
+    except MeasureError as error:
+        sys.exit(f"medrik.loops: {error}")
     failed = False
     for name, cell, gates, instance, figure in LOOPS:
         try:
-            margin, unity = run_loop(folder, header, netlist, name, cell, gates, instance)
+            margin, unity = run_loop(folder, header, netlist, point, name, cell, gates, instance)
         except MeasureError as error:
             print(f"* loop {name}: {error}", file=sys.stderr)
             failed = True
