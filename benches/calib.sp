@@ -23,7 +23,7 @@ Iihys    VDDD  IHYS 0
 * 30 fC injection after the residual trip
 Vinj     INJ   0  pwl(0 0 1 0)
 
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 itl1=400
 .save v(thp) v(thn) v(comp) v(rstn) v(done) v(xdut.d3p) v(xdut.d3n) i(vqsense) v(inj)
 
 .control

@@ -22,7 +22,7 @@ Iihys    VDDA  IHYS 2u
 * 30 fC, then 3 fC
 Vinj     INJ   0  pwl(0 0 1 0)
 
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 itl1=400
 .save v(comp) v(done) v(rstn) v(inj)
 
 .control

@@ -26,5 +26,5 @@ Vt0      T0    0  0
 Vcal     CAL   0  0
 Vinj     INJ   0  0
 
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 itl1=400
 .end

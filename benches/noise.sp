@@ -21,12 +21,12 @@ Vt3      T3    0  0
 Vt2      T2    0  0
 Vt1      T1    0  0
 Vt0      T0    0  0
-* CAL follows VDDD with a gain of 0 or 1 (a linear source: a behavioural one
+* CAL follows VDDD with a gain of calon (a linear source: a behavioural one
 * spoiled the operating point at ff_cold)
-Ecal     CAL   0  VDDD  0  0
+Ecal     CAL   0  VDDD  0  {calon}
 Vinj     INJ   0  pwl(0 0 1 0)
 
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 itl1=400
 
 .control
 * shaper noise, not calibrating (estimate from .noise)
@@ -50,7 +50,8 @@ set wr_singlescale
 wrdata noise_pulse.txt shaper current inj
 
 * DA4 output noise while calibrating
-alter ecal gain = 1
+alterparam calon = 1
+reset
 noise v(xdut.d4p, xdut.d4n) vthp dec 10 1k 10g
 let onoise_cal = onoise_total
 echo onoise_cal = $&onoise_cal >> noise_values.txt

@@ -26,7 +26,7 @@ Vcal     CAL   0  0
 * injection step, negative, 2 ns edge at 100 ns; the amplitude is set per run
 Vinj     INJ   0  pwl(0 0 100n 0 102n -0.2)
 
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 itl1=400
 .save v(xdut.d3p) v(xdut.d3n) i(vqsense) v(inj)
 
 .control

@@ -31,7 +31,7 @@ Vinj     INJ   0  0
 Bion     T     0  i = i0ion / (1 + max(time - tstart, 0)/t0ion)
 +                     * min(max((time - tstart)/2n, 0), 1) * min(max((tstart + 702n - time)/2n, 0), 1)
 
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 itl1=400
 .save v(xdut.d3p) v(xdut.d3n)
 
 .control

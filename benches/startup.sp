@@ -24,7 +24,7 @@ Vt0      T0    0  0
 Vcal     CAL   0  0
 Vinj     INJ   0  0
 
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 itl1=400
 .save v(in) v(inb) v(xdut.pa) v(xdut.pd) v(xdut.d2p) v(xdut.d2n) v(xdut.d3p) v(xdut.d3n) v(xdut.d4p) v(xdut.d4n) i(vdda)
 
 .control

@@ -18,7 +18,7 @@ Rthn     THNS  THN  1k
 Iihys    VDDA  IHYS 0
 Vinj     INJ   0  0
 
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 itl1=400
 .save i(vdda) i(vddd) v(done) v(rstn)
 
 .control

@@ -22,13 +22,14 @@ xcinj      INJC  T     cap_cmim w=5.73u l=5.73u
 * bias current into the channel
 Ibias      VDDA  IBIAS 20u
 
-* level-shifter latches at the reset code 100000, not calibrating, and the
-* DAC's steering nodes near DA4's outputs
+* level-shifter latches at the reset code 100000 and the DAC's steering nodes
+* near DA4's outputs; calon = 1 where a deck holds CAL high
 * The operating point otherwise falls back on a transient start, which failed
 * at ff_cold and for some mismatch samples.
+.param calon = 0
 .nodeset v(xdut.t5a)={vdd} v(xdut.t5b)=0 v(xdut.t4a)=0 v(xdut.t4b)={vdd} v(xdut.t3a)=0 v(xdut.t3b)={vdd}
 .nodeset v(xdut.t2a)=0 v(xdut.t2b)={vdd} v(xdut.t1a)=0 v(xdut.t1b)={vdd} v(xdut.t0a)=0 v(xdut.t0b)={vdd}
-.nodeset v(xdut.cala)=0 v(xdut.calb)={vdd}
+.nodeset v(xdut.cala)={calon*vdd} v(xdut.calb)={(1-calon)*vdd}
 .nodeset v(xdut.xdac.g5)={vdd/2} v(xdut.xdac.g4)={vdd/2} v(xdut.xdac.g3)={vdd/2} v(xdut.xdac.g2)={vdd/2}
 .nodeset v(xdut.xdac.g1)={vdd/2} v(xdut.xdac.g0)={vdd/2} v(xdut.xdac.gf)={vdd/2} v(xdut.xdac.gc)={0.68*vdd}
 
