@@ -23,8 +23,12 @@ xcload   OUTP   OUTN   cap_cmim  w=19u  l=19u
 xcal     INP    CAL    INN      VSS  sg13_hv_nmos  w=10u  l=0.5u  ng=2  ad=1.9p   as=3.4p   pd=10.8u  ps=21.4u
 
 * tails, gate from the common-mode loop
-xtailp   sourcep  CONTROL  VSS  VSS  sg13_hv_nmos  w=80u  l=1u  ng=8  ad=15.2p  as=18.2p  pd=83u  ps=104u
-xtailn   sourcen  CONTROL  VSS  VSS  sg13_hv_nmos  w=80u  l=1u  ng=8  ad=15.2p  as=18.2p  pd=83u  ps=104u
+* Long, so that DA3's output offset stays put when CAL shorts its inputs: the
+* tails' output conductance turns DA2's DC output difference into an offset
+* that only exists outside calibration (60 mV moved it 7.6 mV at l = 1 um,
+* 2.1 mV at l = 4 um).
+xtailp   sourcep  CONTROL  VSS  VSS  sg13_hv_nmos  w=320u  l=4u  ng=16  ad=60.8p  as=66.8p  pd=326.1u  ps=366.7u
+xtailn   sourcen  CONTROL  VSS  VSS  sg13_hv_nmos  w=320u  l=4u  ng=16  ad=60.8p  as=66.8p  pd=326.1u  ps=366.7u
 
 Cw_sourcep    sourcep    VSS  20f   $ wire load, estimate
 Cw_sourcen    sourcen    VSS  20f   $ wire load, estimate
@@ -49,7 +53,7 @@ xmirra   mirror     mirror  VDDA  VDDA  sg13_hv_pmos  w=4u  l=4u  ng=1  ad=1.36p
 xmirrb   CONTROL    mirror  VDDA  VDDA  sg13_hv_pmos  w=4u  l=4u  ng=1  ad=1.36p  as=1.36p  pd=8.68u  ps=8.68u
 
 * loop compensation, dominant pole at the tail gates
-xccomp   CONTROL  VSS  cap_cmim  w=42u  l=42u
+xccomp   CONTROL  VSS  cap_cmim  w=20u  l=20u
 
 Cw_control    CONTROL    VSS  15f   $ wire load, estimate
 Cw_mirror     mirror     VSS  5f    $ wire load, estimate
