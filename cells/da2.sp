@@ -3,7 +3,7 @@
 * ----------------------------------------------------------------------------
 .subckt da2 INP INN OUTP OUTN IB VCM VDDA VSS
 
-* input pair, moderate inversion for gm*Rs near 8
+* input pair, moderate inversion for gm*Rs near 6
 xinp     OUTN   INP    sourcep  VSS  sg13_hv_nmos  w=80u  l=0.5u  ng=8  ad=15.2p  as=18.2p  pd=83u    ps=104u
 xinn     OUTP   INN    sourcen  VSS  sg13_hv_nmos  w=80u  l=0.5u  ng=8  ad=15.2p  as=18.2p  pd=83u    ps=104u
 
@@ -12,9 +12,12 @@ xloadp   VDDA   OUTP   VSS  rppd  w=1u  l=42.2u  b=0
 xloadn   VDDA   OUTN   VSS  rppd  w=1u  l=42.2u  b=0
 
 * pole-zero network, R1 || (R2 + C2)
-* C2*(R1+R2) = 180 ns matches the preamp's Rf*Cf. C2*R2 is set to 92 ns
-* because body effect and 1/gm pull the stage pole to 100 ns.
-xr1      sourcep  sourcen  VSS  rppd  w=1u  l=45.6u  b=0
+* C2*R2 is set to 92 ns because body effect and 1/gm pull the stage pole to
+* 100 ns. The zero C2*(R1+R2) sits at 155 ns, ahead of the preamp's 180 ns
+* Rf*Cf: the tube's 470 pF coupling adds a slow high-pass that exact
+* cancellation leaves in the ion tail's recovery (3.6% of peak at tt, 3.2%
+* with this zero). Both are rppd x cmim, so the ratio holds over corners.
+xr1      sourcep  sourcen  VSS  rppd  w=1u  l=31.9u  b=0
 xr2p     sourcep  midp     VSS  rppd  w=1u  l=23.7u  b=0
 xr2n     sourcen  midn     VSS  rppd  w=1u  l=23.7u  b=0
 xc2      midp     midn     cap_cmim  w=70.5u  l=70.5u

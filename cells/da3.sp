@@ -11,10 +11,12 @@ xinn     OUTP   INN    sourcen  VSS  sg13_hv_nmos  w=160u  l=0.5u  ng=16  ad=30.
 xloadp   VDDA   OUTP   VSS  rppd  w=1u  l=31.6u  b=0
 xloadn   VDDA   OUTN   VSS  rppd  w=1u  l=31.6u  b=0
 
-* differentiator, series R3-C3 between the sources
+* differentiator, series R3-C3 between the sources, C3 3.9 pF
+* The effective time constant is C3 (R3 + 2/gm), about 20 ns; with 6 pF the
+* ion tail's recovery read 3.2% of peak at tt, 2.6% with this value.
 xr3p     sourcep  midp     VSS  rppd  w=2u  l=8.75u  b=0
 xr3n     sourcen  midn     VSS  rppd  w=2u  l=8.75u  b=0
-xc3      midp     midn     cap_cmim  w=63.2u  l=63.2u
+xc3      midp     midn     cap_cmim  w=51.0u  l=51.0u
 
 * output pole, floating so the common-mode loop does not see it
 xcload   OUTP   OUTN   cap_cmim  w=19u  l=19u
