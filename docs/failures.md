@@ -23,3 +23,60 @@ Figures are from schematic netlists at tt unless a corner is named.
    (`margins_ss_cold`). Each device gets its own `show` line.
 7. **Bench: CAL rejection not computed.** Vectors of an earlier analysis are gone after `reset`
    (`da3_tt`). The value is kept in a variable with `set x = $&vec`.
+
+## Channel integration (signoff runs on the schematic netlists)
+
+8. **Sensitivity 12.9 mV/fC at tt, above the 10.8 target.** The first channel pulse run
+   (`build/lead/pulse_tt`, local) gave 12.87 mV/fC: the preamp gave 3.1 mV/fC with Cf = 0.36 pF because
+   its follower has a gain of 0.89, and the shaping peak factor came out near 0.35. Cf was raised to
+   0.43 pF and Rf lowered to 419 kohm (Rf*Cf still 180 ns), which gave 11.0 mV/fC and a lower Zin.
+9. **The trim search took one clock per bit and ended 4 LSB off.** The adc_bridge on CLK had two
+   switching levels, so each edge passed through an unknown state that Icarus counts as a second
+   rising edge (calib bench at tt, DONE after 13.5 cycles, residual 0.86 fC). The bridge has one
+   switching level now, and the search takes 22.5 cycles.
+10. **Operating points failed at ff_cold and for some mismatch samples.** ngspice gave up on gmin and
+    source stepping and fell back on a transient start, which itself failed at ff_cold (pulse, noise,
+    recovery, loops in the first whole run). Three causes were found one at a time: behavioural
+    sources in the benches (threshold and CAL drives), the level shifters' latches and the trim DAC's
+    steering nodes without an initial guess, and too few Newton iterations. The benches now use linear
+    sources, set `.nodeset` at the reset code, and allow 400 iterations (`itl1`); every operating point
+    of the last whole run converged without the fallback.
+11. **Calibration runs hung after an operating point.** With an `op` ahead of the transient,
+    three of ten mismatch runs of the calib bench stopped with no CPU time: d_cosim does not survive
+    a second analysis. The calib bench now starts from a power-up transient instead.
+12. **DA4 common-mode loop at 28 deg.** The loops bench measured 27.6 deg at 114 MHz at tt. The
+    compensation cap on the tail gates went from 1 pF to 5 pF, which gives 62-72 deg at every corner.
+13. **PA-PD 34 mV off at the end of the start-up run.** The dummy input's 10 Mohm to ground drained the
+    charge that power-up leaves on the 10 pF node with 4.8 ms time constant. The resistor now sits
+    across the dummy's coupling capacitor (review finding R15).
+14. **Residual offset up to 0.57 fC for 7 of 40 mismatch runs.** The CAL short across DA3's inputs
+    moved DA3's own output offset, because DA3's short tails turned DA2's DC output difference into an
+    offset (tt sample 9: trip -54 mV before trim, +6.3 mV after). DA3's tails went from l = 1 um to
+    l = 4 um at the same W/L; all 40 runs then read at most 0.24 fC (review finding R14).
+15. **Pre-trim trip outside the bench's ramp.** One ff_cold seed's offset lay beyond the +-60 mV ramp
+    of the calib bench, so its post script failed. The ramp spans +-150 mV now.
+
+## Rows still missed
+
+### Recovery after the ion tail (limit 2% of peak)
+
+The recovery row has had one deliberate attempt so far. The table gives every state of the chain
+that was measured.
+
+| State | Change | Result | Run |
+|---|---|---|---|
+| first build | DA2 zero at 180 ns, C3 = 6 pF | 2.64-3.31% over the corners | second whole run |
+| after finding 14 | long DA3 tails, which removed a DC gain of about 0.08 from DA3 | 3.06-4.19% | third whole run |
+| attempt 1 | DA2 zero moved to 155 ns (R1 8.3 kohm), C3 3.9 pF | 2.11-2.98% (tt 2.56%), peaking 12.8-17.4 ns | channel copies at tt, ss_hot, ss_cold, ff_cold, then the last whole run |
+
+An ideal-chain model fitted to the transistor waveforms (tube coupling, preamp, pole-zero, CR shaper,
+two low-pass poles) puts the best reachable tail near 1.9% at 15-16 ns of peaking, because the chain
+has two zeros at DC: the tube's 470 pF coupling and DA3's C3. The model also shows that a small DC gain
+in DA3 (0.02-0.05) cuts the tail further, but a DC gain in DA3 brings back finding 14 unless the CAL
+short moves ahead of DA2. The row stays pending.
+
+### ENC (limit 1.2 fC)
+
+The preamp reaches 1.25-1.3 nV/rtHz of series noise against a budget of 0.8 (block bench
+`preamp_tb_tt`), and ENC reads 1.10 (ff_cold) to 1.88 fC (ss_hot). No redesign of the preamp was tried
+yet; the noise breakdown by device is the first step. The row stays pending.
