@@ -49,12 +49,12 @@ echo "DC  INB    = $&v(INB) V"
 echo "DC  PD     = $&v(PD) V"
 let idd_active = -i(Vactive) * 1e3
 echo "DC  I(VDDA) active preamp, incl. IB = $&idd_active mA"
-print @n.xactive.xamplifier.xinput1.nsg13_hv_nmos[ids] @n.xactive.xamplifier.xinput1.nsg13_hv_nmos[gm]
-print @n.xactive.xamplifier.xcascode.nsg13_hv_nmos[ids] @n.xactive.xamplifier.xfollower.nsg13_hv_nmos[ids]
-print @n.xactive.xamplifier.xbleed.nsg13_hv_pmos[ids] @n.xactive.xamplifier.xload.nsg13_hv_pmos[ids]
-print @n.xactive.xfeedback.xclamp.nsg13_hv_nmos[ids]
-print v(xactive.xamplifier.drain) v(xactive.feedback) v(xactive.xamplifier.ncascode) v(xactive.xamplifier.load_middle) v(xactive.xamplifier.pcascode)
-let gm_input = 10 * @n.xactive.xamplifier.xinput1.nsg13_hv_nmos[gm] * 1e3
+print @n.xactive.xinput1.nsg13_hv_nmos[ids] @n.xactive.xinput1.nsg13_hv_nmos[gm]
+print @n.xactive.xcascode.nsg13_hv_nmos[ids] @n.xactive.xfollower.nsg13_hv_nmos[ids]
+print @n.xactive.xbleed.nsg13_hv_pmos[ids] @n.xactive.xload.nsg13_hv_pmos[ids]
+print @n.xactive.xclamp.nsg13_hv_nmos[ids]
+print v(xactive.drain) v(xactive.feedback) v(xactive.ncascode) v(xactive.load_middle) v(xactive.pcascode)
+let gm_input = 10 * @n.xactive.xinput1.nsg13_hv_nmos[gm] * 1e3
 echo "gm of the input device = $&gm_input mS"
 
 * input impedance, preamp alone: test current less the tube's share

@@ -32,14 +32,14 @@ foreach input 1.6 2.0
   let cm2 = 1e3*((v(o2p)+v(o2n))/2 - v(VCM))
   let cm3 = 1e3*((v(o3p)+v(o3n))/2 - v(VCM))
   let current = -1e3*i(vdda)
-  echo "inputs $input V: DA2 sources $&v(xda2.xpair.sourcep) V, DA3 sources $&v(xda3.xpair.sourcep) V"
+  echo "inputs $input V: DA2 sources $&v(xda2.sourcep) V, DA3 sources $&v(xda3.sourcep) V"
   echo "inputs $input V: CM error DA2 $&cm2 mV, DA3 $&cm3 mV, supply $&current mA"
-  show n.xda2.xpair.xtailp.nsg13_hv_nmos n.xda2.xpair.xtailn.nsg13_hv_nmos n.xda2.xpair.xinp.nsg13_hv_nmos n.xda2.xpair.xinn.nsg13_hv_nmos : vds vdss vgs vth
-  show n.xda2.xcmfb.xsensep.nsg13_hv_nmos n.xda2.xcmfb.xrefp.nsg13_hv_nmos n.xda2.xcmfb.xcass.nsg13_hv_nmos n.xda2.xcmfb.xcasr.nsg13_hv_nmos : vds vdss vgs vth
-  show n.xda2.xcmfb.xmirra.nsg13_hv_pmos n.xda2.xcmfb.xmirrb.nsg13_hv_pmos : vds vdss
-  show n.xda3.xpair.xtailp.nsg13_hv_nmos n.xda3.xpair.xtailn.nsg13_hv_nmos n.xda3.xpair.xinp.nsg13_hv_nmos n.xda3.xpair.xinn.nsg13_hv_nmos : vds vdss vgs vth
-  show n.xda3.xcmfb.xsensep.nsg13_hv_nmos n.xda3.xcmfb.xrefp.nsg13_hv_nmos n.xda3.xcmfb.xcass.nsg13_hv_nmos n.xda3.xcmfb.xcasr.nsg13_hv_nmos : vds vdss vgs vth
-  show n.xda3.xcmfb.xmirra.nsg13_hv_pmos n.xda3.xcmfb.xmirrb.nsg13_hv_pmos : vds vdss
+  show n.xda2.xtailp.nsg13_hv_nmos n.xda2.xtailn.nsg13_hv_nmos n.xda2.xinp.nsg13_hv_nmos n.xda2.xinn.nsg13_hv_nmos : vds vdss vgs vth
+  show n.xda2.xsensep.nsg13_hv_nmos n.xda2.xrefp.nsg13_hv_nmos n.xda2.xcass.nsg13_hv_nmos n.xda2.xcasr.nsg13_hv_nmos : vds vdss vgs vth
+  show n.xda2.xmirra.nsg13_hv_pmos n.xda2.xmirrb.nsg13_hv_pmos : vds vdss
+  show n.xda3.xtailp.nsg13_hv_nmos n.xda3.xtailn.nsg13_hv_nmos n.xda3.xinp.nsg13_hv_nmos n.xda3.xinn.nsg13_hv_nmos : vds vdss vgs vth
+  show n.xda3.xsensep.nsg13_hv_nmos n.xda3.xrefp.nsg13_hv_nmos n.xda3.xcass.nsg13_hv_nmos n.xda3.xcasr.nsg13_hv_nmos : vds vdss vgs vth
+  show n.xda3.xmirra.nsg13_hv_pmos n.xda3.xmirrb.nsg13_hv_pmos : vds vdss
 end
 .endc
 .end
