@@ -78,5 +78,8 @@ short moves ahead of DA2. The row stays pending.
 ### ENC (limit 1.2 fC)
 
 The preamp reaches 1.25-1.3 nV/rtHz of series noise against a budget of 0.8 (block bench
-`preamp_tb_tt`), and ENC reads 1.10 (ff_cold) to 1.88 fC (ss_hot). No redesign of the preamp was tried
-yet; the noise breakdown by device is the first step. The row stays pending.
+`preamp_tb_tt`). ENC read 1.10 (ff_cold) to 1.88 fC (ss_hot) in the third whole run and 0.96 to
+1.60 fC (1.23 at tt) after the recovery attempt, whose smaller C3 shortens DA3's low-frequency
+response and with it the termination's parallel noise. No redesign of the preamp was tried yet.
+ngspice's .noise gives totals only, so the first step is a breakdown by device (the input device,
+its bleed and load, the dummy) from block benches with single noise sources. The row stays pending.
