@@ -1,3 +1,3 @@
 # ----------------------------------------------------------------------------
-# medrik/__init__.py   Medrik waveform measurements and bench helpers
+# medrik/__init__.py   Medrik waveform measurements and bench runner
 # ----------------------------------------------------------------------------

@@ -1,7 +1,7 @@
 # Medrik design failures
 
-Each entry gives the symptom, its cause, the fix and the run that showed it. Runs named
-`build/helper_*/NAME` are block-bench folders made by `python3 -m medrik.run`; they are not kept.
+Each entry gives the symptom, its cause, the fix and the run that showed it. Runs named like
+`shaper_tt1` are block-bench folders made by `python3 -m medrik.run` under build/; they are not kept.
 Figures are from schematic netlists at tt unless a corner is named.
 
 ## DA2 and DA3 (block benches)
@@ -27,7 +27,7 @@ Figures are from schematic netlists at tt unless a corner is named.
 ## Channel integration (signoff runs on the schematic netlists)
 
 8. **Sensitivity 12.9 mV/fC at tt, above the 10.8 target.** The first channel pulse run
-   (`build/lead/pulse_tt`, local) gave 12.87 mV/fC: the preamp gave 3.1 mV/fC with Cf = 0.36 pF because
+   (a local run at tt) gave 12.87 mV/fC: the preamp gave 3.1 mV/fC with Cf = 0.36 pF because
    its follower has a gain of 0.89, and the shaping peak factor came out near 0.35. Cf was raised to
    0.43 pF and Rf lowered to 419 kohm (Rf*Cf still 180 ns), which gave 11.0 mV/fC and a lower Zin.
 9. **The trim search took one clock per bit and ended 4 LSB off.** The adc_bridge on CLK had two

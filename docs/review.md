@@ -10,7 +10,7 @@ signoff/medrik.toml` unless another run is named. Block-bench runs (`benches/blo
 
 | Finding | Fix in the design | Test or run | Result |
 |---|---|---|---|
-| R1 DA2 input pair without headroom | Preamp output one VGS above its input (follower drives Rf, Cf) | operating point of the channel (pulse bench netlist) at ss_cold 3.0 V and ff_cold 3.6 V, local run `build/lead/r1` | ss_cold: PA 1.59 V, DA2 source legs 0.65 V, DA2 tails 0.34 V and DA3 tails 0.39 V above Vdsat. ff_cold: PA 1.27 V, DA2 source legs 0.47 V, DA2 tails 0.13 V above Vdsat, short of 0.15 V (open); the channel still works there |
+| R1 DA2 input pair without headroom | Preamp output one VGS above its input (follower drives Rf, Cf) | operating point of the channel (pulse bench netlist) at ss_cold 3.0 V and ff_cold 3.6 V, a local operating-point run | ss_cold: PA 1.59 V, DA2 source legs 0.65 V, DA2 tails 0.34 V and DA3 tails 0.39 V above Vdsat. ff_cold: PA 1.27 V, DA2 source legs 0.47 V, DA2 tails 0.13 V above Vdsat, short of 0.15 V (open); the channel still works there |
 | R2 power-up takes tens of microseconds | Self-timed clamp on IN, conducting only while the follower output stands a threshold above IN | startup bench, IN, INB, PA-PD, each CM and the VDDA current | settle_us 3.5-4.6 us at the four corners (limit 10) |
 | R3 CAL shorts the driven threshold pins | Series switches from THP/THN open in CAL, matched switches clamp both threshold gates to VCM | channel bench holds 110 mV on the pins through calibration | works = 1 at the four corners; DA4 block bench: 0.6 nV of the 110 mV left with CAL high |
 | R4 the SAR truncates | CAL-gated half-LSB unit in trimdac (-0.5 LSB while calibrating) | calib bench at every corner and 10 seeds; logic bench with n +- 0.45 LSB | calib: see the table of results in README.md; the logic bench is not built (pending) |
