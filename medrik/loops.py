@@ -23,7 +23,7 @@ from pathlib import Path
 
 import numpy as np
 
-from medrik import measure
+from medrik import measure, run
 from medrik.measure import MeasureError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -114,7 +114,7 @@ def run_ngspice(folder, deck, name):
     with log.open("w") as out:
         done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
     text = log.read_text()
-    if done.returncode != 0 or re.search(r"(?m)^\s*(Error|ERROR)\b|simulation\(s\) aborted", text):
+    if done.returncode != 0 or run.ERROR.search(text):
         raise MeasureError(f"ngspice failed on {name}; see {log}")
     return text
 
