@@ -3,8 +3,7 @@
 * ----------------------------------------------------------------------------
 .include bias.sp
 .include preamp.sp
-.include da2.sp
-.include da3.sp
+.include core.sp
 .include da4.sp
 .include trimdac.sp
 .include disc.sp
@@ -20,8 +19,7 @@ xpa      IN  pa ibpa VDDA VSS  preamp
 xpd      INB pd ibpd VDDA VSS  preamp
 
 * pole-zero stage and shaper
-xda2     pa  pd  d2p d2n ib2 vcm VDDA VSS            da2
-xda3     d2p d2n cala d3p d3n ib3 vcm VDDA VSS       da3
+xcore    pa  pd  cala d3p d3n ib2 ib3 vcm VDDA VSS   core
 
 * pre-discriminator gain with trim
 xda4     d3p d3n THP THN cala calb d4p d4n ib4 vcm VDDA VSS  da4
@@ -42,8 +40,6 @@ xlscal   CAL cala calb VDDA VDDD VSS  lvlup
 * wire loads between blocks, estimate
 Cw_pa    pa    VSS  40f
 Cw_pd    pd    VSS  40f
-Cw_d2p   d2p   VSS  25f
-Cw_d2n   d2n   VSS  25f
 Cw_d3p   d3p   VSS  25f
 Cw_d3n   d3n   VSS  25f
 Cw_d4p   d4p   VSS  30f

@@ -2,8 +2,7 @@ da2 bench: pole-zero stage gain, zero, pole and cancellation
 * ----------------------------------------------------------------------------
 * benches/blocks/da2_tb.sp   DA2 gain and pole-zero cancellation
 * ----------------------------------------------------------------------------
-.include ../../cells/da2.sp
-.include ../../cells/da3.sp
+.include ../../cells/core.sp
 
 .param charge = 80
 .param sens   = {0.85*2.78e-3}

@@ -2,7 +2,7 @@ da3 bench: shaper response and calibration short
 * ----------------------------------------------------------------------------
 * benches/blocks/da3_tb.sp   DA3 shaping, CAL short, DC levels
 * ----------------------------------------------------------------------------
-.include ../../cells/da3.sp
+.include ../../cells/core.sp
 
 .param calibrate = 0
 .param step      = 0.48

@@ -2,8 +2,7 @@ shaper margins: DA2 and DA3 operating points at the input extremes
 * ----------------------------------------------------------------------------
 * benches/blocks/shaper_margins.sp   DC levels and saturation margins
 * ----------------------------------------------------------------------------
-.include ../../cells/da2.sp
-.include ../../cells/da3.sp
+.include ../../cells/core.sp
 
 .param level = 1.6
 

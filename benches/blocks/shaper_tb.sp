@@ -2,8 +2,7 @@ shaper bench: DA2 into DA3 with a preamp-like step
 * ----------------------------------------------------------------------------
 * benches/blocks/shaper_tb.sp   DA2 and DA3 gain, shape, linearity
 * ----------------------------------------------------------------------------
-.include ../../cells/da2.sp
-.include ../../cells/da3.sp
+.include ../../cells/core.sp
 
 .param charge = 80
 .param sens   = {0.85*2.78e-3}

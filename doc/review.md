@@ -19,7 +19,7 @@ signoff/medrik.toml` unless another run is named. Block-bench runs (`benches/blo
 | R7 sensitivity spread against the window | Gains are rppd ratios, time constants rppd x cmim | pulse bench at the four corners | 9.29 (ss_hot) to 12.12 (ff_cold) mV/fC; ratio 1.30 (budget 1.44) |
 | R8 no fixed sign | Signs fixed end to end; signed leading peak; COMP within 22 ns | `medrik.measure.leading_peak` fails on a larger negative lobe; `test_inverted_chain_fails_with_a_clear_error`; channel bench | the test passes; COMP rises 9.3 ns after the 30 fC injection at tt |
 | R9 calibration decided by noise | CAL closes a switch across DA3's inputs | noise bench, second .noise at DA4 out with CAL | cal_noise_fc 0.028-0.063 fC (estimate from .noise); see R14 |
-| R10 14 ns peaking fails ff_cold, recovery depends on tau2 | 16 ns planned (14.9 ns at tt after the recovery attempt), tau2 = 100 ns | pulse and recovery benches at the four corners | peaking 12.7-17.4 ns; recovery 2.1-3.0% against 2% (pending, docs/failures.md) |
+| R10 14 ns peaking fails ff_cold, recovery depends on tau2 | 16 ns planned (14.9 ns at tt after the recovery attempt), tau2 = 100 ns | pulse and recovery benches at the four corners | peaking 12.7-17.4 ns; recovery 2.1-3.0% against 2% (pending, doc/failures.md) |
 | R11 dummy input has no DC path | 10 Mohm from TB across the coupling capacitor to INB (see R15) | every bench's operating point | every operating point converges |
 | R12 supply current of one supply | idd_ma is VDDA plus VDDD from a transient | supply bench | 4.23 mA at tt (limit 7); the trim logic draws nothing in d_cosim, so VDDD carries only the comparator's output stage and the level shifters |
 | R13 preamp series noise under-budgeted | en budget 0.8 nV/rtHz | noise bench at ss_hot | the preamp reaches 1.25-1.3 nV/rtHz; ENC 0.96-1.60 fC against 1.2 (pending) |
