@@ -27,24 +27,24 @@ Vinj     INJ   0  pwl(0 0 1 0)
 .save v(thp) v(thn) v(comp) v(rstn) v(done) v(xdut.d3p) v(xdut.d3n) i(vqsense) v(inj)
 
 .control
-* schedule: power-up, trip in reset, release, trip after DONE, 30 fC pulse
-* A power-up transient replaces the operating point, which did not converge for
-* every mismatch sample, and which d_cosim does not survive ahead of a transient.
+* schedule
+* The trip in reset is taken while RSTN is held for its 10 us after the
+* supplies are valid (end of the ramp at 1 us); release at exactly 11 us.
 let ramp_pre  = 0.3
 let ramp_post = 0.025
-let tpre      = 4.5u
-let tpreup    = 6.0u
-let tpredn    = 7.5u
-let tprezero  = 7.6u
-let trel      = 7.7u
-let trel1     = 7.701u
-let tpost     = 10.4u
-let tpostup   = 11.4u
-let tpostdn   = 12.4u
-let tpostzero = 12.5u
-let tpulse    = 12.7u
-let tpulse1   = 12.702u
-let tend      = 13.1u
+let tpre      = 5.5u
+let tpreup    = 7.5u
+let tpredn    = 9.5u
+let tprezero  = 9.6u
+let trel      = 11.0u
+let trel1     = 11.001u
+let tpost     = 13.6u
+let tpostup   = 14.4u
+let tpostdn   = 15.2u
+let tpostzero = 15.3u
+let tpulse    = 15.4u
+let tpulse1   = 15.402u
+let tend      = 15.75u
 let lo_pre    = -ramp_pre/4
 let hi_pre    = ramp_pre/4
 let lo_post   = -ramp_post/4
@@ -53,7 +53,10 @@ alter @vthp[pwl] = [ 0 0 $&tpre $&lo_pre $&tpreup $&hi_pre $&tpredn $&lo_pre $&t
 alter @vthn[pwl] = [ 0 0 $&tpre $&hi_pre $&tpreup $&lo_pre $&tpredn $&hi_pre $&tprezero 0 $&tpost $&hi_post $&tpostup $&lo_post $&tpostdn $&hi_post $&tpostzero 0 ]
 alter @vrstctl[pwl] = [ 0 0 $&trel 0 $&trel1 1 ]
 alter @vinj[pwl] = [ 0 0 $&tpulse 0 $&tpulse1 -0.6 ]
-tran 0.2n $&tend 0 2n uic
+
+* largest step that still resolves the clock's edges and the pulse's peak
+let tmax = 10n
+tran 0.2n $&tend 0 $&tmax uic
 
 let threshold = v(thp) - v(thn)
 let comp = v(comp)
@@ -68,10 +71,12 @@ wrdata calib.txt threshold comp rstn done shaper current inj
 echo pre_up = $&tpre > calib_times.txt
 echo pre_down = $&tpreup >> calib_times.txt
 echo pre_end = $&tpredn >> calib_times.txt
+echo release = $&trel >> calib_times.txt
 echo post_up = $&tpost >> calib_times.txt
 echo post_down = $&tpostup >> calib_times.txt
 echo post_end = $&tpostdn >> calib_times.txt
 echo pulse = $&tpulse >> calib_times.txt
 echo end = $&tend >> calib_times.txt
+rusage time
 .endc
 .end

@@ -26,13 +26,14 @@ Vinj     INJ   0  pwl(0 0 1 0)
 .save v(comp) v(done) v(rstn) v(inj)
 
 .control
-let trel   = 2.5u
-let trel1  = 2.501u
-let tbig   = 5.5u
-let tbig1  = 5.502u
-let tsmall = 7.0u
-let tsmall1 = 7.002u
-let tend   = 8.0u
+* RSTN is released exactly 10 us after the supplies are valid (end of the ramp)
+let trel   = 11.0u
+let trel1  = 11.001u
+let tbig   = 14.0u
+let tbig1  = 14.002u
+let tsmall = 15.5u
+let tsmall1 = 15.502u
+let tend   = 16.5u
 alter @vrstctl[pwl] = [ 0 0 $&trel 0 $&trel1 1 ]
 alter @vinj[pwl] = [ 0 0 $&tbig 0 $&tbig1 -0.6 $&tsmall -0.6 $&tsmall1 -0.66 ]
 tran 0.2n $&tend 0 5n uic
@@ -44,8 +45,10 @@ let inj = v(inj)
 set wr_vecnames
 set wr_singlescale
 wrdata channel.txt comp done rstn inj
-echo big = $&tbig > channel_times.txt
+echo release = $&trel > channel_times.txt
+echo big = $&tbig >> channel_times.txt
 echo small = $&tsmall >> channel_times.txt
 echo end = $&tend >> channel_times.txt
+rusage time
 .endc
 .end

@@ -52,5 +52,6 @@ while run < 4
   wrdata $file shaper current inj
   let run = run + 1
 end
+rusage time
 .endc
 .end

@@ -1,6 +1,6 @@
 Medrik start-up bench: supply ramp to every operating point
 * ----------------------------------------------------------------------------
-* benches/startup.sp   settling of inputs, preamp outputs, CMs, current
+* benches/startup.sp   settling of inputs, outputs, CMs, DAC, current
 * ----------------------------------------------------------------------------
 .include tube.inc
 .include ../cells/channel.sp
@@ -25,7 +25,7 @@ Vcal     CAL   0  0
 Vinj     INJ   0  0
 
 .options method=gear reltol=1e-4 itl1=400
-.save v(in) v(inb) v(xdut.pa) v(xdut.pd) v(xdut.d2p) v(xdut.d2n) v(xdut.d3p) v(xdut.d3n) v(xdut.d4p) v(xdut.d4n) i(vdda)
+.save v(xdut.ibdac) v(in) v(inb) v(xdut.pa) v(xdut.pd) v(xdut.xcore.d2p) v(xdut.xcore.d2n) v(xdut.d3p) v(xdut.d3n) v(xdut.d4p) v(xdut.d4n) i(vdda)
 
 .control
 let tramp = 0
@@ -35,14 +35,17 @@ tran 1n $&tend 0 10n uic
 let in = v(in)
 let inb = v(inb)
 let papd = v(xdut.pa) - v(xdut.pd)
-let cm2 = (v(xdut.d2p) + v(xdut.d2n))/2
+let cm2 = (v(xdut.xcore.d2p) + v(xdut.xcore.d2n))/2
 let cm3 = (v(xdut.d3p) + v(xdut.d3n))/2
 let cm4 = (v(xdut.d4p) + v(xdut.d4n))/2
 let idda = -i(vdda)
+* the DAC's unit current, by its mirror's gate
+let dacgate = v(xdut.ibdac)
 set wr_vecnames
 set wr_singlescale
-wrdata startup.txt in inb papd cm2 cm3 cm4 idda
+wrdata startup.txt in inb papd cm2 cm3 cm4 dacgate idda
 echo ramp = $&tramp > startup_times.txt
 echo end = $&tend >> startup_times.txt
+rusage time
 .endc
 .end

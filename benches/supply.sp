@@ -22,10 +22,11 @@ Vinj     INJ   0  0
 .save i(vdda) i(vddd) v(done) v(rstn)
 
 .control
-let trel   = 2.0u
-let trel1  = 2.001u
-let tquiet = 4.7u
-let tend   = 5.8u
+* RSTN is released exactly 10 us after the supplies are valid (end of the ramp)
+let trel   = 11.0u
+let trel1  = 11.001u
+let tquiet = 13.7u
+let tend   = 14.8u
 alter @vrstctl[pwl] = [ 0 0 $&trel 0 $&trel1 1 ]
 tran 0.2n $&tend 0 5n uic
 
@@ -36,6 +37,8 @@ let rstn = v(rstn)
 set wr_vecnames
 set wr_singlescale
 wrdata supply.txt idda iddd done rstn
-echo quiet = $&tquiet > supply_times.txt
+echo release = $&trel > supply_times.txt
+echo quiet = $&tquiet >> supply_times.txt
+rusage time
 .endc
 .end

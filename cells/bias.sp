@@ -9,7 +9,8 @@ Xinput_diode  IBIAS  IBIAS  VSS  VSS  sg13_hv_nmos  w=8u  l=2u  ng=1  ad=2.72p  
 * NMOS sinks from the input diode
 Xreference_sink  pgate     IBIAS  VSS  VSS  sg13_hv_nmos  w=8u  l=2u  ng=1  ad=2.72p  as=2.72p  pd=16.68u  ps=16.68u
 Xcascode_sink    pcascode  IBIAS  VSS  VSS  sg13_hv_nmos  w=4u  l=2u  ng=1  ad=1.36p  as=1.36p  pd=8.68u  ps=8.68u
-Xtail            tail      IBIAS  VSS  VSS  sg13_hv_nmos  w=4u  l=2u  ng=1  ad=1.36p  as=1.36p  pd=8.68u  ps=8.68u
+* The DAC loop's pair runs on 2.5 uA, for a crossing near 6 MHz.
+Xtail            tail      IBIAS  VSS  VSS  sg13_hv_nmos  w=1u  l=2u  ng=1  ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
 
 * PMOS reference, 20 uA, and cascode gate 0.4 V of rppd above a diode
 Xreference_diode   pgate  pgate  VDDA  VDDA  sg13_hv_pmos  w=16u  l=1u  ng=2  ad=3.04p  as=5.44p  pd=16.76u  ps=33.36u
@@ -45,7 +46,11 @@ Xsense_pair     amplifier_mirror  dac_sense  tail  VSS  sg13_hv_nmos  w=4u  l=1u
 Xreference_pair dac_gate          VCM        tail  VSS  sg13_hv_nmos  w=4u  l=1u  ng=1  ad=1.36p  as=1.36p  pd=8.68u  ps=8.68u
 Xmirror_diode   amplifier_mirror  amplifier_mirror  VDDA  VDDA  sg13_hv_pmos  w=4u  l=1u  ng=1  ad=1.36p  as=1.36p  pd=8.68u  ps=8.68u
 Xmirror_output  dac_gate          amplifier_mirror  VDDA  VDDA  sg13_hv_pmos  w=4u  l=1u  ng=1  ad=1.36p  as=1.36p  pd=8.68u  ps=8.68u
-Xdac_compensation  dac_gate  VDDA  cap_cmim  w=26u  l=26u
+* Miller capacitor across the feed, 5 kohm (about 1/gm of the feed) against its
+* right-half-plane zero. With 1 pF from DAC_GATE to VDDA the loop had two slow
+* high-impedance poles and 28 deg of margin at 23 MHz (loops bench, tt).
+Xdac_compensation  dac_gate  dac_zero  cap_cmim  w=26u  l=26u
+Xdac_zero          dac_zero  dac_sense  VSS  rppd  w=1u  l=19u  b=0
 Xdac_feed       dac_middle  dac_gate  VDDA        VDDA  sg13_hv_pmos  w=8u  l=1u    ng=1  ad=2.72p  as=2.72p  pd=16.68u  ps=16.68u
 Xdac_feed_cascode  dac_sense  pcascode  dac_middle  VDDA  sg13_hv_pmos  w=8u  l=0.5u  ng=1  ad=2.72p  as=2.72p  pd=16.68u  ps=16.68u
 Xdac_resistor   dac_sense  VSS  VSS  rppd  w=1u  l=640u  b=0

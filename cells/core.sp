@@ -92,8 +92,9 @@ xtailp   tailp    control  VSS    VSS  sg13_hv_nmos  w=320u  l=1u    ng=16  ad=6
 xtailn   tailn    control  VSS    VSS  sg13_hv_nmos  w=320u  l=1u    ng=16  ad=60.8p  as=66.8p  pd=326.1u  ps=366.7u
 
 * common-mode loop, dominant pole at the tail gates
+* 1.5 pF: the cascodes' pole left 47 deg of margin with 0.6 pF (loops bench, tt).
 xcm      OUTP  OUTN  VCM  control  IB  VDDA  VSS  cmfb
-xccomp   control  VSS  cap_cmim  w=20u  l=20u
+xccomp   control  VSS  cap_cmim  w=32u  l=32u
 .ends da3
 
 * ============================================================================

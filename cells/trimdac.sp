@@ -10,15 +10,16 @@
 
 .subckt trimdac T5 T4 T3 T2 T1 T0 TB5 TB4 TB3 TB2 TB1 TB0 CAL OUTP OUTN IB VDDA VSS
 
-* bias input, 8 units in diode: Iunit = IB / 8 = 1.25 uA
-XD0      IB    IB    VSS   VSS   sg13_hv_nmos w=2u l=10u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XD1      IB    IB    VSS   VSS   sg13_hv_nmos w=2u l=10u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XD2      IB    IB    VSS   VSS   sg13_hv_nmos w=2u l=10u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XD3      IB    IB    VSS   VSS   sg13_hv_nmos w=2u l=10u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XD4      IB    IB    VSS   VSS   sg13_hv_nmos w=2u l=10u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XD5      IB    IB    VSS   VSS   sg13_hv_nmos w=2u l=10u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XD6      IB    IB    VSS   VSS   sg13_hv_nmos w=2u l=10u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XD7      IB    IB    VSS   VSS   sg13_hv_nmos w=2u l=10u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+* bias input, 8 units in diode, each 3.5% wider: Iunit = IB / 8.28 = 1.21 uA
+* The wider diodes set the LSB near 0.255 fC at tt (0.264 fC with equal units, trim bench at tt).
+XD0      IB    IB    VSS   VSS   sg13_hv_nmos w=2.07u l=10u ng=1 ad=0.7p as=0.7p pd=4.82u ps=4.82u
+XD1      IB    IB    VSS   VSS   sg13_hv_nmos w=2.07u l=10u ng=1 ad=0.7p as=0.7p pd=4.82u ps=4.82u
+XD2      IB    IB    VSS   VSS   sg13_hv_nmos w=2.07u l=10u ng=1 ad=0.7p as=0.7p pd=4.82u ps=4.82u
+XD3      IB    IB    VSS   VSS   sg13_hv_nmos w=2.07u l=10u ng=1 ad=0.7p as=0.7p pd=4.82u ps=4.82u
+XD4      IB    IB    VSS   VSS   sg13_hv_nmos w=2.07u l=10u ng=1 ad=0.7p as=0.7p pd=4.82u ps=4.82u
+XD5      IB    IB    VSS   VSS   sg13_hv_nmos w=2.07u l=10u ng=1 ad=0.7p as=0.7p pd=4.82u ps=4.82u
+XD6      IB    IB    VSS   VSS   sg13_hv_nmos w=2.07u l=10u ng=1 ad=0.7p as=0.7p pd=4.82u ps=4.82u
+XD7      IB    IB    VSS   VSS   sg13_hv_nmos w=2.07u l=10u ng=1 ad=0.7p as=0.7p pd=4.82u ps=4.82u
 
 * steering switches, T to OUTN, TB to OUTP
 XSN5     OUTN  T5    G5    VSS   sg13_hv_nmos w=4u  l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u

@@ -3,91 +3,83 @@
 # ----------------------------------------------------------------------------
 """Loop gain of every feedback loop of the channel, one ngspice run a loop.
 
-Runs as a signoff command bench: $SIGNOFF_HEADER and $SIGNOFF_NETLIST give the
-corner and the cells. For each loop, a copy of its cell has the listed gates
-moved to a break node, held at the operating point by a 1 MH inductor from
-the original net (through a 0 V source, so the return has a name inside the cell) and driven through 1 F from one AC source, so the DC point
-does not move. The return ratio is T = -v(return) / v(drive), the mean over
-the opened nets; the phase margin is 180 deg plus the phase of T where |T|
-falls through 1. The intact channel's operating point is solved first and set
-as .nodeset in each opened copy, whose own operating point does not always
-converge from scratch with the 1 F and 1 MH elements in it.
+Runs as a signoff command bench on the quiescent channel (benches/rest.sp):
+$SIGNOFF_HEADER and $SIGNOFF_NETLIST give the corner and the cells. Each
+loop is opened at the gates of the devices that its selectors name by their
+nets (so a drawn cell's extraction serves as well as its schematic; the core
+is flattened first). The opened gates move to a break node, held at the
+operating point by a 1 MH inductor from the original net (through a 0 V
+source, so the return has a name inside the cell) and driven through 1 F
+from one AC source, so the DC point does not move. The return ratio is
+T = -v(return) / v(drive), the mean over the opened nets; the phase margin is
+180 deg plus the phase of T where |T| falls through 1. The intact channel's
+operating point is solved first and set as .nodeset in each opened copy,
+whose own operating point does not always converge from scratch with the 1 F
+and 1 MH elements in it.
 
     python3 -m medrik.loops [FOLDER]
 """
-import os
-import re
-import subprocess
 import sys
-from pathlib import Path
 
 import numpy as np
 
-from medrik import measure, run
+from medrik import deck, measure, netlist
 from medrik.measure import MeasureError
 
-ROOT = Path(__file__).resolve().parent.parent
+# cells whose hierarchy is flattened before a loop is opened in them
+FLATTENED = ("core",)
 
-# loop: (subcircuit opened, its gates as (instance, pin number from 1), path of the probed copy, figure)
+# loop: cell opened, its instance in the channel, gates to open as terminal nets, figure
 LOOPS = [
-    ("preamp_active", "preamp", [("xfollower", 2)], "xpa", "pm_preamp_deg"),
-    ("preamp_dummy", "preamp", [("xfollower", 2)], "xpd", "pm_preamp_deg"),
-    ("cmfb_da2", "da2", [("xsensep", 2), ("xsensen", 2)], "xda2", "pm_cmfb_deg"),
-    ("cmfb_da3", "da3", [("xsensep", 2), ("xsensen", 2)], "xda3", "pm_cmfb_deg"),
-    ("cmfb_da4", "da4", [("xmc1", 2), ("xmc3", 2)], "xda4", "pm_cmfb_deg"),
+    ("preamp_active", "preamp", "xpa", [{"gate": "out", "source": "feedback"}], "pm_preamp_deg"),
+    ("preamp_dummy", "preamp", "xpd", [{"gate": "out", "source": "feedback"}], "pm_preamp_deg"),
+    ("booster_active", "preamp", "xpa", [{"gate": "drain", "drain": "ncascode"}], "pm_preamp_deg"),
+    ("booster_dummy", "preamp", "xpd", [{"gate": "drain", "drain": "ncascode"}], "pm_preamp_deg"),
+    ("cmfb_da2", "core", "xcore", [{"gate": "d2p", "drain": "xda2_xcm_sense"},
+                                   {"gate": "d2n", "drain": "xda2_xcm_sense"}], "pm_cmfb_deg"),
+    ("cmfb_da3", "core", "xcore", [{"gate": "outp", "drain": "xda3_xcm_sense"},
+                                   {"gate": "outn", "drain": "xda3_xcm_sense"}], "pm_cmfb_deg"),
+    ("cmfb_da4", "da4", "xda4", [{"gate": "outp", "drain": "cmx"}, {"gate": "outn", "drain": "cmx"}], "pm_cmfb_deg"),
+    ("dac_current", "bias", "xbias", [{"gate": "dac_sense", "drain": "amplifier_mirror"}], "pm_dac_deg"),
 ]
 
 
-def subcircuit_span(lines, cell):
-    start = next((n for n, line in enumerate(lines) if re.match(rf"(?i)\.subckt\s+{cell}\s", line)), None)
-    if start is None:
+def flattened(text):
+    """The cells' netlist with the cells of FLATTENED expanded to one level."""
+    cells = netlist.subcircuits(text)
+    for cell in FLATTENED:
+        if cell in cells:
+            text = netlist.rewrite(text, cell, netlist.flatten(cells, cell))
+    return text
+
+
+def opened(text, cell, selectors):
+    """The netlist with the gates that selectors name moved onto break nodes. Returns (text, original nets)."""
+    cells = netlist.subcircuits(text)
+    if cell not in cells:
         raise MeasureError(f"the netlist has no subcircuit {cell}")
-    end = next((n for n in range(start, len(lines)) if re.match(r"(?i)\.ends\b", lines[n])), None)
-    if end is None:
-        raise MeasureError(f"subcircuit {cell} has no .ends")
-    return start, end
-
-
-def join_continuations(text):
-    return re.sub(r"\n\+", " ", text).split("\n")
-
-
-def opened(netlist, cell, gates):
-    """The netlist with the given gates of cell moved onto break nodes. Returns (text, original nets)."""
-    lines = join_continuations(netlist)
-    start, end = subcircuit_span(lines, cell)
+    lines = list(cells[cell].lines)
+    devices = netlist.transistors(lines)
     nets = []
-    for instance, pin in gates:
-        for n in range(start + 1, end):
-            words = lines[n].split()
-            if words and words[0].lower() == instance.lower():
-                if len(words) <= pin:
-                    raise MeasureError(f"{cell}.{instance} has no pin {pin}")
-                nets.append(words[pin])
-                words[pin] = f"loopbreak{len(nets)}"
+    for selector in selectors:
+        chosen = netlist.select(devices, **selector)
+        if not chosen:
+            raise MeasureError(f"subcircuit {cell} has no MOS with {selector}")
+        gate = chosen[0].gate
+        if gate not in nets:
+            nets.append(gate)
+        names = {device.name.lower() for device in chosen}
+        for n, line in enumerate(lines):
+            words = line.split()
+            if words[0].lower() in names:
+                words[2] = f"loopbreak{nets.index(gate) + 1}"
                 lines[n] = " ".join(words)
-                break
-        else:
-            raise MeasureError(f"subcircuit {cell} has no instance {instance}")
-    added = ["Vloopdrive loopdrive 0 dc 0 ac 1"]
     for index, net in enumerate(nets, start=1):
-        added += [f"Vloopreturn{index} {net} loopreturn{index} 0",
+        lines += [f"Vloopreturn{index} {net} loopreturn{index} 0",
                   f"Lloopbreak{index} loopreturn{index} loopbreak{index} 1meg",
                   f"Cloopbreak{index} loopbreak{index} loopdrive 1"]
-    lines[end:end] = added
-    return "\n".join(lines), nets
-
-
-def channel_without_includes():
-    text = (ROOT / "cells" / "channel.sp").read_text()
-    return "\n".join(line for line in text.split("\n") if not re.match(r"(?i)\s*\.include\b", line))
-
-
-def bench_body():
-    text = (ROOT / "benches" / "loops.sp").read_text().split("\n", 1)[1]
-    text = text.replace(".include tube.inc", f".include {ROOT / 'benches' / 'tube.inc'}")
-    text = text.replace(".include ../cells/channel.sp", channel_without_includes())
-    return re.sub(r"(?im)^\.end\s*$", "", text)
+    lines.append("Vloopdrive loopdrive 0 dc 0 ac 1")
+    return netlist.rewrite(text, cell, lines), nets
 
 
 def phase_margin(frequency, magnitude, phase):
@@ -109,31 +101,12 @@ def phase_margin(frequency, magnitude, phase):
     return 180 + crossing, unity
 
 
-def run_ngspice(folder, deck, name):
-    log = folder / f"{name}.log"
-    with log.open("w") as out:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
-    text = log.read_text()
-    if done.returncode != 0 or run.ERROR.search(text):
-        raise MeasureError(f"ngspice failed on {name}; see {log}")
-    return text
-
-
-def intact_point(folder, header, netlist):
+def intact_point(folder, header, text):
     """Node voltages of the intact channel at rest, as .nodeset lines."""
-    deck = folder / "loop_intact.sp"
-    deck.write_text("\n".join([
-        "* intact channel at rest",
-        f".include {header}",
-        netlist,
-        bench_body(),
-        ".control",
-        "op",
-        "print all > loop_intact_point.txt",
-        ".endc",
-        ".end",
-    ]) + "\n")
-    run_ngspice(folder, deck, "loop_intact")
+    path = folder / "loop_intact.sp"
+    path.write_text(deck.compose("intact channel at rest", header, text, deck.bench_body("rest"),
+                                 ["op", "print all > loop_intact_point.txt"]))
+    deck.run_ngspice(folder, path, "loop_intact")
     lines = []
     for line in (folder / "loop_intact_point.txt").read_text().splitlines():
         name, equals, value = line.partition("=")
@@ -146,17 +119,11 @@ def intact_point(folder, header, netlist):
     return "\n".join(lines)
 
 
-def run_loop(folder, header, netlist, point, name, cell, gates, instance):
-    text, nets = opened(netlist, cell, gates)
+def run_loop(folder, header, text, point, name, cell, instance, selectors):
+    text, nets = opened(text, cell, selectors)
     returns = " + ".join(f"v(xdut.{instance}.loopreturn{index})" for index in range(1, len(nets) + 1))
-    deck = folder / f"loop_{name}.sp"
-    deck.write_text("\n".join([
-        f"* loop {name}",
-        f".include {header}",
-        text,
-        bench_body(),
-        point,
-        ".control",
+    path = folder / f"loop_{name}.sp"
+    path.write_text(deck.compose(f"loop {name}", header, text, deck.bench_body("rest") + "\n" + point, [
         "op",
         "ac dec 40 1k 20g",
         f"let loop = -({returns}) / {len(nets)} / v(xdut.{instance}.loopdrive)",
@@ -164,31 +131,24 @@ def run_loop(folder, header, netlist, point, name, cell, gates, instance):
         "let phase = cph(loop)",
         "set wr_vecnames",
         "set wr_singlescale",
-        f"wrdata loop_{name}.txt magnitude phase",
-        ".endc",
-        ".end",
-    ]) + "\n")
-    run_ngspice(folder, deck, f"loop_{name}")
+        f"wrdata loop_{name}.txt magnitude phase"]))
+    deck.run_ngspice(folder, path, f"loop_{name}")
     table = measure.read_table(folder / f"loop_{name}.txt", ["frequency", "magnitude", "phase"])
     return phase_margin(table["frequency"], table["magnitude"], table["phase"])
 
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    folder = Path(argv[0] if argv else os.environ.get("SIGNOFF_DIR", ""))
-    header = os.environ.get("SIGNOFF_HEADER")
-    cells = os.environ.get("SIGNOFF_NETLIST")
-    if not str(folder) or not folder.is_dir() or not header or not cells:
-        sys.exit("medrik.loops: run as a signoff command bench (SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST)")
-    netlist = Path(cells).read_text()
+    folder, header, cells = deck.environment("medrik.loops", argv)
     try:
-        point = intact_point(folder, header, netlist)
+        text = flattened(cells)
+        point = intact_point(folder, header, text)
     except MeasureError as error:
         sys.exit(f"medrik.loops: {error}")
     failed = False
-    for name, cell, gates, instance, figure in LOOPS:
+    for name, cell, instance, selectors, figure in LOOPS:
         try:
-            margin, unity = run_loop(folder, header, netlist, point, name, cell, gates, instance)
+            margin, unity = run_loop(folder, header, text, point, name, cell, instance, selectors)
         except MeasureError as error:
             print(f"* loop {name}: {error}", file=sys.stderr)
             failed = True

@@ -20,6 +20,7 @@ from medrik.measure import MeasureError
 
 CLOCK_PERIOD = 100e-9
 LOGIC_LEVEL_FRACTION = 0.5
+RELEASE_TOLERANCE = 20e-9     # s between RSTN's scheduled release and its edge at the pin
 
 
 def figure(name, value, unit=""):
@@ -114,6 +115,16 @@ def logic_edges(t, v, high, start, stop, rising=True):
     return [time for time, edge in measure.crossings(t, v, level, start, stop) if edge == rising]
 
 
+def reset_release(t, rstn, vddd, times):
+    """Time of RSTN's one rising edge, which must fall at the deck's scheduled release."""
+    release = logic_edges(t, rstn, vddd, t[0], t[-1])
+    if len(release) != 1:
+        raise MeasureError(f"RSTN rises {len(release)} times")
+    if abs(release[0] - times["release"]) > RELEASE_TOLERANCE:
+        raise MeasureError(f"RSTN rises at {release[0] * 1e6:.4g} us, not at its scheduled {times['release'] * 1e6:.4g} us")
+    return release[0]
+
+
 def calib(folder):
     """Offset before trim, residual after it, and the calibration's length."""
     table = measure.read_table(folder / "calib.txt", ["time", "threshold", "comp", "rstn", "done", "shaper", "current", "inj"])
@@ -130,15 +141,14 @@ def calib(folder):
                                    (times["pre_up"], times["pre_down"]), (times["pre_down"], times["pre_end"]))
     post, _, _ = measure.trip_point(t, table["threshold"], table["comp"], LOGIC_LEVEL_FRACTION * vddd,
                                     (times["post_up"], times["post_down"]), (times["post_down"], times["post_end"]))
-    release = logic_edges(t, table["rstn"], vddd, t[0], times["post_up"])
+    release = reset_release(t, table["rstn"], vddd, times)
     done = logic_edges(t, table["done"], vddd, t[0], times["post_up"])
-    if len(release) != 1:
-        raise MeasureError(f"RSTN rises {len(release)} times before the residual trip")
     if len(done) != 1:
         raise MeasureError(f"DONE rises {len(done)} times before the residual trip (calibration did not finish)")
     figure("offset_pre_fc", pre / sensitivity, "fC, threshold trip in reset over sensitivity")
-    figure("residual_fc", abs(post) / sensitivity, "fC, threshold trip after DONE over sensitivity")
-    figure("cal_cycles", (done[0] - release[0]) / CLOCK_PERIOD, "cycles of 100 ns")
+    figure("residual_fc", abs(post) / sensitivity, "fC, magnitude of the threshold trip after DONE over sensitivity")
+    figure("residual_signed_fc", post / sensitivity, "fC, threshold trip after DONE over sensitivity, signed")
+    figure("cal_cycles", (done[0] - release) / CLOCK_PERIOD, "cycles of 100 ns")
     print(f"* trips {pre * 1e3:.3f} mV before, {post * 1e3:.3f} mV after; sensitivity {sensitivity * 1e3:.3f} mV/fC")
 
 
@@ -151,6 +161,7 @@ def channel(folder):
     vddd = float(table["rstn"][-1])
     if vddd <= 0:
         raise MeasureError("RSTN is low at the end of the run")
+    reset_release(t, table["rstn"], vddd, times)
     done = logic_edges(t, table["done"], vddd, t[0], times["big"])
     big = measure.edge_midpoint(t, table["inj"], times["big"] - 10e-9, times["big"] + 20e-9)
     small = measure.edge_midpoint(t, table["inj"], times["small"] - 10e-9, times["small"] + 20e-9)
@@ -183,7 +194,9 @@ def supply(folder):
     table = measure.read_table(folder / "supply.txt", ["time", "idda", "iddd", "done", "rstn"])
     times = read_scalars(folder / "supply_times.txt")
     t = table["time"]
-    done = logic_edges(t, table["done"], float(table["rstn"][-1]), t[0], times["quiet"])
+    vddd = float(table["rstn"][-1])
+    reset_release(t, table["rstn"], vddd, times)
+    done = logic_edges(t, table["done"], vddd, t[0], times["quiet"])
     if len(done) != 1:
         raise MeasureError("calibration did not finish before the quiet window")
     window = (times["quiet"], times["quiet"] + 1e-6)
@@ -212,7 +225,8 @@ def startup(folder):
     times = read_scalars(folder / "startup_times.txt")
     t = table["time"]
     end_window = (times["end"] - 0.5e-6, times["end"])
-    bands = {"in": 2e-3, "inb": 2e-3, "papd": 2e-3, "cm2": 10e-3, "cm3": 10e-3, "cm4": 10e-3}
+    # the DAC's gate within 1 mV holds its unit current within about 2%
+    bands = {"in": 2e-3, "inb": 2e-3, "papd": 2e-3, "cm2": 10e-3, "cm3": 10e-3, "cm4": 10e-3, "dacgate": 1e-3}
     worst = 0.0
     for name, band in bands.items():
         if name not in table:

@@ -4,7 +4,7 @@
 import numpy as np
 import pytest
 
-from medrik import loops
+from medrik import loops, netlist
 from medrik.measure import MeasureError
 
 
@@ -43,21 +43,37 @@ NETLIST = """.subckt amp IN OUT VDD VSS
 xa OUT IN VSS VSS sg13_hv_nmos w=1u l=1u
 xb OUT OUT VDD VDD sg13_hv_pmos w=1u
 + l=1u
+xc MID OUT VSS VSS sg13_hv_nmos w=1u l=1u
 .ends amp
+.subckt pair A B VDD VSS
+x1 A B VDD VSS amp
+x2 B A VDD VSS amp
+.ends pair
 """
 
 
-def test_opened_moves_only_the_named_gate():
-    text, nets = loops.opened(NETLIST, "amp", [("xb", 2)])
-    assert nets == ["OUT"]
+def test_opened_moves_only_the_selected_gate():
+    text, nets = loops.opened(NETLIST, "amp", [{"gate": "out", "drain": "out"}])
+    assert nets == ["out"]
     assert "xb OUT loopbreak1 VDD VDD sg13_hv_pmos w=1u l=1u" in text
     assert "xa OUT IN VSS VSS" in text
-    assert "Vloopreturn1 OUT loopreturn1 0" in text
+    assert "xc MID OUT VSS VSS" in text
+    assert "Vloopreturn1 out loopreturn1 0" in text
     assert text.index("Cloopbreak1") < text.index(".ends amp")
 
 
-def test_opened_names_a_missing_instance():
-    with pytest.raises(MeasureError, match="no instance xc"):
-        loops.opened(NETLIST, "amp", [("xc", 2)])
+def test_opened_names_a_missing_device():
+    with pytest.raises(MeasureError, match="no MOS"):
+        loops.opened(NETLIST, "amp", [{"gate": "in", "drain": "mid"}])
     with pytest.raises(MeasureError, match="no subcircuit"):
-        loops.opened(NETLIST, "other", [("xa", 2)])
+        loops.opened(NETLIST, "other", [{"gate": "in"}])
+
+
+def test_flattened_names_inner_nets_by_instance():
+    cells = netlist.subcircuits(NETLIST)
+    lines = netlist.flatten(cells, "pair")
+    assert "x1_xa B A VSS VSS sg13_hv_nmos w=1u l=1u" in lines
+    assert "x2_xc x2_MID A VSS VSS sg13_hv_nmos w=1u l=1u" in lines
+    devices = netlist.transistors(lines)
+    assert [device.name for device in netlist.select(devices, drain="x1_mid")] == ["x1_xc"]
+    assert [device.name for device in netlist.select(devices, gate="a", drain="x2_mid")] == ["x2_xc"]

@@ -1,9 +1,10 @@
-Medrik loops bench: quiescent channel for loop-gain runs
+Medrik channel at rest: loop gains and saturation margins
 * ----------------------------------------------------------------------------
-* benches/loops.sp   channel at rest, one loop broken per run
+* benches/rest.sp   quiescent channel, mid trim code
 * ----------------------------------------------------------------------------
-* medrik/loops.py runs this netlist once for each loop, with the loop's cell
-* opened at a gate by a large inductor and driven through a large capacitor.
+* medrik/loops.py runs this circuit once for each loop, with the loop opened
+* at a gate by a large inductor and driven through a large capacitor;
+* medrik/margins.py reads its operating point.
 .include tube.inc
 .include ../cells/channel.sp
 

@@ -1,0 +1,52 @@
+Medrik trim bench: DAC step and range, CAL shift, hysteresis
+* ----------------------------------------------------------------------------
+* benches/trim.sp   channel with the trim word, CAL and IHYS from sources
+* ----------------------------------------------------------------------------
+* medrik/trim.py sets the sources for one transient: held states against the
+* code, CAL and a DC input current, then threshold ramps through the trips.
+.include tube.inc
+.include ../cells/channel.sp
+
+* supplies
+Vdda     VDDA  0  {vdd}
+Vddd     VDDD  0  {vddd}
+
+* threshold: VDDA/2 +- half the differential value on each side, through 1 kohm
+Vthmid   thmid 0  {vdd/2}
+Vthp     THPS  thmid  pwl(0 0 1 0)
+Vthn     THNS  thmid  pwl(0 0 1 0)
+Rthp     THPS  THP  1k
+Rthn     THNS  THN  1k
+
+* trim word and CAL at VDDD through 1 kohm, as from the logic
+Vt5      T5S   0  pwl(0 0 1 0)
+Vt4      T4S   0  pwl(0 0 1 0)
+Vt3      T3S   0  pwl(0 0 1 0)
+Vt2      T2S   0  pwl(0 0 1 0)
+Vt1      T1S   0  pwl(0 0 1 0)
+Vt0      T0S   0  pwl(0 0 1 0)
+Vcals    CALS  0  pwl(0 0 1 0)
+Rt5      T5S   T5   1k
+Rt4      T4S   T4   1k
+Rt3      T3S   T3   1k
+Rt2      T2S   T2   1k
+Rt1      T1S   T1   1k
+Rt0      T0S   T0   1k
+Rcal     CALS  CAL  1k
+
+* hysteresis current into the IHYS pin
+Iihys    VDDA  IHYS pwl(0 0 1 0)
+
+* DC input current standing in for the preamps' and DA2's mismatch
+* It moves PA through Rf and so sets a DC difference at DA3's inputs, which the
+* CAL short removes.
+Ileak    IN    0  pwl(0 0 1 0)
+
+* 30 fC for the sensitivity
+Vinj     INJ   0  pwl(0 0 1 0)
+
+* Trapezoidal integration: with gear, the comparator's snap at a slow ramp's trip
+* with 2 uA of hysteresis stopped the run on a time step too small at tt; gear
+* with a 2 ns step gave the same trips to 1 uV.
+.options method=trap reltol=1e-4 itl1=400
+.end
