@@ -7,7 +7,7 @@ RTL     := rtl/sar_trim.sv rtl/sar_cosim.sv
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all rtl sim test pytest signoff clean
+.PHONY: all rtl sim test pytest signoff crossings clean
 
 all: rtl
 
@@ -29,6 +29,11 @@ build/rtl/sar_cosim.inc: build/rtl/sar_cosim.vvp Makefile
 sim: rtl
 	signoff sim signoff/medrik.toml pulse --corner tt
 	signoff sim signoff/medrik.toml channel --corner tt
+
+# the crossings of process, supply, temperature and passives, outside CI
+CROSSINGS := ss_cold_typ,ff_hot_low,ff_hot_wcs,ss_cold_bcs,sf_typ,fs_typ
+crossings: rtl
+	signoff sim benches/crossings.toml pulse margins loops trim --corner $(CROSSINGS) --out build/crossings
 
 # what CI runs
 test: rtl pytest signoff
