@@ -31,16 +31,16 @@ FLATTENED = ("core",)
 
 # loop: cell opened, its instance in the channel, gates to open as terminal nets, figure
 LOOPS = [
-    ("preamp_active", "preamp", "xpa", [{"gate": "out", "source": "feedback"}], "pm_preamp_deg"),
-    ("preamp_dummy", "preamp", "xpd", [{"gate": "out", "source": "feedback"}], "pm_preamp_deg"),
-    ("booster_active", "preamp", "xpa", [{"gate": "drain", "drain": "ncascode"}], "pm_preamp_deg"),
-    ("booster_dummy", "preamp", "xpd", [{"gate": "drain", "drain": "ncascode"}], "pm_preamp_deg"),
-    ("cmfb_da2", "core", "xcore", [{"gate": "d2p", "drain": "xda2_xcm_sense"},
-                                   {"gate": "d2n", "drain": "xda2_xcm_sense"}], "pm_cmfb_deg"),
-    ("cmfb_da3", "core", "xcore", [{"gate": "outp", "drain": "xda3_xcm_sense"},
-                                   {"gate": "outn", "drain": "xda3_xcm_sense"}], "pm_cmfb_deg"),
-    ("cmfb_da4", "da4", "xda4", [{"gate": "outp", "drain": "cmx"}, {"gate": "outn", "drain": "cmx"}], "pm_cmfb_deg"),
-    ("dac_current", "bias", "xbias", [{"gate": "dac_sense", "drain": "amplifier_mirror"}], "pm_dac_deg"),
+    ("preamp_active", "preamp", "xpa", [{"gate": "out", "channel": "feedback"}], "pm_preamp_deg"),
+    ("preamp_dummy", "preamp", "xpd", [{"gate": "out", "channel": "feedback"}], "pm_preamp_deg"),
+    ("booster_active", "preamp", "xpa", [{"gate": "drain", "channel": "ncascode"}], "pm_preamp_deg"),
+    ("booster_dummy", "preamp", "xpd", [{"gate": "drain", "channel": "ncascode"}], "pm_preamp_deg"),
+    ("cmfb_da2", "core", "xcore", [{"gate": "d2p", "channel": "xda2_xcm_sense"},
+                                   {"gate": "d2n", "channel": "xda2_xcm_sense"}], "pm_cmfb_deg"),
+    ("cmfb_da3", "core", "xcore", [{"gate": "outp", "channel": "xda3_xcm_sense"},
+                                   {"gate": "outn", "channel": "xda3_xcm_sense"}], "pm_cmfb_deg"),
+    ("cmfb_da4", "da4", "xda4", [{"gate": "outp", "channel": "cmx"}, {"gate": "outn", "channel": "cmx"}], "pm_cmfb_deg"),
+    ("dac_current", "bias", "xbias", [{"gate": "dac_sense", "channel": "amplifier_mirror"}], "pm_dac_deg"),
 ]
 
 

@@ -8,7 +8,7 @@ In the core (DA2, DA3 and their common-mode loops) and in DA4, every MOS
 but the signal pairs and the CAL switches is a bias device: tails, cascodes,
 common-mode sense and mirror devices. Each must sit in saturation with
 Vds - Vdsat >= 0.15 V, except the triode sense devices of the core's
-common-mode loops (drain on a sense or reference net), which must stay in
+common-mode loops (between a sense or reference net and VSS), which must stay in
 triode with Vdsat - Vds >= 0.15 V. The devices are found by their nets, so
 the core may be its schematic or its extraction.
 
@@ -26,18 +26,25 @@ STAGES = [
     ("da4", "xda4", {"inp", "inn", "thpg", "thng"}, {"outp", "outn"}),
 ]
 SWITCH_GATES = {"cal", "calb"}
-TRIODE_DRAIN = re.compile(r"(^|_)(sense|reference)$")
+SENSE_NET = re.compile(r"(^|_)(sense|reference)$")
 
 
 def bias_devices(lines, inputs, outputs):
-    """(device, triode) of every MOS among lines that is neither a signal device nor a switch."""
+    """(device, triode) of every MOS among lines that is neither a signal device nor a switch.
+
+    Drain and source are taken in either order, as an extraction may name
+    them. The triode devices are the common-mode sense devices: between a
+    sense or reference net and VSS.
+    """
     chosen = []
     for device in netlist.transistors(lines):
+        ends = {device.drain, device.source}
         if device.gate in SWITCH_GATES:
             continue
-        if device.gate in inputs and device.drain in outputs:
+        if device.gate in inputs and ends & outputs:
             continue
-        chosen.append((device, bool(TRIODE_DRAIN.search(device.drain))))
+        triode = "vss" in ends and any(SENSE_NET.search(end) for end in ends)
+        chosen.append((device, triode))
     return chosen
 
 

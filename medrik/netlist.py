@@ -160,6 +160,17 @@ def transistors(lines):
 
 
 def select(devices, **nets):
-    """The devices whose named terminals (drain, gate, source, bulk) are on the given nets."""
+    """The devices whose named terminals are on the given nets.
+
+    Terminals are drain, gate, source and bulk, and `channel`, which matches
+    either end of the channel: an extraction names a symmetric device's drain
+    and source in either order.
+    """
     wanted = {terminal: net.lower() for terminal, net in nets.items()}
-    return [device for device in devices if all(getattr(device, terminal) == net for terminal, net in wanted.items())]
+
+    def matches(device, terminal, net):
+        if terminal == "channel":
+            return net in (device.drain, device.source)
+        return getattr(device, terminal) == net
+
+    return [device for device in devices if all(matches(device, terminal, net) for terminal, net in wanted.items())]

@@ -56,6 +56,33 @@ Figures are from schematic netlists at tt unless a corner is named.
 15. **Pre-trim trip outside the bench's ramp.** One ff_cold seed's offset lay beyond the +-60 mV ramp
     of the calib bench, so its post script failed. The ramp spans +-150 mV now.
 
+## Core, trim and loops (second step; `signoff sim` runs of single benches, schematic)
+
+16. **DA3's cascoded tails had 0.085 V above Vdsat at ss_cold.** The first cascode version kept the
+    tails at l = 4 um (Vdsat 0.195 V) under a cascode whose gate is the stage's bias diode; the tail's
+    Vds came out at 0.28 V (DA3 DC deck, ss_cold, 60 mV at the inputs). With the output resistance now
+    set by the cascode, the tails went to l = 1 um (Vdsat 0.127 V): margin 0.156 V (margins bench,
+    ss_cold), and the CAL short moves DA3's offset by 0.37 mV for 60 mV instead of 2.1 mV.
+17. **DA3's common-mode loop at 47 deg.** The cascodes add a pole at the tail nodes; with the old
+    0.6 pF on the tail gates the loop crossed at 13.8 MHz with 47.1 deg (loops bench, tt). The
+    capacitor went to 1.5 pF: 58 deg.
+18. **The bias block's DAC-current loop at 15 deg.** Opened for the first time (loops bench, tt): the
+    sense amplifier's output and DAC_SENSE are both high-impedance nodes, and the feed's gain into
+    Rdac (about 30) put the crossing at 37 MHz, beyond the pole at DAC_SENSE. A 4x smaller tail gave
+    28 deg; source degeneration of the feed took its headroom under the shared cascode bias (loop
+    gain 0.02). The fix is a Miller capacitor from DAC_GATE to DAC_SENSE with 5 kohm against the
+    right-half-plane zero, and the pair on 2.5 uA: 73 deg at 3.5 MHz.
+19. **Trim LSB 0.264 fC at tt.** Above the window of 0.25 fC +-5% (trim bench, tt). The DAC's
+    diode units were made 3.5% wider than its output units: 0.253 fC.
+20. **Trim bench: operating points against the code failed.** Operating points at codes other than
+    the reset code and with CAL high fell back on ngspice's transient start, and with a larger gmin
+    one of them failed outright (trim bench, tt). The bench now takes every state from one transient,
+    held and sampled, and centres its ramps on the nominal step instead of on operating points.
+21. **Trim bench: time step too small at the hysteresis trip.** With 2 uA of hysteresis the
+    comparator's snap on a slow ramp stopped gear integration at tt (5 ns and 1 ns steps differ only
+    in run time; 2 ns passed). The bench integrates with the trapezoidal rule, which gave the same
+    trips as gear at 2 ns to 1 uV in half the time.
+
 ## Rows still missed
 
 ### Recovery after the ion tail (limit 2% of peak)
