@@ -6,10 +6,11 @@
     KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/core.py \
         [-rd netlist=cells/core.sp] [-rd output=build/layout/core.gds]
 
-Every size and connection is read from the schematic at run time. Devices are
-placed in rows (matched groups first), rows are stacked with a routing channel
-between each two, and a channel router joins the pins: M2 stubs, one M3 track
-per net and channel, M4 trunks between channels.
+Every size and connection is read from the schematic at run time. Devices of a
+kind form sections (matched groups first), sections stand side by side in
+lines, a routing channel runs between each two lines, and a channel router joins
+the pins: Metal2 stubs, one Metal3 track per net and channel, Metal4 trunks
+between channels.
 """
 import math
 import os
@@ -39,19 +40,20 @@ GRID = 0.005
 WIRE = 0.40          # M2-M4 wires, as wide as the via landings so that no notch forms
 PAD = 0.40           # via landing, above the 0.144 um2 minimum area
 VIA = 0.19
-PITCH = 0.80         # tracks and trunks
-MOS_GAP = 1.20       # active to active inside a row
+PITCH = 0.70         # tracks and trunks
+MOS_GAP = 1.20       # active to active inside a section
+SECTION_GAP = 3.00   # between sections of a line
 GROUP_GAP = 2.40     # between matched groups
 RES_GAP = 0.60       # SalBlock to SalBlock
 CAP_GAP = 2.40       # Metal5 plate to plate
-RES_UNIT_MAX = 24.0  # longest resistor segment, sets the row height
-CAP_UNIT_MAX = 1400.0  # largest MIM unit in um2
+RES_UNIT_MAX = 24.0  # longest resistor segment, sets the section height
+CAP_UNIT_MAX = 700.0 # largest MIM unit in um2
 RING = 1.0           # guard ring width
 RING_MARGIN = 2.0
 PORT_REACH = 2.0     # port stubs beyond the ring
-MATCHED_CAPS = ("xc2", "xc3")   # split into the common-centroid array
-
-INPUTS_LEFT = True
+JOINT = "_joint"     # nets between the series units of one resistor
+SHIELD = "shield"    # reach of a grounded track between two signal levels
+SIGNAL_LEVELS = {}   # net: 0 for the core's input, one more for each stage passed
 
 
 class LayoutError(Exception):
@@ -108,25 +110,25 @@ class Pin:
         self.net, self.x, self.y, self.side = net, snap(x), snap(y), side
 
 
-class Row:
-    """Devices of one row, drawn in a cell of their own with pins facing a side."""
+class Section:
+    """Devices of one kind, drawn in a cell of their own with pins facing a side.
+
+    Sections stand side by side in lines; flip turns a section upside down.
+    """
 
     def __init__(self, name, layout):
         self.name = name
-        self.cell = layout.create_cell(f"row_{name}")
+        self.cell = layout.create_cell(f"section_{name}")
         self.canvas = Canvas(layout, self.cell)
         self.pins = []
         self.m4 = []          # Metal4 obstacles for trunks
-        self.taps = []        # substrate strips (y1, y2) that run to the ring
         self.height = 0.0
         self.flip = False
+        self.x0 = 0.0
         self.y0 = 0.0
 
     def pin(self, net, x, y, side):
         self.pins.append(Pin(net, x, y, side))
-
-    def place_at(self, y0):
-        self.y0 = y0
 
     def to_global(self, y):
         return snap(self.y0 + (self.height - y if self.flip else y))
@@ -134,9 +136,42 @@ class Row:
     def global_side(self, side):
         return {"up": "down", "down": "up"}[side] if self.flip else side
 
-    def bounds(self):
+    def local_bounds(self):
         box = self.cell.bbox()
         return box.left / 1000, box.right / 1000
+
+    def bounds(self):
+        left, right = self.local_bounds()
+        return snap(self.x0 + left), snap(self.x0 + right)
+
+
+class Line:
+    """Sections side by side between two routing channels."""
+
+    def __init__(self, sections):
+        self.sections = sections
+        self.height = max(section.height for section in sections)
+        self.y0 = 0.0
+        widths = [section.local_bounds() for section in sections]
+        total = sum(right - left for left, right in widths) + SECTION_GAP * (len(sections) - 1)
+        x = -total / 2
+        for section, (left, right) in zip(sections, widths):
+            section.x0 = snap(x - left)
+            x += right - left + SECTION_GAP
+
+    def place_at(self, y0):
+        self.y0 = y0
+        for section in self.sections:
+            section.y0 = snap(y0 + (self.height - section.height) / 2)
+
+    def pins(self):
+        """Pins in the core's frame: (net, x, y, side)."""
+        return [Pin(pin.net, section.x0 + pin.x, section.to_global(pin.y), section.global_side(pin.side))
+                for section in self.sections for pin in section.pins]
+
+    def bounds(self):
+        ranges = [section.bounds() for section in self.sections]
+        return min(r[0] for r in ranges), max(r[1] for r in ranges)
 
 
 # ============================================================================
@@ -220,19 +255,19 @@ def centroid_order(pair, parts):
 
 
 # ============================================================================
-# transistor rows
+# transistor sections
 # ============================================================================
-TAP_LOW, TAP_HIGH = 0.50, 1.30     # substrate or well strip in the row frame
-ACTIVE_BOTTOM = 2.90               # lowest active edge in the row frame
+TAP_LOW, TAP_HIGH = 0.50, 1.30     # substrate or well strip in the section frame
+ACTIVE_BOTTOM = 2.90               # lowest active edge in the section frame
 
 
-def mos_row(name, layout, kit, slots, vss, well_net=None):
+def mos_section(name, layout, kit, slots, vss, well_net=None):
     """slots: list of (device, terminals, width, fingers) or None for a group gap.
 
-    Row frame: source and drain pins face down, gate pins face up.
+    Section frame: source and drain pins face down, gate pins face up.
     """
-    row = Row(name, layout)
-    canvas = row.canvas
+    section = Section(name, layout)
+    canvas = section.canvas
     pmos = well_net is not None
     placed, x = [], 0.0
     for slot in slots:
@@ -278,7 +313,7 @@ def mos_row(name, layout, kit, slots, vss, well_net=None):
         x_gate = snap(min(max(center, bar_left + 0.15), bar_right - 0.15))
         canvas.square("via1", x_gate, top + 0.45, VIA)
         canvas.square("m2", x_gate, top + 0.45, PAD)
-        row.pin(terminals["g"], x_gate, top + 0.45, "up")
+        section.pin(terminals["g"], x_gate, top + 0.45, "up")
 
         # source: strips down to a Metal1 bar below the active
         sources = [ux + (s[0] + s[2]) / 2 for s in strips[0::2]]
@@ -288,7 +323,7 @@ def mos_row(name, layout, kit, slots, vss, well_net=None):
                    max(sources[-1] + 0.08, x_source + PAD / 2), base - 0.30)
         canvas.square("via1", x_source, base - 0.45, VIA)
         canvas.square("m2", x_source, base - 0.45, PAD)
-        row.pin(terminals["s"], x_source, base - 0.45, "down")
+        section.pin(terminals["s"], x_source, base - 0.45, "down")
 
         # drain: vias on the strips to a Metal2 bar across the active
         drains = [snap(ux + (s[0] + s[2]) / 2) for s in strips[1::2]]
@@ -298,37 +333,39 @@ def mos_row(name, layout, kit, slots, vss, well_net=None):
             canvas.square("via1", drain, middle, VIA)
         canvas.box("m2", min(drains + [x_drain]) - PAD / 2, middle - PAD / 2,
                    max(drains + [x_drain]) + PAD / 2, middle + PAD / 2)
-        row.pin(terminals["d"], x_drain, middle, "down")
+        section.pin(terminals["d"], x_drain, middle, "down")
 
         if pmos and terminals["b"] != well_net:
             raise LayoutError(f"{device.name}: bulk {terminals['b']} differs from the well's {well_net}")
         if not pmos and terminals["b"] != vss:
             raise LayoutError(f"{device.name}: NMOS bulk {terminals['b']} is not the substrate {vss}")
 
-    left, right = row.bounds()
+    left, right = section.local_bounds()
     high = ACTIVE_BOTTOM + tallest
     canvas.box("thickox", left - 0.50, ACTIVE_BOTTOM - 0.90, right + 0.50, high + 0.90)
-    row.height = snap(high + 1.40)
+    tie_left, tie_right = left - 0.40, right + 0.40
+    canvas.box("activ", tie_left, TAP_LOW, tie_right, TAP_HIGH)
+    strip(canvas, tie_left, tie_right, TAP_LOW, TAP_HIGH)
     if pmos:
-        # n-well over the row with its tie strip
+        # n-well over the section, its tie strip n+ because no pSD covers it
         canvas.box("nwell", left - 1.20, TAP_LOW - 0.70, right + 1.20, high + 1.40)
-        tap_left, tap_right = left - 0.40, right + 0.40
-        canvas.box("activ", tap_left, TAP_LOW, tap_right, TAP_HIGH)
-        strip(canvas, tap_left, tap_right, TAP_LOW, TAP_HIGH)
-        middle = snap((TAP_LOW + TAP_HIGH) / 2)
-        taken = [pin.x for pin in row.pins if pin.side == "down"]
-        free = [snap(tap_left + 0.6 + 0.4 * k) for k in range(int((tap_right - tap_left - 1.2) / 0.4) + 1)]
-        free = [x for x in free if all(abs(x - other) >= PITCH for other in taken)]
-        if not free:
-            raise LayoutError(f"row {name}: no room for the well tie's pin")
-        for x_tap in sorted({free[0], free[len(free) // 2], free[-1]}):
-            canvas.square("via1", x_tap, middle, VIA)
-            canvas.square("m2", x_tap, middle, PAD)
-            row.pin(well_net, x_tap, middle, "down")
-        row.height = snap(high + 2.20)
+        section.height = snap(high + 2.20)
     else:
-        row.taps.append((TAP_LOW, TAP_HIGH))
-    return row
+        canvas.box("psd", tie_left - 0.20, TAP_LOW - 0.20, tie_right + 0.20, TAP_HIGH + 0.20)
+        section.height = snap(high + 1.40)
+
+    # tie pins between the stubs that cross the strip
+    middle = snap((TAP_LOW + TAP_HIGH) / 2)
+    taken = [pin.x for pin in section.pins if pin.side == "down"]
+    free = [snap(tie_left + 0.6 + 0.4 * k) for k in range(int((tie_right - tie_left - 1.2) / 0.4) + 1)]
+    free = [x for x in free if all(abs(x - other) >= PITCH for other in taken)]
+    if not free:
+        raise LayoutError(f"section {name}: no room for the tie strip's pin")
+    for x_tie in sorted({free[0], free[len(free) // 2], free[-1]}):
+        canvas.square("via1", x_tie, middle, VIA)
+        canvas.square("m2", x_tie, middle, PAD)
+        section.pin(well_net if pmos else vss, x_tie, middle, "down")
+    return section
 
 
 def strip(canvas, x1, x2, y1, y2):
@@ -342,19 +379,20 @@ def strip(canvas, x1, x2, y1, y2):
 
 
 # ============================================================================
-# resistor rows
+# resistor sections
 # ============================================================================
-def resistor_row(name, layout, kit, groups, vss):
-    """groups: list of lists of (device or None, terminals) units, left to right.
+def resistor_section(name, layout, kit, groups):
+    """groups: lists of (w, l, bottom net, top net) units, left to right.
 
-    Units are rppd bars standing upright; a None device is a dummy on vss.
-    Row frame: bottom heads face down, top heads face up.
+    Units are rppd bars standing upright. Joints between the units of one
+    resistor are Metal1 straps over the heads, nested where they span others.
+    Section frame: bottom heads face down, top heads face up.
     """
-    row = Row(name, layout)
-    canvas = row.canvas
+    section = Section(name, layout)
+    canvas = section.canvas
     flat = [unit for group in groups for unit in group]
     x, placed = 0.0, []
-    for index, (width, length, bottom, top) in enumerate(flat):
+    for width, length, bottom, top in flat:
         pcell = kit.cell("rppd", w=text_value(width), l=text_value(length), b="0")
         body = kit.boxes(pcell, "psd")
         left = min(box[0] for box in body)
@@ -362,24 +400,58 @@ def resistor_row(name, layout, kit, groups, vss):
         placed.append((snap(x - left), pcell, width, bottom, top))
         x += right - left + RES_GAP
     shift = snap(-(x - RES_GAP) / 2)
-    base = 1.40
+
+    # joints: nets met by exactly two heads on one side
+    heads = {}
+    for index, (offset, pcell, width, bottom, top) in enumerate(placed):
+        boxes = sorted(kit.boxes(pcell, "m1"), key=lambda box: box[1])
+        center = snap(offset + shift + width / 2)
+        heads[(index, "down")] = (bottom, center, snap((boxes[0][1] + boxes[0][3]) / 2))
+        heads[(index, "up")] = (top, center, snap((boxes[-1][1] + boxes[-1][3]) / 2))
+    straps = {"up": [], "down": []}
+    for side in straps:
+        nets = {}
+        for (index, where), (net, center, y) in heads.items():
+            if where == side and JOINT in net:
+                nets.setdefault(net, []).append((center, y, index))
+        for net, ends in nets.items():
+            if len(ends) == 2 and ends[0][1] == ends[1][1]:
+                straps[side].append([net, min(e[0] for e in ends), max(e[0] for e in ends), ends[0][1], 0])
+        # nested spans stack outward; crossing spans fall back to the channel
+        for strap in sorted(straps[side], key=lambda s: s[2] - s[1]):
+            inner = [o for o in straps[side] if o is not strap and strap[1] < o[1] and o[2] < strap[2]]
+            crossing = [o for o in straps[side] if o is not strap and o[4] >= 0
+                        and (o[1] < strap[1] < o[2] < strap[2] or strap[1] < o[1] < strap[2] < o[2])]
+            strap[4] = -1 if crossing else 1 + max([o[4] for o in inner], default=0)
+        straps[side] = [strap for strap in straps[side] if strap[4] > 0]
+    levels = {side: max([strap[4] for strap in straps[side]], default=0) for side in straps}
+    base = snap(1.40 + 0.60 * levels["down"])
+    strapped = {(strap[0], side) for side in straps for strap in straps[side]}
+
     highest = 0.0
-    for offset, pcell, width, bottom, top in placed:
-        ux = offset + shift
-        canvas.place(pcell, ux, base)
-        heads = sorted(kit.boxes(pcell, "m1"), key=lambda box: box[1])
-        center = snap(ux + width / 2)
-        for head, net, side in ((heads[0], bottom, "down"), (heads[-1], top, "up")):
-            y = snap(base + (head[1] + head[3]) / 2)
+    for index, (offset, pcell, width, bottom, top) in enumerate(placed):
+        canvas.place(pcell, offset + shift, base)
+        for side in ("down", "up"):
+            net, center, y = heads[(index, side)]
+            y = snap(base + y)
+            if (net, side) in strapped:
+                continue
             canvas.square("via1", center, y, VIA)
             canvas.square("m2", center, y, PAD)
-            row.pin(net, center, y, side)
-        highest = max(highest, base + heads[-1][3])
-    row.height = snap(highest + 1.0)
-    return row
+            section.pin(net, center, y, side)
+        highest = max(highest, base + heads[(index, "up")][2] + 0.15)
+    for side, sign in (("down", -1), ("up", 1)):
+        for net, left, right, y, level in straps[side]:
+            y_head = base + y
+            y_strap = snap(y_head + sign * 0.60 * level)
+            canvas.box("m1", left - 0.15, y_strap - 0.15, right + 0.15, y_strap + 0.15)
+            for x in (left, right):
+                canvas.box("m1", x - 0.15, y_head, x + 0.15, y_strap)
+    section.height = snap(highest + 0.60 * levels["up"] + 1.0)
+    return section
 
 
-def resistor_units(device, parts, first_side="bottom"):
+def resistor_units(device, parts):
     """Series units of one resistor: (w, l, bottom net, top net) each.
 
     The ends of the resistor sit on bottom heads when parts is even.
@@ -391,7 +463,7 @@ def resistor_units(device, parts, first_side="bottom"):
     if abs(unit * parts - length) > 0.001 * length:
         raise LayoutError(f"{device.name}: l={length} um does not split into {parts} units on the 5 nm grid")
     plus, minus = device.terminals["plus"], device.terminals["minus"]
-    joints = [f"{device.name.replace('.', '_')}_joint{index}" for index in range(parts - 1)]
+    joints = [f"{device.name.replace('.', '_')}{JOINT}{index}" for index in range(parts - 1)]
     nodes = [plus] + joints + [minus]
     units = []
     for index in range(parts):
@@ -403,16 +475,16 @@ def resistor_units(device, parts, first_side="bottom"):
 
 
 # ============================================================================
-# capacitor rows
+# capacitor sections
 # ============================================================================
-def capacitor_row(name, layout, kit, units):
+def capacitor_section(name, layout, kit, units):
     """units: (side, top-plate net, bottom-plate net, cell width) for each MIM, left to right.
 
-    Row frame: both plates reach pins that face down.
+    Section frame: both plates reach pins that face down.
     """
-    row = Row(name, layout)
-    canvas = row.canvas
-    base = 6.0
+    section = Section(name, layout)
+    canvas = section.canvas
+    base = 3.4
     x = -(sum(unit[3] + 1.2 for unit in units) + CAP_GAP * (len(units) - 1)) / 2
     highest = 0.0
     for side, top_net, bottom_net, cell in units:
@@ -424,26 +496,26 @@ def capacitor_row(name, layout, kit, units):
 
         # bottom plate: Metal5 tab down to a via stack
         x_bottom = snap(ux + side * 0.3)
-        canvas.box("m5", x_bottom - 0.5, base - 3.6, x_bottom + 0.5, base - 0.6)
-        y_bottom = snap(base - 3.2)
+        y_bottom = snap(base - 1.6)
+        canvas.box("m5", x_bottom - 0.5, y_bottom - 0.5, x_bottom + 0.5, base - 0.6)
         for level in (4, 3, 2):
             canvas.via(level, x_bottom, y_bottom)
-        row.pin(bottom_net, x_bottom, y_bottom, "down")
-        row.m4.append((x_bottom - PAD / 2, y_bottom - PAD / 2, x_bottom + PAD / 2, y_bottom + PAD / 2))
+        section.pin(bottom_net, x_bottom, y_bottom, "down")
+        section.m4.append((x_bottom - PAD / 2, y_bottom - PAD / 2, x_bottom + PAD / 2, y_bottom + PAD / 2))
 
-        # top plate: TopMetal1 strap to a TopVia1 on a Metal5 island, then a via stack
+        # top plate: TopMetal1 strap to a TopVia1 on a Metal5 island, then a via stack beside it
         x_top = snap(ux + side * 0.7)
-        canvas.box("tm1", x_top - 1.0, base - 4.8, x_top + 1.0, base + min(2.0, side / 2))
-        canvas.box("m5", x_top - 0.4, base - 5.3, x_top + 0.4, base - 3.6)
-        canvas.square("topvia1", x_top, base - 4.0, 0.42)
-        y_top = snap(base - 4.9)
+        y_top = snap(base - 2.5)
+        canvas.box("tm1", x_top - 0.85, base - 2.25, x_top + 0.85, base + min(2.0, side / 2))
+        canvas.box("m5", x_top - 0.4, y_top - 0.4, x_top + 0.4, base - 0.95)
+        canvas.square("topvia1", x_top, base - 1.5, 0.42)
         for level in (4, 3, 2):
             canvas.via(level, x_top, y_top)
-        row.pin(top_net, x_top, y_top, "down")
-        row.m4.append((x_top - PAD / 2, y_top - PAD / 2, x_top + PAD / 2, y_top + PAD / 2))
+        section.pin(top_net, x_top, y_top, "down")
+        section.m4.append((x_top - PAD / 2, y_top - PAD / 2, x_top + PAD / 2, y_top + PAD / 2))
         x += cell + CAP_GAP
-    row.height = snap(highest + 1.2)
-    return row
+    section.height = snap(highest + 1.2)
+    return section
 
 
 def cap_split(device, count=None):
@@ -457,7 +529,7 @@ def cap_split(device, count=None):
     return round(side, 2), count
 
 
-def centroid_array(caps, columns_max=3):
+def centroid_array(caps, columns_max=6):
     """Common-centroid grid of matched MIM units: list of rows of (device, side).
 
     Units of each capacitor sit in pairs mirrored through the array's centre;
@@ -465,7 +537,7 @@ def centroid_array(caps, columns_max=3):
     """
     needs = sorted(((count, device, side) for device, side, count in caps), key=lambda item: (item[0], item[1].name))
     total = sum(count for count, _, _ in needs)
-    rows = 1 if total <= columns_max else 2
+    rows = 1 if total <= columns_max else 2 if total <= 4 * columns_max else 4
     columns = math.ceil(total / rows)
     if rows * columns != total:
         raise LayoutError(f"{total} matched MIM units do not fill a {rows} x {columns} common-centroid array")
@@ -499,87 +571,69 @@ class Track:
         self.y = 0.0
 
 
-def route(canvas, rows, ports, vss, ring_x):
-    """Channels between the rows, one track per net and side; trunks on Metal4.
+def route(canvas, lines, ports, vss, ring_x):
+    """Channels between the lines, one track per net and side; trunks on Metal4.
 
-    ring_x: x of the guard ring's left and right Metal2 columns, for the substrate net.
-    Returns the tracks for labelling.
+    ring_x: the guard ring's left Metal2 column, its right one, then the cell's
+    left and right edges where the ports end.
     """
-    for row in rows:
+    # pins and channel heights depend on x only, so lines are placed after
+    count = len(lines) + 1
+    local = [line.pins() for line in lines]
+    for line, pins in zip(lines, local):
         for side in ("up", "down"):
-            xs = sorted(pin.x for pin in row.pins if pin.side == side)
+            xs = sorted(pin.x for pin in pins if pin.side == side)
             for a, b in zip(xs, xs[1:]):
                 if b - a < PITCH - 0.001:
-                    raise LayoutError(f"row {row.name}: pins at {a} and {b} um are closer than the {PITCH} um pitch")
-    count = len(rows) + 1
-    below = [[] for _ in range(count)]     # pins reaching channel i from the row under it
-    above = [[] for _ in range(count)]     # from the row over it
-    for index, row in enumerate(rows):
-        for pin in row.pins:
-            side = row.global_side(pin.side)
-            if side == "up":
-                below[index + 1].append(pin)
-            else:
-                above[index].append(pin)
-
-    channels = []
-    for index in range(count):
-        low_nets = {pin.net for pin in below[index]}
-        high_nets = {pin.net for pin in above[index]}
-        shared = sorted(low_nets & high_nets)
-        # a net shared by both rows takes one middle track if the stubs allow it
-        order = vertical_order(shared, below[index], above[index])
-        lower = sorted(low_nets - set(order), key=lambda net: mean_x(below[index], net))
-        upper = sorted(high_nets - set(order), key=lambda net: mean_x(above[index], net))
-        tracks = ([(net, "low") for net in lower] + [(net, "both") for net in order]
-                  + [(net, "high") for net in upper])
-        channels.append(tracks)
-
-    # heights: channel, row, channel, row ...
+                    names = "+".join(section.name for section in line.sections)
+                    raise LayoutError(f"line {names}: pins at {a} and {b} um are closer than the {PITCH} um pitch")
+    channels = channel_plan(local)
+    # heights: channel, line, channel, line ...
     y = 0.0
-    track_of = {}
-    all_tracks = []
+    track_of, all_tracks, shields = {}, [], []
     for index in range(count):
-        tracks = channels[index]
-        height = max(2.0, PITCH * (len(tracks) + 1))
-        for position, (net, reach) in enumerate(tracks):
-            track = Track(net, index)
+        placed = []
+        for position, (net, reach) in enumerate(channels[index]):
+            track = Track(net if reach != SHIELD else vss, index)
             track.y = snap(y + PITCH * (position + 1))
-            track.reach = reach
-            track_of[(index, net, reach)] = track
-            all_tracks.append(track)
-        y += height
-        if index < len(rows):
-            rows[index].place_at(snap(y))
-            y += rows[index].height
+            placed.append(track)
+            if reach == SHIELD:
+                shields.append((track, placed, position))
+            else:
+                track_of[(index, net, reach)] = track
+                all_tracks.append(track)
+        y += max(2.0, PITCH * (len(channels[index]) + 1))
+        if index < len(lines):
+            lines[index].place_at(snap(y))
+            y += lines[index].height
 
     # stubs on Metal2 from each pin to its track
-    for index, row in enumerate(rows):
-        for pin in row.pins:
-            side = row.global_side(pin.side)
-            channel = index + 1 if side == "up" else index
+    for index, line in enumerate(lines):
+        for pin in line.pins():
+            channel = index + 1 if pin.side == "up" else index
             track = (track_of.get((channel, pin.net, "both"))
-                     or track_of.get((channel, pin.net, "low" if side == "up" else "high")))
-            y_pin = row.to_global(pin.y)
-            canvas.box("m2", pin.x - WIRE / 2, min(y_pin, track.y), pin.x + WIRE / 2, max(y_pin, track.y))
+                     or track_of[(channel, pin.net, "low" if pin.side == "up" else "high")])
+            canvas.box("m2", pin.x - WIRE / 2, min(pin.y, track.y), pin.x + WIRE / 2, max(pin.y, track.y))
             canvas.via(2, pin.x, track.y)
             track.xs.append(pin.x)
 
-    # trunks on Metal4 for nets with tracks in more than one place
+    # trunks on Metal4 for nets with more than one track
     by_net = {}
     for track in all_tracks:
         by_net.setdefault(track.net, []).append(track)
     obstacles = []
-    for row in rows:
-        for x1, y1, x2, y2 in row.m4:
-            ys = sorted((row.to_global(y1), row.to_global(y2)))
-            obstacles.append((x1, ys[0], x2, ys[1]))
-    lefts, rights = zip(*(row.bounds() for row in rows))
+    for line in lines:
+        for section in line.sections:
+            for x1, y1, x2, y2 in section.m4:
+                ys = sorted((section.to_global(y1), section.to_global(y2)))
+                obstacles.append((section.x0 + x1, ys[0], section.x0 + x2, ys[1]))
+    lefts, rights = zip(*(line.bounds() for line in lines))
     x_low, x_high = min(lefts), max(rights)
     trunks = []
     for net in sorted(by_net, key=lambda n: (-len(by_net[n]), n)):
         tracks = by_net[net]
         if net == vss:
+            # every substrate track ends on the guard ring
             for track in tracks:
                 track.xs.append(ring_x[0])
                 canvas.via(2, ring_x[0], track.y)
@@ -588,9 +642,8 @@ def route(canvas, rows, ports, vss, ring_x):
             continue
         y1, y2 = min(t.y for t in tracks), max(t.y for t in tracks)
         xs = [x for t in tracks for x in t.xs]
-        wanted = snap(sum(xs) / len(xs))
-        x = free_column(wanted, y1, y2, trunks, obstacles, x_low, x_high, net)
-        trunks.append((x, y1, y2))
+        x = free_column(snap(sum(xs) / len(xs)), y1, y2, trunks, obstacles, x_low, x_high, net)
+        trunks.append((x, y1, y2, SIGNAL_LEVELS.get(net)))
         canvas.box("m4", x - WIRE / 2, y1 - PAD / 2, x + WIRE / 2, y2 + PAD / 2)
         for track in tracks:
             canvas.via(3, x, track.y)
@@ -607,9 +660,71 @@ def route(canvas, rows, ports, vss, ring_x):
         track.xs.append(edge)
         edges[net] = (edge, track.y)
 
+    # shields span their neighbours and end on the guard ring
+    for track, placed, position in shields:
+        neighbours = [placed[position - 1]] + ([placed[position + 1]] if position + 1 < len(placed) else [])
+        track.xs = [min(min(n.xs) for n in neighbours), max(max(n.xs) for n in neighbours), ring_x[0]]
+        canvas.via(2, ring_x[0], track.y)
+        all_tracks.append(track)
+
     for track in all_tracks:
         canvas.box("m3", min(track.xs) - PAD / 2, track.y - WIRE / 2, max(track.xs) + PAD / 2, track.y + WIRE / 2)
-    return y, edges
+    return y, edges, len(all_tracks), len(trunks)
+
+
+def channel_plan(local):
+    """Tracks of each channel from the pins of each line: (net, reach) bottom up.
+
+    reach is low for a net met only from the line under the channel, high for
+    one met only from over it, both for a shared middle track.
+    """
+    count = len(local) + 1
+    below = [[] for _ in range(count)]     # pins reaching channel i from the line under it
+    above = [[] for _ in range(count)]     # from the line over it
+    for index, pins in enumerate(local):
+        for pin in pins:
+            (below[index + 1] if pin.side == "up" else above[index]).append(pin)
+    channels = []
+    for index in range(count):
+        low_nets = {pin.net for pin in below[index]}
+        high_nets = {pin.net for pin in above[index]}
+        # a net on both sides takes one middle track where the stubs allow it
+        order = vertical_order(sorted(low_nets & high_nets), below[index], above[index])
+        # signal levels kept together, the lowest level away from the middle
+        lower = sorted(low_nets - set(order), key=lambda net: (-SIGNAL_LEVELS.get(net, -1), mean_x(below[index], net)))
+        upper = sorted(high_nets - set(order), key=lambda net: (SIGNAL_LEVELS.get(net, 99), mean_x(above[index], net)))
+        tracks = ([(net, "low") for net in lower] + [(net, "both") for net in order]
+                  + [(net, "high") for net in upper])
+        # a grounded track between neighbours of different signal levels
+        shielded = tracks[:1]
+        for previous, track in zip(tracks, tracks[1:]):
+            a, b = SIGNAL_LEVELS.get(previous[0]), SIGNAL_LEVELS.get(track[0])
+            if a is not None and b is not None and a != b:
+                shielded.append((None, SHIELD))
+            shielded.append(track)
+        channels.append(shielded)
+    return channels
+
+
+def orient(lines):
+    """Flips of the sections that need the fewest tracks, a net spanning
+    channels counting once more for its trunk."""
+    sections = [section for line in lines for section in line.sections]
+    best = None
+    for choice in range(2 ** len(sections)):
+        for bit, section in enumerate(sections):
+            section.flip = bool(choice >> bit & 1)
+        channels = channel_plan([line.pins() for line in lines])
+        spread = {}
+        for index, tracks in enumerate(channels):
+            for net, _ in tracks:
+                spread.setdefault(net, set()).add(index)
+        cost = sum(len(tracks) for tracks in channels) + sum(1 for used in spread.values() if len(used) > 1)
+        if best is None or cost < best[0]:
+            best = (cost, choice)
+    for bit, section in enumerate(sections):
+        section.flip = bool(best[1] >> bit & 1)
+    return best[0]
 
 
 def mean_x(pins, net):
@@ -647,14 +762,19 @@ def vertical_order(shared, low_pins, high_pins):
 
 
 def free_column(wanted, y1, y2, trunks, obstacles, x_low, x_high, net):
-    """Nearest Metal4 column to wanted that no trunk or obstacle occupies."""
+    """Nearest Metal4 column to wanted that no trunk or obstacle occupies.
+
+    A trunk keeps one free column to a trunk of another signal level beside it.
+    """
     mirrored = net.endswith(("n", "N"))
-    for step in range(0, 2000):
+    level = SIGNAL_LEVELS.get(net)
+    for step in range(0, 4000):
         for sign in ((-1, 1) if mirrored else (1, -1)):
             x = snap(wanted + sign * step * PITCH / 2)
             if not x_low <= x <= x_high:
                 continue
-            if any(abs(x - tx) < PITCH - 0.001 and ty1 - PITCH < y2 and y1 < ty2 + PITCH for tx, ty1, ty2 in trunks):
+            if any(abs(x - tx) < (2 * PITCH if level is not None and other not in (None, level) else PITCH) - 0.001
+                   and ty1 - PITCH < y2 and y1 < ty2 + PITCH for tx, ty1, ty2, other in trunks):
                 continue
             if any(ox1 - 0.45 < x < ox2 + 0.45 and oy1 - 0.5 < y2 and y1 < oy2 + 0.5 for ox1, oy1, ox2, oy2 in obstacles):
                 continue
@@ -666,10 +786,10 @@ def free_column(wanted, y1, y2, trunks, obstacles, x_low, x_high, net):
 # the core
 # ============================================================================
 def plan(devices, ports):
-    """Rows from the netlist: per stage transistors, then resistors; then the
-    p-channel row, then the capacitors."""
+    """Sections from the netlist: per stage the transistors, then the resistors;
+    then the p-channel section and the capacitors. Returns (kind, name, content)
+    for each section, the substrate net and the signal levels of the nets."""
     vss = "VSS" if "VSS" in ports else None
-    vdda = "VDDA" if "VDDA" in ports else None
     if vss is None:
         raise LayoutError("the core has no VSS port for its substrate")
     stages = []
@@ -677,9 +797,41 @@ def plan(devices, ports):
         if device.path[0] not in stages:
             stages.append(device.path[0])
     unplaced = {device.name for device in devices}
-    rows = []
+    sections = []
     pmos_slots = []
-    caps = []
+    levels = {}
+    # capacitors: matched ones split into a common-centroid array, the rest in a section
+    caps = [d for d in devices if d.model == "cap_cmim"]
+    cap_sections = []
+    # the floating MIMs inside a stage (pole-zero and shaper capacitors) are matched
+    inner = lambda d, net: net.startswith(d.path[0] + "_")
+    matched = [d for d in caps if inner(d, d.terminals["plus"]) and inner(d, d.terminals["minus"])]
+    others = [d for d in caps if d not in matched]
+    if others:
+        units = []
+        for device in others:
+            side, count = cap_split(device)
+            units += [(side, device.terminals["plus"], device.terminals["minus"], side)] * count
+        cap_sections.append(("cap", "caps", units))
+    if matched:
+        smallest = min(d.sizes["w"] * d.sizes["l"] for d in matched)
+        unit = smallest / (2 * max(1, math.ceil(smallest / (2 * CAP_UNIT_MAX))))
+        split = []
+        for device in matched:
+            count = max(2, 2 * round(device.sizes["w"] * device.sizes["l"] / unit / 2))
+            side, count = cap_split(device, count)
+            split.append((device, side, count))
+        grid = centroid_array(split)
+        cell = max(side for _, side, _ in split)
+        for index, line in enumerate(grid):
+            units = [(side, d.terminals["plus"], d.terminals["minus"], cell) for d, side in line]
+            cap_sections.append(("cap", f"centroid{index}", units))
+
+    for device in caps:
+        unplaced.discard(device.name)
+    # the array's width sets the width of the transistor sections
+    width_max = max([100.0] + [sum(unit[3] + 1.2 + CAP_GAP for unit in units) for kind, _, units in cap_sections])
+
     for stage in stages:
         members = [d for d in devices if d.path[0] == stage]
         stage_ports = {net for d in members for net in d.terminals.values() if not net.startswith(stage + "_")}
@@ -687,9 +839,16 @@ def plan(devices, ports):
         # transistors: input pair first, then the other pairs, then singles
         mos = [d for d in members if is_mos(d)]
         pairs, singles = pairs_of(mos)
-        inputs = [p for p in pairs if p[0].terminals["g"] in stage_ports and p[1].terminals["g"] in stage_ports]
+        inputs = [p for p in pairs if p[0].terminals["g"] != p[1].terminals["g"]
+                  and p[0].terminals["g"] in stage_ports and p[1].terminals["g"] in stage_ports]
         inputs.sort(key=lambda p: -p[0].sizes["w"])
         ordered = inputs[:1] + [p for p in pairs if p not in inputs[:1]]
+        if inputs:
+            # signal levels: a stage's input pair gates, then its drains one level on
+            level = max([levels.get(d.terminals["g"], 0) for d in inputs[0]])
+            for d in inputs[0]:
+                levels.setdefault(d.terminals["g"], level)
+                levels[d.terminals["d"]] = level + 1
         groups = []
         for pair in ordered:
             fingers = int(round(pair[0].sizes.get("ng", 1)))
@@ -707,7 +866,7 @@ def plan(devices, ports):
         for group in nmos_groups + pmos_groups:
             for slot in group:
                 unplaced.discard(slot[0].name)
-        rows += [("mos", f"{stage}_mos{index}", chunk) for index, chunk in enumerate(pack(nmos_groups, stage))]
+        sections += [("mos", f"{stage}_mos{index}", chunk) for index, chunk in enumerate(pack(nmos_groups, width_max))]
         for group in pmos_groups:
             pmos_slots.append(group)
 
@@ -736,67 +895,42 @@ def plan(devices, ports):
         if rgroups:
             first, last = rgroups[0][0], rgroups[-1][-1]
             rgroups = [[(first[0], first[1], vss, vss)]] + rgroups + [[(last[0], last[1], vss, vss)]]
-            rows.append(("res", f"{stage}_res", rgroups))
-
-        caps += [d for d in members if d.model == "cap_cmim"]
+            sections.append(("res", f"{stage}_res", rgroups))
 
     if pmos_slots:
         wells = {slot[0].terminals["b"] for group in pmos_slots for slot in group}
         if len(wells) != 1:
             raise LayoutError(f"p-channel bulks on several nets ({', '.join(sorted(wells))}) need wells of their own")
-        rows.append(("pmos", "pmos", (pmos_slots, wells.pop())))
+        sections.append(("pmos", "pmos", (pmos_slots, wells.pop())))
 
-    # capacitors: matched ones split into a common-centroid array, the rest in a row
-    matched = [d for d in caps if d.leaf in MATCHED_CAPS]
-    others = [d for d in caps if d.leaf not in MATCHED_CAPS]
-    for device in caps:
-        unplaced.discard(device.name)
-    if others:
-        units = []
-        for device in others:
-            side, count = cap_split(device)
-            units += [(side, device.terminals["plus"], device.terminals["minus"], side)] * count
-        rows.append(("cap", "caps", units))
-    if matched:
-        smallest = min(d.sizes["w"] * d.sizes["l"] for d in matched)
-        unit = smallest / 2
-        split = []
-        for device in matched:
-            count = max(2, 2 * round(device.sizes["w"] * device.sizes["l"] / unit / 2))
-            side, count = cap_split(device, count)
-            split.append((device, side, count))
-        grid = centroid_array(split)
-        cell = max(side for _, side, _ in split)
-        for index, line in enumerate(grid):
-            units = [(side, d.terminals["plus"], d.terminals["minus"], cell) for d, side in line]
-            rows.append(("cap", f"centroid{index}", units))
+    sections += cap_sections
 
     if unplaced:
         raise LayoutError(f"no place for {', '.join(sorted(unplaced))}")
-    return rows, vss, vdda
+    return sections, vss, levels
 
 
-def pack(groups, stage, width_max=110.0):
-    """Groups of transistor units into rows no wider than width_max."""
+def pack(groups, width_max):
+    """Groups of transistor units into sections no wider than width_max."""
     def width(group):
         return sum(estimate(slot) for slot in group) + MOS_GAP * (len(group) - 1)
 
-    rows, current, used = [], [], 0.0
+    chunks, current, used = [], [], 0.0
     for group in groups:
         needed = width(group) + (GROUP_GAP if current else 0)
         if current and used + needed > width_max:
-            rows.append(current)
+            chunks.append(current)
             current, used = [], 0.0
             needed = width(group)
         current.append(group)
         used += needed
     if current:
-        rows.append(current)
-    # widest group in the middle, the others alternating around it
+        chunks.append(current)
+    # the first group (the input pair) in the middle, the others alternating around it
     arranged = []
-    for groups_in_row in rows:
+    for chunk in chunks:
         line = []
-        for index, group in enumerate(groups_in_row):
+        for index, group in enumerate(chunk):
             if index % 2:
                 line = [group] + line
             else:
@@ -824,12 +958,13 @@ def draw(schematic_path, output_path):
     canvas = Canvas(layout, top)
     kit = Kit(layout)
 
-    specs, vss, vdda = plan(devices, ports)
-    rows = []
+    specs, vss, levels = plan(devices, ports)
+    SIGNAL_LEVELS.update(levels)
+    sections = []
     for kind, name, content in specs:
         if kind == "mos":
-            row = mos_row(name, layout, kit, content, vss)
-            row.flip = True
+            section = mos_section(name, layout, kit, content, vss)
+            section.flip = True
         elif kind == "pmos":
             groups, well = content
             slots = []
@@ -837,34 +972,47 @@ def draw(schematic_path, output_path):
                 if slots:
                     slots.append(None)
                 slots += group
-            row = mos_row(name, layout, kit, slots, vss, well_net=well)
-            row.flip = True
+            section = mos_section(name, layout, kit, slots, vss, well_net=well)
+            section.flip = True
         elif kind == "res":
-            row = resistor_row(name, layout, kit, content, vss)
+            section = resistor_section(name, layout, kit, content)
         else:
-            row = capacitor_row(name, layout, kit, content)
-        rows.append(row)
+            section = capacitor_section(name, layout, kit, content)
+        sections.append(section)
+
+    # lines no wider than the widest section, each section in the first line with room
+    width = lambda section: section.local_bounds()[1] - section.local_bounds()[0]
+    widest = max(width(section) for section in sections)
+    packed = []
+    for section in sections:
+        for members in packed:
+            if sum(width(s) + SECTION_GAP for s in members) + width(section) <= widest + 0.001:
+                members.append(section)
+                break
+        else:
+            packed.append([section])
+    lines = [Line(members) for members in packed]
+
+    # each section turned to need the fewest tracks
+    if len([s for line in lines for s in line.sections]) <= 12:
+        orient(lines)
 
     # guard ring columns
-    lefts, rights = zip(*(row.bounds() for row in rows))
+    lefts, rights = zip(*(line.bounds() for line in lines))
     inner_left = snap(min(lefts) - RING_MARGIN - 2.0)
     inner_right = snap(max(rights) + RING_MARGIN + 2.0)
     ring_x = (snap(inner_left - RING / 2), snap(inner_right + RING / 2),
               snap(inner_left - RING - PORT_REACH), snap(inner_right + RING + PORT_REACH))
     sides = {port: ("right" if port.upper().startswith("OUT") else "left") for port in ports}
-    height, edges = route(canvas, rows, sides, vss, ring_x)
+    height, edges, tracks, trunks = route(canvas, lines, sides, vss, ring_x)
 
-    # rows into the core
-    for row in rows:
-        trans = pya.Trans(0, row.flip, 0, nm(row.y0 + (row.height if row.flip else 0)))
-        instance = top.insert(pya.CellInstArray(row.cell.cell_index(), trans))
-        for y1, y2 in row.taps:
-            g1, g2 = sorted((row.to_global(y1), row.to_global(y2)))
-            canvas.box("activ", inner_left - 0.1, g1, inner_right + 0.1, g2)
-            canvas.box("psd", inner_left - 0.1, g1 - 0.20, inner_right + 0.1, g2 + 0.20)
-            strip(canvas, inner_left - 0.1, inner_right + 0.1, g1, g2)
-        instance.flatten(1)
-        layout.delete_cell(row.cell.cell_index())
+    # sections into the core
+    for line in lines:
+        for section in line.sections:
+            trans = pya.Trans(0, section.flip, nm(section.x0), nm(section.y0 + (section.height if section.flip else 0)))
+            instance = top.insert(pya.CellInstArray(section.cell.cell_index(), trans))
+            instance.flatten(1)
+            layout.delete_cell(section.cell.cell_index())
 
     # substrate ring on VSS
     bottom, top_y = -RING_MARGIN, snap(height + RING_MARGIN)
@@ -887,14 +1035,14 @@ def draw(schematic_path, output_path):
 
     # port labels at the cell's edge
     for net, (x, y) in edges.items():
-        layer = "m3pin"
-        canvas.box(layer, x - PAD / 2, y - WIRE / 2, x + PAD / 2, y + WIRE / 2)
-        canvas.label(layer, x, y, net)
+        canvas.box("m3pin", x - PAD / 2, y - WIRE / 2, x + PAD / 2, y + WIRE / 2)
+        canvas.label("m3pin", x, y, net)
 
     os.makedirs(os.path.dirname(os.path.abspath(output_path)), exist_ok=True)
     layout.write(output_path)
     box = top.bbox()
-    print(f"core: {len(devices)} devices in {len(rows)} rows, {box.width() / 1000:.1f} x {box.height() / 1000:.1f} um")
+    print(f"core: {len(devices)} devices, {len(sections)} sections in {len(lines)} lines, "
+          f"{tracks} tracks, {trunks} trunks, {box.width() / 1000:.1f} x {box.height() / 1000:.1f} um")
 
 
 try:
