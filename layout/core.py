@@ -12,6 +12,7 @@ lines, a routing channel runs between each two lines, and a channel router joins
 the pins: Metal2 stubs, one Metal3 track per net and channel, Metal4 trunks
 between channels.
 """
+import itertools
 import math
 import os
 import sys
@@ -33,11 +34,10 @@ LAYERS = {
     "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "psd": (14, 0), "nwell": (31, 0),
     "thickox": (44, 0), "m1": (8, 0), "via1": (19, 0), "m2": (10, 0), "via2": (29, 0),
     "m3": (30, 0), "via3": (49, 0), "m4": (50, 0), "via4": (66, 0), "m5": (67, 0),
-    "topvia1": (125, 0), "tm1": (126, 0),
-    "m1pin": (8, 2), "m2pin": (10, 2), "m3pin": (30, 2), "m4pin": (50, 2),
+    "topvia1": (125, 0), "tm1": (126, 0), "m3pin": (30, 2),
 }
 GRID = 0.005
-WIRE = 0.40          # M2-M4 wires, as wide as the via landings so that no notch forms
+WIRE = 0.24          # M2-M4 wires, narrow for little capacitance
 PAD = 0.40           # via landing, above the 0.144 um2 minimum area
 VIA = 0.19
 PITCH = 0.70         # tracks and trunks
@@ -46,12 +46,11 @@ SECTION_GAP = 3.00   # between sections of a line
 GROUP_GAP = 2.40     # between matched groups
 RES_GAP = 0.60       # SalBlock to SalBlock
 CAP_GAP = 2.40       # Metal5 plate to plate
-RES_UNIT_MAX = 24.0  # longest resistor segment, sets the section height
+RES_UNIT_MIN = 0.50  # narrowest rppd unit (Rppd.a)
 CAP_UNIT_MAX = 700.0 # largest MIM unit in um2
 RING = 1.0           # guard ring width
 RING_MARGIN = 2.0
 PORT_REACH = 2.0     # port stubs beyond the ring
-JOINT = "_joint"     # nets between the series units of one resistor
 SHIELD = "shield"    # reach of a grounded track between two signal levels
 SIGNAL_LEVELS = {}   # net: 0 for the core's input, one more for each stage passed
 
@@ -106,8 +105,9 @@ class Canvas:
 
 
 class Pin:
-    def __init__(self, net, x, y, side):
+    def __init__(self, net, x, y, side, group=None):
         self.net, self.x, self.y, self.side = net, snap(x), snap(y), side
+        self.group = group      # transistor group that may turn as a whole
 
 
 class Section:
@@ -124,6 +124,8 @@ class Section:
         self.m4 = []          # Metal4 obstacles for trunks
         self.height = 0.0
         self.flip = False
+        self.turn = set()     # groups to face the other way when the section is redrawn
+        self.redraw = None    # redraws the section with its groups turned
         self.x0 = 0.0
         self.y0 = 0.0
 
@@ -133,7 +135,9 @@ class Section:
     def to_global(self, y):
         return snap(self.y0 + (self.height - y if self.flip else y))
 
-    def global_side(self, side):
+    def global_side(self, side, group=None):
+        if group in self.turn:
+            side = {"up": "down", "down": "up"}[side]
         return {"up": "down", "down": "up"}[side] if self.flip else side
 
     def local_bounds(self):
@@ -165,8 +169,8 @@ class Line:
             section.y0 = snap(y0 + (self.height - section.height) / 2)
 
     def pins(self):
-        """Pins in the core's frame: (net, x, y, side)."""
-        return [Pin(pin.net, section.x0 + pin.x, section.to_global(pin.y), section.global_side(pin.side))
+        """Pins in the core's frame, sides as the sections and groups face."""
+        return [Pin(pin.net, section.x0 + pin.x, section.to_global(pin.y), section.global_side(pin.side, pin.group))
                 for section in self.sections for pin in section.pins]
 
     def bounds(self):
@@ -261,10 +265,11 @@ TAP_LOW, TAP_HIGH = 0.50, 1.30     # substrate or well strip in the section fram
 ACTIVE_BOTTOM = 2.90               # lowest active edge in the section frame
 
 
-def mos_section(name, layout, kit, slots, vss, well_net=None):
-    """slots: list of (device, terminals, width, fingers) or None for a group gap.
+def mos_section(name, layout, kit, slots, vss, well_net=None, turned=()):
+    """slots: list of (device, terminals, width, fingers, group) or None for a group gap.
 
-    Section frame: source and drain pins face down, gate pins face up.
+    Section frame: a unit's source and drain pins face down and its gate pin up,
+    or the other way round for the units of a group in turned.
     """
     section = Section(name, layout)
     canvas = section.canvas
@@ -274,71 +279,76 @@ def mos_section(name, layout, kit, slots, vss, well_net=None):
         if slot is None:
             x += GROUP_GAP - MOS_GAP
             continue
-        device, terminals, width, fingers = slot
+        device, terminals, width, fingers, group = slot
         kind = "pmosHV" if device.model == "sg13_hv_pmos" else "nmosHV"
         pcell = kit.cell(kind, w=text_value(width), l=text_value(device.sizes["l"]), ng=str(fingers))
         active = kit.boxes(pcell, "activ")
         left = min(box[0] for box in active)
         right = max(box[2] for box in active)
-        placed.append((snap(x - left), device, terminals, pcell))
+        placed.append((snap(x - left), device, terminals, pcell, group))
         x += right - left + MOS_GAP
     shift = snap(-(x - MOS_GAP) / 2)
 
     tallest = 0.0
-    for offset, device, terminals, pcell in placed:
-        ux = offset + shift
-        canvas.place(pcell, ux, ACTIVE_BOTTOM)
-        finger_width = max(box[3] for box in kit.boxes(pcell, "activ"))
-        tallest = max(tallest, finger_width)
-        strips = kit.boxes(pcell, "m1")
-        polys = kit.boxes(pcell, "poly")
-        active = kit.boxes(pcell, "activ")
-        left = ux + min(box[0] for box in active)
-        right = ux + max(box[2] for box in active)
-        center = snap((left + right) / 2)
-        x_source, x_drain = snap(center - 0.45), snap(center + 0.45)
-        base = ACTIVE_BOTTOM
-        top = base + finger_width
-
-        # gate: poly bar above the active, contacts, Metal1 bar
-        bar_left, bar_right = ux + polys[0][0], ux + polys[-1][2]
-        for poly in polys:
-            canvas.box("poly", ux + poly[0], top, ux + poly[2], top + 0.60)
-        canvas.box("poly", bar_left, top + 0.30, bar_right, top + 0.60)
-        count = max(1, int((bar_right - bar_left - 0.14 + 0.18) / 0.36))
-        start = snap((bar_left + bar_right) / 2 - (count * 0.36 - 0.18) / 2)
-        for index in range(count):
-            canvas.box("cont", start + index * 0.36, top + 0.37, start + index * 0.36 + 0.16, top + 0.53)
-        canvas.box("m1", bar_left, top + 0.30, bar_right, top + 0.60)
-        x_gate = snap(min(max(center, bar_left + 0.15), bar_right - 0.15))
-        canvas.square("via1", x_gate, top + 0.45, VIA)
-        canvas.square("m2", x_gate, top + 0.45, PAD)
-        section.pin(terminals["g"], x_gate, top + 0.45, "up")
-
-        # source: strips down to a Metal1 bar below the active
-        sources = [ux + (s[0] + s[2]) / 2 for s in strips[0::2]]
-        for source in strips[0::2]:
-            canvas.box("m1", ux + source[0], base - 0.30, ux + source[2], base)
-        canvas.box("m1", min(sources[0] - 0.08, x_source - PAD / 2), base - 0.60,
-                   max(sources[-1] + 0.08, x_source + PAD / 2), base - 0.30)
-        canvas.square("via1", x_source, base - 0.45, VIA)
-        canvas.square("m2", x_source, base - 0.45, PAD)
-        section.pin(terminals["s"], x_source, base - 0.45, "down")
-
-        # drain: vias on the strips to a Metal2 bar across the active
-        drains = [snap(ux + (s[0] + s[2]) / 2) for s in strips[1::2]]
-        middle = snap(base + finger_width / 2)
-        for drain in drains:
-            canvas.square("m1", drain, middle, PAD)
-            canvas.square("via1", drain, middle, VIA)
-        canvas.box("m2", min(drains + [x_drain]) - PAD / 2, middle - PAD / 2,
-                   max(drains + [x_drain]) + PAD / 2, middle + PAD / 2)
-        section.pin(terminals["d"], x_drain, middle, "down")
-
+    for offset, device, terminals, pcell, group in placed:
         if pmos and terminals["b"] != well_net:
             raise LayoutError(f"{device.name}: bulk {terminals['b']} differs from the well's {well_net}")
         if not pmos and terminals["b"] != vss:
             raise LayoutError(f"{device.name}: NMOS bulk {terminals['b']} is not the substrate {vss}")
+        ux = offset + shift
+        finger_width = max(box[3] for box in kit.boxes(pcell, "activ"))
+        tallest = max(tallest, finger_width)
+        base, top = ACTIVE_BOTTOM, ACTIVE_BOTTOM + finger_width
+        turn = group in turned
+        # a turned unit is mirrored about its active's middle
+        y_of = (lambda y: snap(base + top - y)) if turn else (lambda y: y)
+        box = lambda layer, x1, y1, x2, y2: canvas.box(layer, x1, y_of(y1), x2, y_of(y2))
+        up, down = ("down", "up") if turn else ("up", "down")
+        section.cell.insert(pya.CellInstArray(pcell.cell_index(), pya.Trans(0, turn, nm(ux), nm(top if turn else base))))
+
+        strips = kit.boxes(pcell, "m1")
+        polys = kit.boxes(pcell, "poly")
+        active = kit.boxes(pcell, "activ")
+        left = ux + min(b[0] for b in active)
+        right = ux + max(b[2] for b in active)
+        center = snap((left + right) / 2)
+        x_source, x_drain = snap(center - 0.45), snap(center + 0.45)
+
+        # gate: poly bar beyond the active, contacts, Metal1 bar
+        bar_left, bar_right = ux + polys[0][0], ux + polys[-1][2]
+        for poly in polys:
+            box("poly", ux + poly[0], top, ux + poly[2], top + 0.60)
+        box("poly", bar_left, top + 0.30, bar_right, top + 0.60)
+        count = max(1, int((bar_right - bar_left - 0.14 + 0.18) / 0.36))
+        start = snap((bar_left + bar_right) / 2 - (count * 0.36 - 0.18) / 2)
+        for index in range(count):
+            box("cont", start + index * 0.36, top + 0.37, start + index * 0.36 + 0.16, top + 0.53)
+        box("m1", bar_left, top + 0.30, bar_right, top + 0.60)
+        x_gate = snap(min(max(center, bar_left + 0.15), bar_right - 0.15))
+        canvas.square("via1", x_gate, y_of(top + 0.45), VIA)
+        canvas.square("m2", x_gate, y_of(top + 0.45), PAD)
+        section.pin(terminals["g"], x_gate, y_of(top + 0.45), up)
+
+        # source: strips to a Metal1 bar on the other side of the active
+        sources = [ux + (strip_[0] + strip_[2]) / 2 for strip_ in strips[0::2]]
+        for source in strips[0::2]:
+            box("m1", ux + source[0], base - 0.30, ux + source[2], base)
+        box("m1", min(sources[0] - 0.08, x_source - PAD / 2), base - 0.60,
+            max(sources[-1] + 0.08, x_source + PAD / 2), base - 0.30)
+        canvas.square("via1", x_source, y_of(base - 0.45), VIA)
+        canvas.square("m2", x_source, y_of(base - 0.45), PAD)
+        section.pin(terminals["s"], x_source, y_of(base - 0.45), down)
+
+        # drain: vias on the strips to a Metal2 bar across the active, near
+        # the side the pin faces so that the stub stays short
+        drains = [snap(ux + (d[0] + d[2]) / 2) for d in strips[1::2]]
+        bar = y_of(snap(base + min(0.5, finger_width / 2)))
+        for drain in drains:
+            canvas.square("m1", drain, bar, PAD)
+            canvas.square("via1", drain, bar, VIA)
+        canvas.box("m2", min(drains + [x_drain]) - PAD / 2, bar - PAD / 2,
+                   max(drains + [x_drain]) + PAD / 2, bar + PAD / 2)
+        section.pin(terminals["d"], x_drain, bar, down)
 
     left, right = section.local_bounds()
     high = ACTIVE_BOTTOM + tallest
@@ -354,9 +364,9 @@ def mos_section(name, layout, kit, slots, vss, well_net=None):
         canvas.box("psd", tie_left - 0.20, TAP_LOW - 0.20, tie_right + 0.20, TAP_HIGH + 0.20)
         section.height = snap(high + 1.40)
 
-    # tie pins between the stubs that cross the strip
+    # tie pins clear of every unit pin, whichever way a group faces
     middle = snap((TAP_LOW + TAP_HIGH) / 2)
-    taken = [pin.x for pin in section.pins if pin.side == "down"]
+    taken = [pin.x for pin in section.pins]
     free = [snap(tie_left + 0.6 + 0.4 * k) for k in range(int((tie_right - tie_left - 1.2) / 0.4) + 1)]
     free = [x for x in free if all(abs(x - other) >= PITCH for other in taken)]
     if not free:
@@ -365,6 +375,8 @@ def mos_section(name, layout, kit, slots, vss, well_net=None):
         canvas.square("via1", x_tie, middle, VIA)
         canvas.square("m2", x_tie, middle, PAD)
         section.pin(well_net if pmos else vss, x_tie, middle, "down")
+    for pin, slot in zip(section.pins, [p for p in placed for _ in range(3)]):
+        pin.group = slot[4]
     return section
 
 
@@ -382,96 +394,56 @@ def strip(canvas, x1, x2, y1, y2):
 # resistor sections
 # ============================================================================
 def resistor_section(name, layout, kit, groups):
-    """groups: lists of (w, l, bottom net, top net) units, left to right.
+    """groups: lists of (w, l, left net, right net) units, bottom up.
 
-    Units are rppd bars standing upright. Joints between the units of one
-    resistor are Metal1 straps over the heads, nested where they span others.
-    Section frame: bottom heads face down, top heads face up.
+    Units are rppd bars lying flat, left ends aligned. Each head runs on Metal1
+    to a pin that faces down, the pins stepping outward from unit to unit so
+    that every stub passes the units below it clear of their pins.
     """
     section = Section(name, layout)
     canvas = section.canvas
     flat = [unit for group in groups for unit in group]
-    x, placed = 0.0, []
-    for width, length, bottom, top in flat:
+    width, length = max(flat, key=lambda unit: unit[1])[:2]
+    longest = kit.boxes(kit.cell("rppd", w=text_value(width), l=text_value(length), b="0"), "m1")[-1][3]
+    y = 0.8
+    for index, (width, length, left_net, right_net) in enumerate(flat):
         pcell = kit.cell("rppd", w=text_value(width), l=text_value(length), b="0")
-        body = kit.boxes(pcell, "psd")
-        left = min(box[0] for box in body)
-        right = max(box[2] for box in body)
-        placed.append((snap(x - left), pcell, width, bottom, top))
-        x += right - left + RES_GAP
-    shift = snap(-(x - RES_GAP) / 2)
-
-    # joints: nets met by exactly two heads on one side
-    heads = {}
-    for index, (offset, pcell, width, bottom, top) in enumerate(placed):
-        boxes = sorted(kit.boxes(pcell, "m1"), key=lambda box: box[1])
-        center = snap(offset + shift + width / 2)
-        heads[(index, "down")] = (bottom, center, snap((boxes[0][1] + boxes[0][3]) / 2))
-        heads[(index, "up")] = (top, center, snap((boxes[-1][1] + boxes[-1][3]) / 2))
-    straps = {"up": [], "down": []}
-    for side in straps:
-        nets = {}
-        for (index, where), (net, center, y) in heads.items():
-            if where == side and JOINT in net:
-                nets.setdefault(net, []).append((center, y, index))
-        for net, ends in nets.items():
-            if len(ends) == 2 and ends[0][1] == ends[1][1]:
-                straps[side].append([net, min(e[0] for e in ends), max(e[0] for e in ends), ends[0][1], 0])
-        # nested spans stack outward; crossing spans fall back to the channel
-        for strap in sorted(straps[side], key=lambda s: s[2] - s[1]):
-            inner = [o for o in straps[side] if o is not strap and strap[1] < o[1] and o[2] < strap[2]]
-            crossing = [o for o in straps[side] if o is not strap and o[4] >= 0
-                        and (o[1] < strap[1] < o[2] < strap[2] or strap[1] < o[1] < strap[2] < o[2])]
-            strap[4] = -1 if crossing else 1 + max([o[4] for o in inner], default=0)
-        straps[side] = [strap for strap in straps[side] if strap[4] > 0]
-    levels = {side: max([strap[4] for strap in straps[side]], default=0) for side in straps}
-    base = snap(1.40 + 0.60 * levels["down"])
-    strapped = {(strap[0], side) for side in straps for strap in straps[side]}
-
-    highest = 0.0
-    for index, (offset, pcell, width, bottom, top) in enumerate(placed):
-        canvas.place(pcell, offset + shift, base)
-        for side in ("down", "up"):
-            net, center, y = heads[(index, side)]
-            y = snap(base + y)
-            if (net, side) in strapped:
-                continue
-            canvas.square("via1", center, y, VIA)
-            canvas.square("m2", center, y, PAD)
-            section.pin(net, center, y, side)
-        highest = max(highest, base + heads[(index, "up")][2] + 0.15)
-    for side, sign in (("down", -1), ("up", 1)):
-        for net, left, right, y, level in straps[side]:
-            y_head = base + y
-            y_strap = snap(y_head + sign * 0.60 * level)
-            canvas.box("m1", left - 0.15, y_strap - 0.15, right + 0.15, y_strap + 0.15)
-            for x in (left, right):
-                canvas.box("m1", x - 0.15, y_head, x + 0.15, y_strap)
-    section.height = snap(highest + 0.60 * levels["up"] + 1.0)
+        # turned a quarter clockwise: the body runs from x = 0 to the length
+        trans = pya.Trans(3, False, 0, nm(y + width + 0.2))
+        section.cell.insert(pya.CellInstArray(pcell.cell_index(), trans))
+        heads = []
+        for head in kit.boxes(pcell, "m1"):
+            moved = pya.Box(nm(head[0]), nm(head[1]), nm(head[2]), nm(head[3])).transformed(trans)
+            heads.append((moved.left / 1000, moved.right / 1000))
+        heads.sort()
+        middle = snap(y + 0.2 + width / 2)
+        x_left = snap(heads[0][0] - 0.6 - index * PITCH)
+        x_right = snap(longest + 0.6 + index * PITCH)
+        canvas.box("m1", x_left, middle - 0.15, heads[0][0] + 0.1, middle + 0.15)
+        canvas.box("m1", heads[-1][1] - 0.1, middle - 0.15, x_right, middle + 0.15)
+        for x, net in ((x_left, left_net), (x_right, right_net)):
+            canvas.square("m1", x, middle, PAD)
+            canvas.square("via1", x, middle, VIA)
+            canvas.square("m2", x, middle, PAD)
+            section.pin(net, x, middle, "down")
+        y += width + 0.4 + RES_GAP
+    section.height = snap(y + 0.2)
     return section
 
 
 def resistor_units(device, parts):
-    """Series units of one resistor: (w, l, bottom net, top net) each.
+    """Parallel units of one resistor, each of the full length: (w, l, left net, right net).
 
-    The ends of the resistor sit on bottom heads when parts is even.
+    Units in series would leave a node between two resistor models only, on
+    which ngspice's operating point fails at the fast cold corner.
     """
     width, length = device.sizes["w"], device.sizes["l"]
     if device.sizes.get("b", 0):
         raise LayoutError(f"{device.name}: rppd with b={device.sizes['b']:g}; the layout draws straight bars (b=0)")
-    unit = snap(length / parts)
-    if abs(unit * parts - length) > 0.001 * length:
-        raise LayoutError(f"{device.name}: l={length} um does not split into {parts} units on the 5 nm grid")
-    plus, minus = device.terminals["plus"], device.terminals["minus"]
-    joints = [f"{device.name.replace('.', '_')}{JOINT}{index}" for index in range(parts - 1)]
-    nodes = [plus] + joints + [minus]
-    units = []
-    for index in range(parts):
-        low, high = nodes[index], nodes[index + 1]
-        if index % 2:
-            low, high = high, low
-        units.append((width, unit, low, high))
-    return units
+    unit = snap(width / parts)
+    if abs(unit * parts - width) > 0.001 * width:
+        raise LayoutError(f"{device.name}: w={width} um does not split into {parts} units on the 5 nm grid")
+    return [(unit, length, device.terminals["plus"], device.terminals["minus"])] * parts
 
 
 # ============================================================================
@@ -669,6 +641,11 @@ def route(canvas, lines, ports, vss, ring_x):
 
     for track in all_tracks:
         canvas.box("m3", min(track.xs) - PAD / 2, track.y - WIRE / 2, max(track.xs) + PAD / 2, track.y + WIRE / 2)
+        # landings closer than a notch allows are joined at full width
+        xs = sorted(set(track.xs))
+        for a, b in zip(xs, xs[1:]):
+            if b - a < PAD + 0.6:
+                canvas.box("m3", a, track.y - PAD / 2, b, track.y + PAD / 2)
     return y, edges, len(all_tracks), len(trunks)
 
 
@@ -706,24 +683,109 @@ def channel_plan(local):
     return channels
 
 
+def spans(lines, skip):
+    """Sum of the horizontal extents of the nets' pins, ten times for a signal net."""
+    extent = {}
+    for line in lines:
+        for section in line.sections:
+            for pin in section.pins:
+                if pin.net not in skip:
+                    x = section.x0 + pin.x
+                    low, high = extent.get(pin.net, (x, x))
+                    extent[pin.net] = (min(low, x), max(high, x))
+    return sum((10 if net in SIGNAL_LEVELS else 1) * (high - low) for net, (low, high) in extent.items())
+
+
+def arrange(lines, vss):
+    """Order of the sections in each line with the shortest nets."""
+    skip = {vss}
+    for index, line in enumerate(lines):
+        if len(line.sections) < 2 or len(line.sections) > 6:
+            continue
+        best = None
+        for order in itertools.permutations(line.sections):
+            lines[index] = Line(list(order))
+            cost = spans(lines, skip)
+            if best is None or cost < best[0] - 1e-6:
+                best = (cost, list(order))
+        lines[index] = Line(best[1])
+
+
 def orient(lines):
-    """Flips of the sections that need the fewest tracks, a net spanning
-    channels counting once more for its trunk."""
+    """Flips of the sections and turns of the transistor groups by greedy
+    search. Each track counts, each channel past the first that a net needs
+    counts once more (ten times for a signal net), and so does each 7 um of
+    signal wiring."""
     sections = [section for line in lines for section in line.sections]
-    best = None
-    for choice in range(2 ** len(sections)):
-        for bit, section in enumerate(sections):
-            section.flip = bool(choice >> bit & 1)
-        channels = channel_plan([line.pins() for line in lines])
-        spread = {}
+    choices = [(section, None) for section in sections]
+    choices += [(section, group) for section in sections
+                for group in sorted({pin.group for pin in section.pins if pin.group is not None})]
+
+    def state(choice):
+        section, group = choice
+        return section.flip if group is None else group in section.turn
+
+    def toggle(choice):
+        section, group = choice
+        if group is None:
+            section.flip = not section.flip
+        else:
+            section.turn ^= {group}
+
+    def cost():
+        local = [line.pins() for line in lines]
+        channels = channel_plan(local)
+        place, spread = {}, {}
         for index, tracks in enumerate(channels):
-            for net, _ in tracks:
-                spread.setdefault(net, set()).add(index)
-        cost = sum(len(tracks) for tracks in channels) + sum(1 for used in spread.values() if len(used) > 1)
-        if best is None or cost < best[0]:
-            best = (cost, choice)
-    for bit, section in enumerate(sections):
-        section.flip = bool(best[1] >> bit & 1)
+            for position, (net, reach) in enumerate(tracks):
+                place[(index, net, reach)] = (position, len(tracks))
+                if reach != SHIELD:
+                    spread.setdefault(net, set()).add(index)
+        # signal wiring in um: stubs inside the line and across the channel, tracks
+        wire, extent = 0.0, {}
+        for index, line in enumerate(lines):
+            for section in line.sections:
+                margin = (line.height - section.height) / 2
+                for pin in section.pins:
+                    if pin.net not in SIGNAL_LEVELS:
+                        continue
+                    side = section.global_side(pin.side, pin.group)
+                    y = margin + (section.height - pin.y if section.flip else pin.y)
+                    channel = index + 1 if side == "up" else index
+                    position, count = (place.get((channel, pin.net, "both"))
+                                       or place[(channel, pin.net, "low" if side == "up" else "high")])
+                    wire += (line.height - y if side == "up" else y)
+                    wire += PITCH * (position + 1 if side == "up" else count - position)
+                    x = section.x0 + pin.x
+                    low, high = extent.get((channel, pin.net), (x, x))
+                    extent[(channel, pin.net)] = (min(low, x), max(high, x))
+        wire += sum(high - low for low, high in extent.values())
+        return sum(len(tracks) for tracks in channels) + sum(
+            (10 if net in SIGNAL_LEVELS else 1) * (len(used) - 1) for net, used in spread.items()) + 0.15 * wire
+
+    best = None
+    for start in (False, True):
+        for section in sections:
+            section.flip, section.turn = start, set()
+        current = cost()
+        for _ in range(20):
+            improved = False
+            for choice in choices:
+                toggle(choice)
+                trial = cost()
+                if trial < current - 1e-9:
+                    current, improved = trial, True
+                else:
+                    toggle(choice)
+            if not improved:
+                break
+        if best is None or current < best[0]:
+            best = (current, [state(choice) for choice in choices])
+    for section in sections:
+        section.flip, section.turn = False, set()
+    for choice, value in zip(choices, best[1]):
+        if value:
+            toggle(choice)
     return best[0]
 
 
@@ -807,12 +869,10 @@ def plan(devices, ports):
     inner = lambda d, net: net.startswith(d.path[0] + "_")
     matched = [d for d in caps if inner(d, d.terminals["plus"]) and inner(d, d.terminals["minus"])]
     others = [d for d in caps if d not in matched]
-    if others:
-        units = []
-        for device in others:
-            side, count = cap_split(device)
-            units += [(side, device.terminals["plus"], device.terminals["minus"], side)] * count
-        cap_sections.append(("cap", "caps", units))
+    for device in others:
+        side, count = cap_split(device)
+        units = [(side, device.terminals["plus"], device.terminals["minus"], side)] * count
+        cap_sections.append(("cap", device.name.replace(".", "_"), units))
     if matched:
         smallest = min(d.sizes["w"] * d.sizes["l"] for d in matched)
         unit = smallest / (2 * max(1, math.ceil(smallest / (2 * CAP_UNIT_MAX))))
@@ -861,6 +921,10 @@ def plan(devices, ports):
             groups.append(group)
         for device in singles:
             groups.append([(device, dict(device.terminals)) + mos_units(device, 1)])
+        # groups on the stage's signal nets next to the input pair
+        signal = lambda group: any(net in levels for slot in group for net in slot[1].values())
+        groups = groups[:1] + sorted(groups[1:], key=lambda group: not signal(group))
+        groups = [[slot + (f"{stage}/{index}",) for slot in group] for index, group in enumerate(groups)]
         nmos_groups = [g for g in groups if g[0][0].model == "sg13_hv_nmos"]
         pmos_groups = [g for g in groups if g[0][0].model == "sg13_hv_pmos"]
         for group in nmos_groups + pmos_groups:
@@ -878,17 +942,13 @@ def plan(devices, ports):
                 raise LayoutError(f"{device.name}: rppd bulk {device.terminals['bulk']} is not the substrate {vss}")
         rgroups = []
         for a, b in rpairs:
-            parts = 2 * max(1, math.ceil(a.sizes["l"] / (2 * RES_UNIT_MAX)))
+            parts = 2 if a.sizes["w"] / 2 >= RES_UNIT_MIN - 0.001 else 1
             ua, ub = resistor_units(a, parts), resistor_units(b, parts)
-            group = []
-            for index in range(parts // 2):
-                group += [ua[2 * index], ub[2 * index], ub[2 * index + 1], ua[2 * index + 1]]
-            rgroups.append(group)
+            rgroups.append([ua[0], ub[0], ub[1], ua[1]] if parts == 2 else [ua[0], ub[0]])
             unplaced -= {a.name, b.name}
         middle = []
         for device in rsingles:
-            parts = max(1, math.ceil(device.sizes["l"] / RES_UNIT_MAX))
-            middle.append(resistor_units(device, parts))
+            middle.append(resistor_units(device, 1))
             unplaced.discard(device.name)
         half = len(rgroups) // 2
         rgroups = rgroups[:half] + middle + rgroups[half:]
@@ -901,7 +961,12 @@ def plan(devices, ports):
         wells = {slot[0].terminals["b"] for group in pmos_slots for slot in group}
         if len(wells) != 1:
             raise LayoutError(f"p-channel bulks on several nets ({', '.join(sorted(wells))}) need wells of their own")
-        sections.append(("pmos", "pmos", (pmos_slots, wells.pop())))
+        slots = []
+        for index, group in enumerate(pmos_slots):
+            if slots:
+                slots.append(None)
+            slots += group
+        sections.append(("pmos", "pmos", (slots, wells.pop())))
 
     sections += cap_sections
 
@@ -945,7 +1010,7 @@ def pack(groups, width_max):
 
 
 def estimate(slot):
-    device, _, width, fingers = slot
+    device, _, width, fingers, _ = slot
     return fingers * (device.sizes["l"] + 0.38) + 0.30
 
 
@@ -962,40 +1027,44 @@ def draw(schematic_path, output_path):
     SIGNAL_LEVELS.update(levels)
     sections = []
     for kind, name, content in specs:
-        if kind == "mos":
-            section = mos_section(name, layout, kit, content, vss)
-            section.flip = True
-        elif kind == "pmos":
-            groups, well = content
-            slots = []
-            for group in groups:
-                if slots:
-                    slots.append(None)
-                slots += group
-            section = mos_section(name, layout, kit, slots, vss, well_net=well)
-            section.flip = True
+        if kind in ("mos", "pmos"):
+            slots, well = (content, None) if kind == "mos" else content
+            redraw = (lambda turned, name=name, slots=slots, well=well:
+                      mos_section(name, layout, kit, slots, vss, well_net=well, turned=turned))
+            section = redraw(())
+            section.redraw = redraw
         elif kind == "res":
             section = resistor_section(name, layout, kit, content)
         else:
             section = capacitor_section(name, layout, kit, content)
         sections.append(section)
 
-    # lines no wider than the widest section, each section in the first line with room
+    # lines a little wider than the widest section, each section in netlist
+    # order in the first line with room; rows of the capacitor array stay whole
     width = lambda section: section.local_bounds()[1] - section.local_bounds()[0]
-    widest = max(width(section) for section in sections)
+    widest = 1.1 * max(width(section) for section in sections)
     packed = []
     for section in sections:
+        alone = section.name.startswith("centroid")
         for members in packed:
-            if sum(width(s) + SECTION_GAP for s in members) + width(section) <= widest + 0.001:
+            if not alone and not members[0].name.startswith("centroid") \
+                    and sum(width(s) + SECTION_GAP for s in members) + width(section) <= widest + 0.001:
                 members.append(section)
                 break
         else:
             packed.append([section])
     lines = [Line(members) for members in packed]
+    arrange(lines, vss)
 
-    # each section turned to need the fewest tracks
-    if len([s for line in lines for s in line.sections]) <= 12:
-        orient(lines)
+    # sections and transistor groups turned to need the fewest tracks, then redrawn
+    orient(lines)
+    for line in lines:
+        for index, section in enumerate(line.sections):
+            if section.turn:
+                layout.delete_cell(section.cell.cell_index())
+                redrawn = section.redraw(section.turn)
+                redrawn.flip, redrawn.x0 = section.flip, section.x0
+                line.sections[index] = redrawn
 
     # guard ring columns
     lefts, rights = zip(*(line.bounds() for line in lines))
