@@ -41,7 +41,7 @@ view.set_config("text-visible", "false")
 view.zoom_fit()
 
 box = view.active_cellview().cell.bbox()
-height = 1200
+height = 1000
 width = int(height * box.width() / box.height()) + 40
 os.makedirs(os.path.dirname(os.path.abspath(PNG)), exist_ok=True)
 view.save_image(PNG, width, height)
