@@ -434,8 +434,9 @@ def resistor_section(name, layout, kit, groups):
 def resistor_units(device, parts):
     """Parallel units of one resistor, each of the full length: (w, l, left net, right net).
 
-    Units in series would leave a node between two resistor models only, on
-    which ngspice's operating point fails at the fast cold corner.
+    Units in series would leave a node between two resistor models only; on
+    such nodes the pulse bench's operating point failed at ff_cold with the
+    extracted core.
     """
     width, length = device.sizes["w"], device.sizes["l"]
     if device.sizes.get("b", 0):
