@@ -30,9 +30,14 @@ Vinj     INJ   0  pwl(0 0 1 0)
 
 .control
 * shaper noise, not calibrating (estimate from .noise)
-noise v(xdut.d3p, xdut.d3n) vthp dec 10 1k 10g
+* The last argument adds each device's output spectrum to the first plot,
+* noise1, which is written whole for medrik.post to integrate.
+noise v(xdut.d3p, xdut.d3n) vthp dec 10 1k 10g 1
 let onoise_shaper = onoise_total
 echo onoise_shaper = $&onoise_shaper > noise_values.txt
+setplot noise1
+set filetype=ascii
+write noise_shaper.raw
 
 * DA4 gain from the threshold input
 ac lin 1 1meg 1meg

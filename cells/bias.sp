@@ -11,26 +11,36 @@ Xreference_sink  pgate     IBIAS  VSS  VSS  sg13_hv_nmos  w=8u  l=2u  ng=1  ad=2
 Xcascode_sink    pcascode  IBIAS  VSS  VSS  sg13_hv_nmos  w=4u  l=2u  ng=1  ad=1.36p  as=1.36p  pd=8.68u  ps=8.68u
 Xtail            tail      IBIAS  VSS  VSS  sg13_hv_nmos  w=4u  l=2u  ng=1  ad=1.36p  as=1.36p  pd=8.68u  ps=8.68u
 
-* PMOS reference, 20 uA, and cascode gate 0.4 V of rppd above a diode
-Xreference_diode   pgate  pgate  VDDA  VDDA  sg13_hv_pmos  w=16u  l=1u  ng=2  ad=3.04p  as=5.44p  pd=16.76u  ps=33.36u
-Xcascode_resistor  VDDA  cascode_source  VSS  rppd  w=1u  l=155u  b=0
+* PMOS reference, 20 uA with 0.4 V of rppd degeneration, and cascode gate
+* 0.8 V of rppd above a diode
+* The degeneration cuts the mirror's own noise, which the preamps' loads
+* multiply by a hundred on the way from 10 uA to 1 mA.
+Xreference_diode   pgate  pgate  reference_top  VDDA  sg13_hv_pmos  w=16u  l=1u  ng=2  ad=3.04p  as=5.44p  pd=16.76u  ps=33.36u
+Xreference_top     VDDA  reference_top  VSS  rppd  w=1u  l=77u  b=0
+Xcascode_resistor  VDDA  cascode_source  VSS  rppd  w=1u  l=310u  b=0
 Xcascode_diode     pcascode  pcascode  cascode_source  VDDA  sg13_hv_pmos  w=8u  l=0.5u  ng=1  ad=2.72p  as=2.72p  pd=16.68u  ps=16.68u
 Xpgate_decoupling     pgate     VDDA  cap_cmim  w=18u  l=18u
 Xpcascode_decoupling  pcascode  VDDA  cap_cmim  w=18u  l=18u
 
-* cascoded 10 uA outputs into the blocks' diodes
-Xibpa_source   ibpa_middle  pgate     VDDA          VDDA  sg13_hv_pmos  w=8u  l=1u    ng=1  ad=2.72p  as=2.72p  pd=16.68u  ps=16.68u
+* cascoded 10 uA outputs into the blocks' diodes, 0.4 V of degeneration
+Xibpa_source   ibpa_middle  pgate     ibpa_top  VDDA  sg13_hv_pmos  w=8u  l=1u    ng=1  ad=2.72p  as=2.72p  pd=16.68u  ps=16.68u
 Xibpa_cascode  IBPA  pcascode  ibpa_middle  VDDA  sg13_hv_pmos  w=8u  l=0.5u  ng=1  ad=2.72p  as=2.72p  pd=16.68u  ps=16.68u
-Xibpd_source   ibpd_middle  pgate     VDDA          VDDA  sg13_hv_pmos  w=8u  l=1u    ng=1  ad=2.72p  as=2.72p  pd=16.68u  ps=16.68u
+Xibpa_top  VDDA  ibpa_top  VSS  rppd  w=1u  l=154u  b=0
+Xibpd_source   ibpd_middle  pgate     ibpd_top  VDDA  sg13_hv_pmos  w=8u  l=1u    ng=1  ad=2.72p  as=2.72p  pd=16.68u  ps=16.68u
 Xibpd_cascode  IBPD  pcascode  ibpd_middle  VDDA  sg13_hv_pmos  w=8u  l=0.5u  ng=1  ad=2.72p  as=2.72p  pd=16.68u  ps=16.68u
-Xib2_source   ib2_middle  pgate     VDDA          VDDA  sg13_hv_pmos  w=8u  l=1u    ng=1  ad=2.72p  as=2.72p  pd=16.68u  ps=16.68u
+Xibpd_top  VDDA  ibpd_top  VSS  rppd  w=1u  l=154u  b=0
+Xib2_source   ib2_middle  pgate     ib2_top  VDDA  sg13_hv_pmos  w=8u  l=1u    ng=1  ad=2.72p  as=2.72p  pd=16.68u  ps=16.68u
 Xib2_cascode  IB2  pcascode  ib2_middle  VDDA  sg13_hv_pmos  w=8u  l=0.5u  ng=1  ad=2.72p  as=2.72p  pd=16.68u  ps=16.68u
-Xib3_source   ib3_middle  pgate     VDDA          VDDA  sg13_hv_pmos  w=8u  l=1u    ng=1  ad=2.72p  as=2.72p  pd=16.68u  ps=16.68u
+Xib2_top  VDDA  ib2_top  VSS  rppd  w=1u  l=154u  b=0
+Xib3_source   ib3_middle  pgate     ib3_top  VDDA  sg13_hv_pmos  w=8u  l=1u    ng=1  ad=2.72p  as=2.72p  pd=16.68u  ps=16.68u
 Xib3_cascode  IB3  pcascode  ib3_middle  VDDA  sg13_hv_pmos  w=8u  l=0.5u  ng=1  ad=2.72p  as=2.72p  pd=16.68u  ps=16.68u
-Xib4_source   ib4_middle  pgate     VDDA          VDDA  sg13_hv_pmos  w=8u  l=1u    ng=1  ad=2.72p  as=2.72p  pd=16.68u  ps=16.68u
+Xib3_top  VDDA  ib3_top  VSS  rppd  w=1u  l=154u  b=0
+Xib4_source   ib4_middle  pgate     ib4_top  VDDA  sg13_hv_pmos  w=8u  l=1u    ng=1  ad=2.72p  as=2.72p  pd=16.68u  ps=16.68u
 Xib4_cascode  IB4  pcascode  ib4_middle  VDDA  sg13_hv_pmos  w=8u  l=0.5u  ng=1  ad=2.72p  as=2.72p  pd=16.68u  ps=16.68u
-Xibdisc_source   ibdisc_middle  pgate     VDDA          VDDA  sg13_hv_pmos  w=8u  l=1u    ng=1  ad=2.72p  as=2.72p  pd=16.68u  ps=16.68u
+Xib4_top  VDDA  ib4_top  VSS  rppd  w=1u  l=154u  b=0
+Xibdisc_source   ibdisc_middle  pgate     ibdisc_top  VDDA  sg13_hv_pmos  w=8u  l=1u    ng=1  ad=2.72p  as=2.72p  pd=16.68u  ps=16.68u
 Xibdisc_cascode  IBDISC  pcascode  ibdisc_middle  VDDA  sg13_hv_pmos  w=8u  l=0.5u  ng=1  ad=2.72p  as=2.72p  pd=16.68u  ps=16.68u
+Xibdisc_top  VDDA  ibdisc_top  VSS  rppd  w=1u  l=154u  b=0
 
 * VCM, VDDA/2 from two rppd of 82.5 k, 20 uA at 3.3 V
 Xdivider_top     VDDA  VCM  VSS  rppd  w=1u  l=320u  b=0
@@ -45,7 +55,11 @@ Xsense_pair     amplifier_mirror  dac_sense  tail  VSS  sg13_hv_nmos  w=4u  l=1u
 Xreference_pair dac_gate          VCM        tail  VSS  sg13_hv_nmos  w=4u  l=1u  ng=1  ad=1.36p  as=1.36p  pd=8.68u  ps=8.68u
 Xmirror_diode   amplifier_mirror  amplifier_mirror  VDDA  VDDA  sg13_hv_pmos  w=4u  l=1u  ng=1  ad=1.36p  as=1.36p  pd=8.68u  ps=8.68u
 Xmirror_output  dac_gate          amplifier_mirror  VDDA  VDDA  sg13_hv_pmos  w=4u  l=1u  ng=1  ad=1.36p  as=1.36p  pd=8.68u  ps=8.68u
-Xdac_compensation  dac_gate  VDDA  cap_cmim  w=26u  l=26u
+* The high-impedance dac_sense node adds a pole near the crossover. With
+* 9.6 pF the loop crosses unity at 6-11 MHz with 53-64 deg of phase margin
+* over the four corners, where 1 pF gave 13 deg at tt (loop opened at the
+* gate of dac_feed, schematic).
+Xdac_compensation  dac_gate  VDDA  cap_cmim  w=80u  l=80u
 Xdac_feed       dac_middle  dac_gate  VDDA        VDDA  sg13_hv_pmos  w=8u  l=1u    ng=1  ad=2.72p  as=2.72p  pd=16.68u  ps=16.68u
 Xdac_feed_cascode  dac_sense  pcascode  dac_middle  VDDA  sg13_hv_pmos  w=8u  l=0.5u  ng=1  ad=2.72p  as=2.72p  pd=16.68u  ps=16.68u
 Xdac_resistor   dac_sense  VSS  VSS  rppd  w=1u  l=640u  b=0

@@ -1,5 +1,5 @@
 * ----------------------------------------------------------------------------
-* cells/preamp.sp   charge-sensitive preamplifier with power-up clamp
+* cells/preamp.sp   charge-sensitive preamplifier, power-up clamp, output limiter
 * ----------------------------------------------------------------------------
 .subckt preamp IN OUT IB VDDA VSS
 
@@ -28,11 +28,16 @@ Xbleed_degeneration  VDDA   bleed_source  VSS  rppd  w=6u  l=9.72u  b=0
 * regulated cascode, 0.3 mA, boost at 40 uA
 * The boost amplifier holds the input drain at one VGS and lifts the output
 * resistance at OUT to several Mohm, so that Zin stays low down to 1 MHz.
+* An overload cuts the input device off and rails ncascode low. The
+* compensation is 0.7 pF rather than 1 pF so that ncascode slews back sooner:
+* after 4.8 pC the shaper then swings to -1.8 V rather than -2.2 V (overload
+* bench, tt, schematic), for 0.1 ns less peaking time at ff_cold (pulse
+* bench, schematic).
 Xcascode     OUT       ncascode  drain         VSS   sg13_hv_nmos  w=120u  l=0.45u  ng=6  ad=22.8p  as=28.8p  pd=122.3u  ps=162.9u
 Xboost       ncascode  drain     VSS           VSS   sg13_hv_nmos  w=16u   l=1u     ng=2  ad=3.04p  as=5.44p  pd=16.76u  ps=33.36u
 Xboost_load  ncascode  pgate     boost_source  VDDA  sg13_hv_pmos  w=32u   l=1u     ng=2  ad=6.08p  as=10.88p  pd=32.76u  ps=65.36u
 Xboost_degeneration  VDDA  boost_source  VSS  rppd  w=1u  l=28.9u  b=0
-Xboost_compensation  ncascode  VSS  cap_cmim  w=25.8u  l=25.8u
+Xboost_compensation  ncascode  VSS  cap_cmim  w=21.6u  l=21.6u
 
 * cascoded load, 0.3 mA, 0.3 V of rppd degeneration against its noise
 Xload_degeneration  VDDA  load_source  VSS  rppd  w=2u  l=7.5u  b=0
@@ -46,13 +51,21 @@ Xfollower_sink  FEEDBACK  IB   VSS       VSS  sg13_hv_nmos  w=52u   l=2u     ng=
 * bias from the 10 uA at IB
 Xbias_diode  IB  IB  VSS  VSS  sg13_hv_nmos  w=4u  l=2u  ng=1  ad=1.36p  as=1.36p  pd=8.68u  ps=8.68u
 
-* PMOS gate, 20 uA reference with the load's degeneration
-Xpgate_sink          pgate  IB     VSS           VSS   sg13_hv_nmos  w=8u   l=2u  ng=1  ad=2.72p  as=2.72p  pd=16.68u  ps=16.68u
-Xpgate_diode         pgate  pgate  pgate_source  VDDA  sg13_hv_pmos  w=16u  l=1u  ng=2  ad=3.04p  as=5.44p  pd=16.76u  ps=33.36u
-Xpgate_degeneration  VDDA   pgate_source  VSS  rppd  w=1u  l=58u  b=0
-Xpgate_decoupling    pgate  VDDA  cap_cmim  w=26u  l=26u
+* PMOS gate, 80 uA reference with the load's degeneration, and its filter
+* The loads multiply any noise of this line by their 1 mA. A hold capacitor
+* on the reference and one rppd-cmim section pass its noise to the loads
+* with -3 dB at 0.66 MHz and -36 dB at 10 MHz (ac run of a current into
+* pgate_reference, tt, schematic). Slower filtering delays start-up, because every later change
+* of the load current moves IN through Rf and the 470 pF coupling.
+Xpgate_sink          pgate_reference  IB     VSS           VSS   sg13_hv_nmos  w=32u  l=2u  ng=4  ad=6.08p   as=8.48p   pd=33.52u  ps=50.12u
+Xpgate_diode         pgate_reference  pgate_reference  pgate_source  VDDA  sg13_hv_pmos  w=64u  l=1u  ng=8  ad=12.16p  as=14.56p  pd=67.04u  ps=83.64u
+Xpgate_degeneration  VDDA   pgate_source  VSS  rppd  w=4u  l=58u  b=0
+Xpgate_hold          pgate_reference  VDDA  cap_cmim  w=115u  l=115u
+Xpgate_filter        pgate_reference  pgate  VSS  rppd  w=1u  l=50u  b=0
+Xpgate_decoupling    pgate  VDDA  cap_cmim  w=68u  l=68u
 
 * PMOS cascode gate, 0.7 V of rppd above a diode at the cascode's density
+* Its noise reaches OUT through the cascode only and needs no filter.
 Xpcascode_sink        pcascode  IB        VSS              VSS   sg13_hv_nmos  w=4u    l=2u    ng=1  ad=1.36p  as=1.36p  pd=8.68u  ps=8.68u
 Xpcascode_diode       pcascode  pcascode  pcascode_source  VDDA  sg13_hv_pmos  w=2.5u  l=0.4u  ng=1  ad=0.85p  as=0.85p  pd=5.68u  ps=5.68u
 Xpcascode_resistor    VDDA  pcascode_source  VSS  rppd  w=1u  l=271.6u  b=0
@@ -63,6 +76,7 @@ Cw_drain        drain        VSS  25f  $ wire load, estimate
 Cw_ncascode     ncascode     VSS  5f   $ wire load, estimate
 Cw_load_middle  load_middle  VSS  10f  $ wire load, estimate
 Cw_pgate        pgate        VSS  10f  $ wire load, estimate
+Cw_pgate_ref    pgate_reference  VSS  10f  $ wire load, estimate
 Cw_pcascode     pcascode     VSS  5f   $ wire load, estimate
 
 * feedback: Rf parallel Cf, and the power-up clamp
@@ -73,10 +87,34 @@ Xfeedback_resistor   FEEDBACK  IN  VSS  rppd  w=0.5u  l=81.8u  b=9
 Xfeedback_capacitor  FEEDBACK  IN  cap_cmim  w=16.87u  l=16.87u
 
 * power-up clamp
-* It conducts only while FEEDBACK stands a threshold above IN, which happens
-* when IN is far below its operating point and the loop rails. In operation
-* its VGS is zero at DC and at most 0.25 V at 80 fC, far below threshold.
-Xclamp  VDDA  FEEDBACK  IN  VSS  sg13_hv_nmos  w=10u  l=0.5u  ng=2  ad=1.9p  as=3.4p  pd=10.76u  ps=21.36u
+* It charges the 470 pF coupling at power-up, while the loop rails and
+* FEEDBACK stands far above IN. Its gate follows FEEDBACK through 0.1 us, so
+* an overload, whose FEEDBACK excursion is short and of zero net area, leaves
+* it off: the excess charge then leaves through the tube's termination
+* instead of being stored in the coupling capacitor and returned 200-600 ns
+* later as a second lobe.
+Xclamp        VDDA  clamp_gate  IN  VSS  sg13_hv_nmos  w=320u  l=0.5u  ng=32  ad=60.8p  as=63.8p  pd=332.16u  ps=352.76u
+Xclamp_delay  FEEDBACK  clamp_gate  VSS  rppd  w=1u  l=200u  b=0
+Xclamp_hold   clamp_gate  VSS  cap_cmim  w=37u  l=37u
 
+* output limiter
+* A replica stack of the input device and the follower at 20 uA sits
+* 0.25-0.36 V above OUT's rest level and tracks it over corners (operating
+* point, four corners, schematic). The limiter
+* caps OUT about 1.35 V above rest, so the loop takes no more than about six
+* full scales from an overload and the coupling returns no more than that
+* (overload bench, 800 fC, tt, schematic). The drain resistor keeps the
+* operating point converging at every corner.
+Xlimit_source       limit_reference  pgate  limit_source  VDDA  sg13_hv_pmos  w=16u  l=1u  ng=2  ad=3.04p  as=5.44p  pd=16.76u  ps=33.36u
+Xlimit_degeneration VDDA  limit_source  VSS  rppd  w=1u  l=58u  b=0
+Xlimit_follower     limit_reference  limit_reference  limit_middle  VSS  sg13_hv_nmos  w=2u   l=0.45u  ng=1  ad=0.68p  as=0.68p  pd=4.68u   ps=4.68u
+Xlimit_input        limit_middle     limit_middle     VSS           VSS  sg13_hv_nmos  w=12u  l=0.45u  ng=2  ad=2.28p  as=4.08p  pd=12.76u  ps=25.36u
+Xlimit_decoupling   limit_reference  VSS  cap_cmim  w=20u  l=20u
+Xlimit_drain        limit_drain  VSS  VSS  rppd  w=4u  l=15u  b=0
+Xlimit              limit_drain  limit_reference  OUT  OUT  sg13_hv_pmos  w=40u  l=0.5u  ng=4  ad=7.6p  as=10.6p  pd=41.52u  ps=62.12u
+
+Cw_clamp_gate  clamp_gate       VSS  5f   $ wire load, estimate
+Cw_limit_ref   limit_reference  VSS  5f   $ wire load, estimate
+Cw_limit_mid   limit_middle     VSS  5f   $ wire load, estimate
 Cw_feedback  feedback  VSS  15f  $ wire load, estimate
 .ends preamp

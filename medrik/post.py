@@ -16,6 +16,7 @@ from pathlib import Path
 import numpy as np
 
 from medrik import measure
+from medrik import noise as noise_spectra
 from medrik.measure import MeasureError
 
 CLOCK_PERIOD = 100e-9
@@ -78,8 +79,17 @@ def read_scalars(path):
     return values
 
 
+# Devices that make the preamps' PMOS gate and cascode-gate lines: the whole
+# bias block, and each preamp's bias diode, its gate and cascode-gate
+# references and their filters.
+BIAS_LINES = (r"^xdut\.xbias\.", r"^xdut\.xp[ad]\.x(bias|pgate|pcascode)_")
+TERMINATION = (r"^rterm$",)
+INPUT_DEVICES = (r"^xdut\.xpa\.xinput\d+\.",)
+SPECTRA_AGREEMENT = 0.02
+
+
 def noise(folder):
-    """ENC and the decision noise with CAL, estimates from .noise."""
+    """ENC and the decision noise with CAL, estimates from .noise, with the largest contributors."""
     values = read_scalars(folder / "noise_values.txt")
     for name in ("onoise_shaper", "onoise_cal", "gain_da4"):
         if name not in values:
@@ -89,9 +99,26 @@ def noise(folder):
     sensitivity = peak / charge
     if values["gain_da4"] <= 0:
         raise MeasureError("DA4 gain is not positive")
+
+    names, data = noise_spectra.read_raw(folder / "noise_shaper.raw")
+    frequency, total, devices = noise_spectra.device_spectra(names, data)
+    power, powers = noise_spectra.contributions(frequency, total, devices)
+    rms = np.sqrt(power)
+    if abs(rms / values["onoise_shaper"] - 1) > SPECTRA_AGREEMENT:
+        raise MeasureError(f"integrated spectra give {rms:.4g} V rms against {values['onoise_shaper']:.4g} V from .noise")
+
+    shares = [noise_spectra.share(powers, patterns, power) for patterns in (BIAS_LINES, TERMINATION, INPUT_DEVICES)]
+
     figure("enc_fc", values["onoise_shaper"] / sensitivity, "fC rms, estimate from .noise")
     figure("cal_noise_fc", values["onoise_cal"] / values["gain_da4"] / sensitivity, "fC rms, estimate from .noise")
-    print(f"* sensitivity {sensitivity * 1e3:.3f} mV/fC from {charge:.2f} fC")
+    figure("bias_share_pct", shares[0], "% of output noise power, preamp bias lines, estimate from .noise")
+    figure("termination_share_pct", shares[1], "% of output noise power, estimate from .noise")
+    figure("input_share_pct", shares[2], "% of output noise power, estimate from .noise")
+    for rank, (name, part, members) in enumerate(noise_spectra.largest(powers, 3), start=1):
+        count = f", {members} devices" if members > 1 else ""
+        print(f"* contributor {rank}: {name}{count}, {100 * part / power:.1f}% of the output noise power")
+    print(f"* sensitivity {sensitivity * 1e3:.3f} mV/fC from {charge:.2f} fC; "
+          f"output noise {values['onoise_shaper'] * 1e3:.4f} mV rms, spectra integrated {rms * 1e3:.4f} mV rms")
 
 
 # ---------------------------------------------------------------- recovery
@@ -230,8 +257,97 @@ def startup(folder):
     figure("settle_us", (worst - times["ramp"]) * 1e6, "us from the start of the supply ramp")
 
 
+# ---------------------------------------------------------------- overload
+FOLLOW_PEAK_WINDOW = 100e-9
+BASE_BEFORE = (60e-9, 5e-9)
+CLEAN_RATIO = 0.1
+
+
+def peak_after(t, shaper, at):
+    """Largest rise of the shaper within 100 ns of `at`, from the 55 ns before it."""
+    base = measure.baseline(t, shaper, at - BASE_BEFORE[0], at - BASE_BEFORE[1])
+    _, window = measure._window(t, shaper, at, at + FOLLOW_PEAK_WINDOW)
+    return float(np.max(window) - base)
+
+
+def high_at(t, comp, level, at):
+    return float(np.interp(at, t, comp)) > level
+
+
+def overload_schedule(times):
+    """Lone 30 fC time, follow delay, end, and the (time, nominal charge) of each large charge."""
+    for name in ("lone", "follow", "stop"):
+        if name not in times:
+            raise MeasureError(f"overload_times.txt has no {name}")
+    events = []
+    index = 1
+    while f"event{index}" in times or f"charge{index}" in times:
+        if f"event{index}" not in times or f"charge{index}" not in times:
+            raise MeasureError(f"overload_times.txt has only one of event{index} and charge{index}")
+        events.append((times[f"event{index}"], times[f"charge{index}"]))
+        index += 1
+    if not events:
+        raise MeasureError("overload_times.txt names no large charge")
+    if any(later[0] <= earlier[0] for earlier, later in zip(events, events[1:])):
+        raise MeasureError("the large charges are not in time order")
+    if not times["lone"] < events[0][0] or not events[-1][0] + times["follow"] < times["stop"]:
+        raise MeasureError("the lone 30 fC, the large charges and their follow-ups do not fit the run")
+    return times["lone"], times["follow"], times["stop"], events
+
+
+def overload(folder):
+    """COMP pulses after each large charge and after the 30 fC that follows it."""
+    table = measure.read_table(folder / "overload.txt", ["time", "shaper", "comp", "logic", "current", "inj"])
+    lone, follow, stop, events = overload_schedule(read_scalars(folder / "overload_times.txt"))
+    t, shaper, comp = table["time"], table["shaper"], table["comp"]
+    vddd = float(np.median(table["logic"]))
+    if vddd <= 0:
+        raise MeasureError("the logic supply is not positive")
+    level = LOGIC_LEVEL_FRACTION * vddd
+
+    edges = logic_edges(t, comp, vddd, t[0], t[-1])
+
+    def rises(start, stop_time):
+        return sum(1 for time in edges if start <= time < stop_time)
+
+    def charge(start, stop_time):
+        value = -measure.injected_charge(t, table["current"], start - 10e-9, stop_time - 10e-9) * 1e15
+        if value <= 0:
+            raise MeasureError(f"the injection at {start:.4g} s is not of the tube's (negative) sign")
+        return value
+
+    reference = peak_after(t, shaper, lone)
+    if reference <= 0:
+        raise MeasureError("the lone 30 fC gives no rise at the shaper")
+    figure("pulses_lone", rises(lone, events[0][0]), "COMP rising edges, lone 30 fC")
+    print(f"* lone: {charge(lone, events[0][0]):.2f} fC, shaper peak {reference * 1e3:.2f} mV")
+
+    clean_up_to = 0.0
+    ladder_clean = True
+    for number, (start, nominal) in enumerate(events):
+        after = start + follow
+        end = events[number + 1][0] if number + 1 < len(events) else stop
+        name = f"{nominal:.0f}"
+        pulses = rises(start, after)
+        followers = rises(after, end)
+        ratio = peak_after(t, shaper, after) / reference
+        busy = high_at(t, comp, level, after)
+        figure(f"pulses_{name}", pulses, f"COMP rising edges from the {name} fC charge to the 30 fC")
+        figure(f"follow_{name}", followers, "COMP rising edges from the 30 fC on")
+        figure(f"second_ratio_{name}", ratio, "shaper peak of the 30 fC over the lone one's")
+        print(f"* {name}: {charge(start, after):.1f} fC, then {charge(after, end):.2f} fC"
+              + ("; COMP still high at the 30 fC" if busy else ""))
+        clean = pulses == 1 and followers == 1 and not busy and abs(ratio - 1) <= CLEAN_RATIO
+        if ladder_clean and clean:
+            clean_up_to = nominal
+        ladder_clean = ladder_clean and clean
+    figure("max_single_fc", clean_up_to, "fC, largest charge of the ladder up to which each gives one pulse and a clean 30 fC")
+    if ladder_clean:
+        print("* every charge of the ladder was clean: max_single_fc is a lower bound")
+
+
 BENCHES = {"pulse": pulse, "noise": noise, "recovery": recovery, "calib": calib,
-           "channel": channel, "supply": supply, "startup": startup}
+           "channel": channel, "supply": supply, "startup": startup, "overload": overload}
 
 
 def main(argv=None):
