@@ -1,7 +1,7 @@
 * ----------------------------------------------------------------------------
 * cells/bias.sp   bias currents, VCM divider, rppd-referenced DAC current
 * ----------------------------------------------------------------------------
-.subckt bias IBIAS IBPA IBPD IB2 IB3 IB4 IBDAC IBDISC VCM VDDA VSS
+.subckt bias IBIAS IBPA IBPD IB2 IB3 IB4 IBDAC VCM VDDA VSS
 
 * input diode, 20 uA
 Xinput_diode  IBIAS  IBIAS  VSS  VSS  sg13_hv_nmos  w=8u  l=2u  ng=1  ad=2.72p  as=2.72p  pd=16.68u  ps=16.68u
@@ -12,26 +12,34 @@ Xcascode_sink    pcascode  IBIAS  VSS  VSS  sg13_hv_nmos  w=4u  l=2u  ng=1  ad=1
 * The DAC loop's pair runs on 2.5 uA, for a crossing near 6 MHz.
 Xtail            tail      IBIAS  VSS  VSS  sg13_hv_nmos  w=1u  l=2u  ng=1  ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
 
-* PMOS reference, 20 uA, and cascode gate 0.4 V of rppd above a diode
-Xreference_diode   pgate  pgate  VDDA  VDDA  sg13_hv_pmos  w=16u  l=1u  ng=2  ad=3.04p  as=5.44p  pd=16.76u  ps=33.36u
-Xcascode_resistor  VDDA  cascode_source  VSS  rppd  w=1u  l=155u  b=0
+* PMOS reference, 20 uA with 0.4 V of rppd degeneration, and cascode gate
+* 0.8 V of rppd above a diode
+* The degeneration cuts the mirror's own noise, which the preamps' loads
+* multiply by a hundred on the way from 10 uA to 1 mA.
+Xreference_diode   pgate  pgate  reference_top  VDDA  sg13_hv_pmos  w=16u  l=1u  ng=2  ad=3.04p  as=5.44p  pd=16.76u  ps=33.36u
+Xreference_top     VDDA  reference_top  VSS  rppd  w=1u  l=77u  b=0
+Xcascode_resistor  VDDA  cascode_source  VSS  rppd  w=1u  l=310u  b=0
 Xcascode_diode     pcascode  pcascode  cascode_source  VDDA  sg13_hv_pmos  w=8u  l=0.5u  ng=1  ad=2.72p  as=2.72p  pd=16.68u  ps=16.68u
 Xpgate_decoupling     pgate     VDDA  cap_cmim  w=18u  l=18u
 Xpcascode_decoupling  pcascode  VDDA  cap_cmim  w=18u  l=18u
 
-* cascoded 10 uA outputs into the blocks' diodes
-Xibpa_source   ibpa_middle  pgate     VDDA          VDDA  sg13_hv_pmos  w=8u  l=1u    ng=1  ad=2.72p  as=2.72p  pd=16.68u  ps=16.68u
+* cascoded 10 uA outputs into the blocks' diodes, 0.4 V of degeneration
+* The comparator biases itself from its own rppd reference, so it takes no output here.
+Xibpa_source   ibpa_middle  pgate     ibpa_top  VDDA  sg13_hv_pmos  w=8u  l=1u    ng=1  ad=2.72p  as=2.72p  pd=16.68u  ps=16.68u
 Xibpa_cascode  IBPA  pcascode  ibpa_middle  VDDA  sg13_hv_pmos  w=8u  l=0.5u  ng=1  ad=2.72p  as=2.72p  pd=16.68u  ps=16.68u
-Xibpd_source   ibpd_middle  pgate     VDDA          VDDA  sg13_hv_pmos  w=8u  l=1u    ng=1  ad=2.72p  as=2.72p  pd=16.68u  ps=16.68u
+Xibpa_top  VDDA  ibpa_top  VSS  rppd  w=1u  l=154u  b=0
+Xibpd_source   ibpd_middle  pgate     ibpd_top  VDDA  sg13_hv_pmos  w=8u  l=1u    ng=1  ad=2.72p  as=2.72p  pd=16.68u  ps=16.68u
 Xibpd_cascode  IBPD  pcascode  ibpd_middle  VDDA  sg13_hv_pmos  w=8u  l=0.5u  ng=1  ad=2.72p  as=2.72p  pd=16.68u  ps=16.68u
-Xib2_source   ib2_middle  pgate     VDDA          VDDA  sg13_hv_pmos  w=8u  l=1u    ng=1  ad=2.72p  as=2.72p  pd=16.68u  ps=16.68u
+Xibpd_top  VDDA  ibpd_top  VSS  rppd  w=1u  l=154u  b=0
+Xib2_source   ib2_middle  pgate     ib2_top  VDDA  sg13_hv_pmos  w=8u  l=1u    ng=1  ad=2.72p  as=2.72p  pd=16.68u  ps=16.68u
 Xib2_cascode  IB2  pcascode  ib2_middle  VDDA  sg13_hv_pmos  w=8u  l=0.5u  ng=1  ad=2.72p  as=2.72p  pd=16.68u  ps=16.68u
-Xib3_source   ib3_middle  pgate     VDDA          VDDA  sg13_hv_pmos  w=8u  l=1u    ng=1  ad=2.72p  as=2.72p  pd=16.68u  ps=16.68u
+Xib2_top  VDDA  ib2_top  VSS  rppd  w=1u  l=154u  b=0
+Xib3_source   ib3_middle  pgate     ib3_top  VDDA  sg13_hv_pmos  w=8u  l=1u    ng=1  ad=2.72p  as=2.72p  pd=16.68u  ps=16.68u
 Xib3_cascode  IB3  pcascode  ib3_middle  VDDA  sg13_hv_pmos  w=8u  l=0.5u  ng=1  ad=2.72p  as=2.72p  pd=16.68u  ps=16.68u
-Xib4_source   ib4_middle  pgate     VDDA          VDDA  sg13_hv_pmos  w=8u  l=1u    ng=1  ad=2.72p  as=2.72p  pd=16.68u  ps=16.68u
+Xib3_top  VDDA  ib3_top  VSS  rppd  w=1u  l=154u  b=0
+Xib4_source   ib4_middle  pgate     ib4_top  VDDA  sg13_hv_pmos  w=8u  l=1u    ng=1  ad=2.72p  as=2.72p  pd=16.68u  ps=16.68u
 Xib4_cascode  IB4  pcascode  ib4_middle  VDDA  sg13_hv_pmos  w=8u  l=0.5u  ng=1  ad=2.72p  as=2.72p  pd=16.68u  ps=16.68u
-Xibdisc_source   ibdisc_middle  pgate     VDDA          VDDA  sg13_hv_pmos  w=8u  l=1u    ng=1  ad=2.72p  as=2.72p  pd=16.68u  ps=16.68u
-Xibdisc_cascode  IBDISC  pcascode  ibdisc_middle  VDDA  sg13_hv_pmos  w=8u  l=0.5u  ng=1  ad=2.72p  as=2.72p  pd=16.68u  ps=16.68u
+Xib4_top  VDDA  ib4_top  VSS  rppd  w=1u  l=154u  b=0
 
 * VCM, VDDA/2 from two rppd of 82.5 k, 20 uA at 3.3 V
 Xdivider_top     VDDA  VCM  VSS  rppd  w=1u  l=320u  b=0

@@ -12,7 +12,7 @@
 .subckt channel VDDA VDDD VSS IN INB IBIAS THP THN IHYS COMP T5 T4 T3 T2 T1 T0 CAL
 
 * bias and references
-xbias    IBIAS ibpa ibpd ib2 ib3 ib4 ibdac ibdisc vcm VDDA VSS  bias
+xbias    IBIAS ibpa ibpd ib2 ib3 ib4 ibdac vcm VDDA VSS  bias
 
 * preamplifier and its dummy
 xpa      IN  pa ibpa VDDA VSS  preamp
@@ -51,7 +51,6 @@ Cw_ib2   ib2   VSS  20f
 Cw_ib3   ib3   VSS  20f
 Cw_ib4   ib4   VSS  20f
 Cw_ibdac ibdac VSS  20f
-Cw_ibdsc ibdisc VSS 20f
 Cw_cala  cala  VSS  40f
 Cw_calb  calb  VSS  30f
 Cw_t5a   t5a   VSS  20f

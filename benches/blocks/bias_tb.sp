@@ -16,16 +16,15 @@ V2     IB2     0  {vload}
 V3     IB3     0  {vload}
 V4     IB4     0  {vload}
 Vdac   IBDAC   0  {vload}
-Vdisc  IBDISC  0  {vload}
 
-Xbias  ibias  IBPA  IBPD  IB2  IB3  IB4  IBDAC  IBDISC  VCM  supply  0  bias
+Xbias  ibias  IBPA  IBPD  IB2  IB3  IB4  IBDAC  VCM  supply  0  bias
 
 .control
 foreach level 0.8 1.1
   alterparam vload = $level
   reset
   op
-  echo "LOAD $level V: IBPA $&i(Vpa) IBPD $&i(Vpd) IB2 $&i(V2) IB3 $&i(V3) IB4 $&i(V4) IBDAC $&i(Vdac) IBDISC $&i(Vdisc) A"
+  echo "LOAD $level V: IBPA $&i(Vpa) IBPD $&i(Vpd) IB2 $&i(V2) IB3 $&i(V3) IB4 $&i(V4) IBDAC $&i(Vdac) A"
   let total = -i(Vsupply)
   echo "      VCM $&v(VCM) V, VDDA current $&total A (incl. the 20 uA into IBIAS)"
 end

@@ -1,0 +1,192 @@
+Medrik design review
+====================
+
+The plan was reviewed before design, the first build after its first whole run, and the revised plan
+again. Each fault found is listed below with its failing case, its severity, the fix or the reason for
+none, and the test or run that covers it. Severity is *high* where a row of the specification would be
+missed or the channel would fail in use, *medium* where a margin or a budget would be lost, and *low*
+for a fault of a bench or a figure. Figures come from the schematic unless marked *extracted*; runs are
+named in section 4.
+
+1. Planning review
+------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 30 30
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - PA and PD sit one VGS above ground, so DA2's sources and tails sit near 0.1 V at ss_cold 3.0 V
+     - high
+     - Rf and Cf close from a follower, so the preamp output sits one VGS above its input
+     - margins bench at every corner (row saturation_margin); crossings run
+   * - R2
+     - The 470 pF coupling charges only through Rf: tens of microseconds to the operating point
+     - high
+     - Power-up clamp on IN, off in operation; the startup bench watches IN, INB and PA - PD
+     - startup bench at every corner (row startup)
+   * - R3
+     - A tie switch across driven threshold pins leaves most of a 10 fC threshold on DA4 during CAL
+     - high
+     - CAL opens series switches from THP and THN and clamps both threshold gates to VCM
+     - channel bench keeps 110 mV on the pins through calibration (rows channel, channel_typical)
+   * - R4
+     - A binary search keeps the code below the offset: up to one LSB of residual at ss_hot
+     - high
+     - CAL-gated half-LSB unit in the DAC so the kept code rounds
+     - calib bench, 10 seeds at every corner (row residual_offset_mismatch)
+   * - R5
+     - Reset state with CAL high hides the pre-trim trip; asynchronous release can skip a bit
+     - medium
+     - Reset code 100000 with CAL low; release through two flip-flops; CAL on the first clock after
+     - calib bench measures the trip in reset (row offset_before_trim); Icarus reset test is not built
+   * - R6
+     - Gain chain 2-3x short of 11 mV/fC
+     - high
+     - Preamp at 2.6 mV/fC (Cf 0.43 pF); DA2 and DA3 gains set by rppd ratios
+     - pulse bench (row sensitivity)
+   * - R7
+     - Sensitivity spread wider than the 8.8-13.2 mV/fC window
+     - high
+     - Gains are rppd ratios and time constants rppd x cmim products; target 10.8 at tt
+     - pulse bench at every corner; core configuration on the extracted core (row core_sensitivity)
+   * - R8
+     - An inverted chain passes on an unsigned peak; its trailing lobe still crosses a threshold
+     - high
+     - Signs fixed end to end; signed leading peak that fails on a larger negative lobe; COMP must rise
+       within 22 ns of the injection
+     - test_inverted_chain_fails_with_a_clear_error; channel bench
+   * - R9
+     - Calibration decisions see the whole chain's noise (about 4 LSB rms)
+     - high
+     - CAL shorts DA3's inputs, so only DA3, DA4 and the comparator are seen
+     - noise bench, cal_noise_fc, an estimate from .noise
+   * - R10
+     - 14 ns of peaking at tt falls below 12 ns at ff_cold; recovery depends on DA2's pole
+     - medium
+     - Peaking and DA2's pole re-chosen with the recovery (see R22, R26)
+     - pulse and recovery benches at every corner
+   * - R11
+     - The dummy input floats at DC: singular matrix
+     - high
+     - 10 Mohm DC path (see R15 for its place)
+     - every bench's operating point
+   * - R12
+     - Supply current counted one supply
+     - medium
+     - idd_ma is VDDA plus VDDD from a transient
+     - supply bench (row supply_current)
+   * - R13
+     - The preamp's series noise into the 380 ohm source was under-budgeted
+     - high
+     - en budget 0.8 nV/rtHz; see R16 for what set the ENC
+     - noise bench at every corner (row enc)
+
+2. Review of the first build
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 30 30
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R14
+     - calib bench, tt, seed 9: the CAL short moved DA3's offset, residual 0.57 fC
+     - high
+     - DA3's tails lengthened, then cascoded (R24)
+     - calib bench, 10 seeds at every corner; trim bench (row cal_shift)
+   * - R15
+     - The dummy's 10 Mohm to ground held PD 30 mV off for milliseconds after power-up
+     - medium
+     - The resistor sits across the dummy's coupling capacitor
+     - startup bench, PA - PD within 2 mV
+   * - R16
+     - noise bench, ss_hot: 1.60 fC, 63% of it from the preamp's PMOS gate lines
+     - high
+     - see section 3
+     - noise bench prints the three largest contributors and the bias lines' share
+   * - R17
+     - -800 fC makes COMP fire again 550-800 ns later
+     - high
+     - see section 3
+     - overload bench at every corner
+   * - R18
+     - DA2's tails at 0.025-0.13 V above Vdsat at fast corners and crossings
+     - medium
+     - see section 3
+     - margins bench at every corner (row saturation_margin); crossings run
+   * - R19
+     - The preamp's booster and the bias block's DAC-current loop have no stability figure
+     - medium
+     - Both opened in the loops bench. The DAC loop read 15 deg and was compensated again (Miller
+       capacitor with a zero resistor, pair at 2.5 uA)
+     - loops bench at every corner (rows preamp_stability, dac_loop_stability)
+   * - R20
+     - 177 CPU-minutes of sign-off, 80% in 44 calibration runs
+     - medium
+     - Calibration deck cut to the reset trip, the search, the residual trip and one pulse at a 10 ns
+       step; everything else in the trim bench
+     - .ci/run prints the elapsed time and the CPU-minutes of each bench
+   * - R21
+     - Four cases: a residual held only to a maximum passes a negative error; a DAC of half its unit
+       current passes every row; a reset released with the supplies calibrates a moving chain; a
+       comparator without hysteresis passes every bench
+     - high
+     - Residual as a magnitude with its signed value printed; trim bench measures the LSB, both range
+       ends and the hysteresis at two IHYS currents; RSTN held 10 us after the supplies in the
+       datasheet and every bench
+     - test_calib (negative offsets, early release); trim bench rows trim_lsb_typical, trim_lsb,
+       trim_range_*, hysteresis, hysteresis_growth; planted fault dac_half_unit
+   * - R22
+     - recovery bench: 2.11-2.98% of peak against 2%
+     - high
+     - see section 3
+     - recovery bench at every corner; doc/failures.md records the attempts
+
+3. Review of the revised plan
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 30 30
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R23
+     - An LSB window of 0.254-0.30 fC cannot hold a sensitivity spread of 1.30
+     - medium
+     - LSB 0.25 fC +-5% at tt, 0.20-0.30 fC at every corner; the DAC's diode units set the step
+     - trim bench (rows trim_lsb_typical, trim_lsb, trim_range_*)
+   * - R24
+     - The CAL short moves DA3's offset by up to 0.16 fC for a 2.5-sigma seed
+     - high
+     - DA3's tails cascoded
+     - trim bench at 60 mV of DC difference at DA3's inputs (row cal_shift)
+   * - R25
+     - The power-up clamp conducts from about three times full scale; even a linear chain leaves a late
+       lobe near 9 fC for 800 fC
+     - high
+     - see section 3
+     - overload bench at every corner
+   * - R26
+     - Recovery budgeted at the wrong peaking time
+     - medium
+     - Peaking about 15 ns at tt, judged at ss_hot
+     - pulse and recovery benches at every corner
+   * - R27
+     - The calibration deck cannot set codes 0 and 63; a 10 us reset hold lengthens every seed's run
+     - medium
+     - Trim bench with the code and CAL from sources; the pre-trim trip taken during the reset hold
+     - trim bench; calib bench
