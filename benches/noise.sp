@@ -60,5 +60,6 @@ reset
 noise v(xdut.d4p, xdut.d4n) vthp dec 10 1k 10g
 let onoise_cal = onoise_total
 echo onoise_cal = $&onoise_cal >> noise_values.txt
+rusage time
 .endc
 .end

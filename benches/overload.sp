@@ -94,5 +94,6 @@ let inj = v(inj)
 set wr_vecnames
 set wr_singlescale
 wrdata overload.txt shaper comp logic current inj
+rusage time
 .endc
 .end
