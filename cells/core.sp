@@ -28,7 +28,7 @@ xmirrb   CONTROL    mirror  VDDA  VDDA  sg13_hv_pmos  w=4u  l=4u  ng=1  ad=1.36p
 * ============================================================================
 .subckt da2 INP INN OUTP OUTN IB VCM VDDA VSS
 
-* input pair, moderate inversion for gm*Rs near 6
+* input pair, moderate inversion
 xinp     OUTN   INP    sourcep  VSS  sg13_hv_nmos  w=80u  l=0.5u  ng=8  ad=15.2p  as=18.2p  pd=83u    ps=104u
 xinn     OUTP   INN    sourcen  VSS  sg13_hv_nmos  w=80u  l=0.5u  ng=8  ad=15.2p  as=18.2p  pd=83u    ps=104u
 
@@ -36,24 +36,29 @@ xinn     OUTP   INN    sourcen  VSS  sg13_hv_nmos  w=80u  l=0.5u  ng=8  ad=15.2p
 xloadp   VDDA   OUTP   VSS  rppd  w=1u  l=42.2u  b=0
 xloadn   VDDA   OUTN   VSS  rppd  w=1u  l=42.2u  b=0
 
-* pole-zero network, R1 || (R2 + C2)
-* C2*R2 is set to 92 ns because body effect and 1/gm pull the stage pole to
-* 100 ns. The zero C2*(R1+R2) sits at 155 ns, ahead of the preamp's 180 ns
-* Rf*Cf: the tube's 470 pF coupling adds a slow high-pass that exact
-* cancellation leaves in the ion tail's recovery. Both are rppd x cmim, so
-* the ratio holds over corners.
-xr1      sourcep  sourcen  VSS  rppd  w=1u  l=31.9u  b=0
-xr2p     sourcep  midp     VSS  rppd  w=1u  l=23.7u  b=0
-xr2n     sourcen  midn     VSS  rppd  w=1u  l=23.7u  b=0
-xc2      midp     midn     cap_cmim  w=70.5u  l=70.5u
+* pole-zero network, R1 || (R2 + C2), 6.2 k || (2 x 2.3 k + 1.84 pF)
+* No longer a cancellation of the preamp's 190 ns pole: with the tube's fixed
+* 470 pF high-pass and the ion tail's fixed 1/t shape, that network (zero at
+* 155 ns) left 2.7-3.6% of the peak after 500 ns over the corners. This mild
+* lead (zero 39 ns, pole 32 ns, gain 2.6 to 3.1 at tt, da2_tb, schematic),
+* chosen together with DA3 and the RC section, leaves 1.9-2.1%. All shaping
+* constants are rppd x cmim, so they move together over corners.
+xr1      sourcep  sourcen  VSS  rppd  w=1u  l=23.9u  b=0
+xr2p     sourcep  midp     VSS  rppd  w=1u  l=8.75u  b=0
+xr2n     sourcen  midn     VSS  rppd  w=1u  l=8.75u  b=0
+xc2      midp     midn     cap_cmim  w=35.0u  l=35.0u
 
 * tails, gate from the common-mode loop
-xtailp   sourcep  control  VSS  VSS  sg13_hv_nmos  w=32u  l=2u  ng=4  ad=6.08p  as=8.48p  pd=33.5u  ps=50.1u
-xtailn   sourcen  control  VSS  VSS  sg13_hv_nmos  w=32u  l=2u  ng=4  ad=6.08p  as=8.48p  pd=33.5u  ps=50.1u
+* Wide and short for a low Vdsat: PA sits at 1.13 V at ff, 85 C, where the
+* tails keep 0.19 V above Vdsat.
+xtailp   sourcep  control  VSS  VSS  sg13_hv_nmos  w=128u  l=1u  ng=8  ad=24.32p  as=29.12p  pd=131u  ps=163.6u
+xtailn   sourcen  control  VSS  VSS  sg13_hv_nmos  w=128u  l=1u  ng=8  ad=24.32p  as=29.12p  pd=131u  ps=163.6u
 
 * common-mode loop, dominant pole at the tail gates
+* 4.5 pF, because the wide tails raise the loop's gain; 67-72 deg over the
+* corners, loop broken at the sense gates (schematic).
 xcm      OUTP  OUTN  VCM  control  IB  VDDA  VSS  cmfb
-xccomp   control  VSS  cap_cmim  w=36.5u  l=36.5u
+xccomp   control  VSS  cap_cmim  w=55u  l=55u
 .ends da2
 
 * ============================================================================
@@ -61,22 +66,21 @@ xccomp   control  VSS  cap_cmim  w=36.5u  l=36.5u
 * ============================================================================
 .subckt da3 INP INN CAL OUTP OUTN IB VCM VDDA VSS
 
-* input pair, moderate inversion for gm*Rs near 5
-xinp     OUTN   INP    sourcep  VSS  sg13_hv_nmos  w=160u  l=0.5u  ng=16  ad=30.4p  as=33.4p  pd=166u  ps=187u
-xinn     OUTP   INN    sourcen  VSS  sg13_hv_nmos  w=160u  l=0.5u  ng=16  ad=30.4p  as=33.4p  pd=166u  ps=187u
+* input pair, wide for a low VGS that leaves room for the cascoded tails
+xinp     OUTN   INP    sourcep  VSS  sg13_hv_nmos  w=320u  l=0.45u  ng=32  ad=60.8p  as=63.8p  pd=332.2u  ps=352.8u
+xinn     OUTP   INN    sourcen  VSS  sg13_hv_nmos  w=320u  l=0.45u  ng=32  ad=60.8p  as=63.8p  pd=332.2u  ps=352.8u
 
 * loads, 8.25 kohm
 xloadp   VDDA   OUTP   VSS  rppd  w=1u  l=31.6u  b=0
 xloadn   VDDA   OUTN   VSS  rppd  w=1u  l=31.6u  b=0
 
-* differentiator, series R3-C3 between the sources, C3 3.9 pF
-* The effective time constant is C3 (R3 + 2/gm), about 20 ns.
-xr3p     sourcep  midp     VSS  rppd  w=2u  l=8.75u  b=0
-xr3n     sourcen  midn     VSS  rppd  w=2u  l=8.75u  b=0
-xc3      midp     midn     cap_cmim  w=51.0u  l=51.0u
+* differentiator, series R3-C3 between the sources, 2 x 1.19 k + 3.15 pF
+xr3p     sourcep  midp     VSS  rppd  w=2u  l=8.9u  b=0
+xr3n     sourcen  midn     VSS  rppd  w=2u  l=8.9u  b=0
+xc3      midp     midn     cap_cmim  w=45.8u  l=45.8u
 
-* output pole, floating so the common-mode loop does not see it
-xcload   OUTP   OUTN   cap_cmim  w=19u  l=19u
+* output pole, 0.28 pF floating so the common-mode loop does not see it
+xcload   OUTP   OUTN   cap_cmim  w=13.7u  l=13.7u
 
 * calibration short across the inputs, open when CAL is low
 xcal     INP    CAL    INN      VSS  sg13_hv_nmos  w=10u  l=0.5u  ng=2  ad=1.9p   as=3.4p   pd=10.8u  ps=21.4u
@@ -85,21 +89,32 @@ xcal     INP    CAL    INN      VSS  sg13_hv_nmos  w=10u  l=0.5u  ng=2  ad=1.9p 
 * The CAL short removes DA2's DC output difference from DA3's inputs and so
 * moves DA3's sources apart by that difference; the tails' output conductance
 * turns it into an output offset that exists only outside calibration. The
-* cascodes cut that conductance by their gain.
-xcasp    sourcep  IB       tailp  VSS  sg13_hv_nmos  w=320u  l=0.5u  ng=16  ad=60.8p  as=66.8p  pd=326.1u  ps=366.7u
-xcasn    sourcen  IB       tailn  VSS  sg13_hv_nmos  w=320u  l=0.5u  ng=16  ad=60.8p  as=66.8p  pd=326.1u  ps=366.7u
+* cascodes cut that conductance by their gain. They are wide for a low VGS,
+* which puts the tails' drains 0.30-0.38 V above ground from the IB diode.
+xcasp    sourcep  IB       tailp  VSS  sg13_hv_nmos  w=640u  l=0.5u  ng=32  ad=121.6p  as=127.6p  pd=652.2u  ps=692.8u
+xcasn    sourcen  IB       tailn  VSS  sg13_hv_nmos  w=640u  l=0.5u  ng=32  ad=121.6p  as=127.6p  pd=652.2u  ps=692.8u
 xtailp   tailp    control  VSS    VSS  sg13_hv_nmos  w=320u  l=1u    ng=16  ad=60.8p  as=66.8p  pd=326.1u  ps=366.7u
 xtailn   tailn    control  VSS    VSS  sg13_hv_nmos  w=320u  l=1u    ng=16  ad=60.8p  as=66.8p  pd=326.1u  ps=366.7u
 
 * common-mode loop, dominant pole at the tail gates
+* 2.4 pF for 55-62 deg over the corners, loop broken at the sense gates
+* (schematic); the wide cascodes and input pair load the loop's fast nodes.
 xcm      OUTP  OUTN  VCM  control  IB  VDDA  VSS  cmfb
-xccomp   control  VSS  cap_cmim  w=20u  l=20u
+xccomp   control  VSS  cap_cmim  w=40u  l=40u
 .ends da3
 
 * ============================================================================
-* core: DA2 into DA3
+* core: DA2 into DA3 through an RC section
 * ============================================================================
 .subckt core INP INN CAL OUTP OUTN IB2 IB3 VCM VDDA VSS
 xda2     INP  INN  d2p  d2n  IB2  VCM  VDDA  VSS       da2
-xda3     d2p  d2n  CAL  OUTP  OUTN  IB3  VCM  VDDA  VSS  da3
+
+* RC section, a third shaping pole that tracks the others
+* 5.0 k each side into 0.11 pF across DA3's inputs and their gate load; it
+* shortens the positive lobe of the shaped pulse for a given peaking time and
+* with it the dip that the ion tail's 700 ns cut leaves.
+xrxp     d2p  d3inp  VSS  rppd  w=1u  l=19.2u  b=0
+xrxn     d2n  d3inn  VSS  rppd  w=1u  l=19.2u  b=0
+xcx      d3inp  d3inn  cap_cmim  w=8.65u  l=8.65u
+xda3     d3inp  d3inn  CAL  OUTP  OUTN  IB3  VCM  VDDA  VSS  da3
 .ends core

@@ -67,9 +67,9 @@ Cw_pcascode     pcascode     VSS  5f   $ wire load, estimate
 
 * feedback: Rf parallel Cf, and the power-up clamp
 
-* Rf 419 k parallel Cf 0.43 pF, tau 180 ns
+* Rf 440 k parallel Cf 0.43 pF, tau 189 ns
 * Cf sets 2.6 mV/fC with the follower's gain of 0.89, and lowers Zin.
-Xfeedback_resistor   FEEDBACK  IN  VSS  rppd  w=0.5u  l=81.8u  b=9
+Xfeedback_resistor   FEEDBACK  IN  VSS  rppd  w=0.5u  l=86.0u  b=9
 Xfeedback_capacitor  FEEDBACK  IN  cap_cmim  w=16.87u  l=16.87u
 
 * power-up clamp

@@ -7,6 +7,7 @@ da3 bench: shaper response and calibration short
 .param calibrate = 0
 .param step      = 0.48
 .param start     = 20n
+.param offset    = 0
 
 vdda     VDDA   0      {vdd}
 ib3      VDDA   ib3    10u
@@ -15,8 +16,8 @@ rbottom  VCM    0      100k
 vcal     cal    0      {calibrate*vdd}
 
 * DA2 outputs as a Thevenin source: 11 kohm loads, 100 ns decay, 3 ns rise
-bsigp    srcp   0  V = vdd/2 + 0.5*step*(time > start ? min((time-start)/3n, 1)*exp(-(time-start)/100n) : 0)
-bsign    srcn   0  V = vdd/2 - 0.5*step*(time > start ? min((time-start)/3n, 1)*exp(-(time-start)/100n) : 0)
+bsigp    srcp   0  V = vdd/2 + 0.5*offset + 0.5*step*(time > start ? min((time-start)/3n, 1)*exp(-(time-start)/100n) : 0)
+bsign    srcn   0  V = vdd/2 - 0.5*offset - 0.5*step*(time > start ? min((time-start)/3n, 1)*exp(-(time-start)/100n) : 0)
 vacp     srcp   srcacp  dc 0  ac  0.5
 vacn     srcn   srcacn  dc 0  ac -0.5
 rsrcp    srcacp inp    11k
@@ -67,5 +68,21 @@ let g3cal = abs(v(o3p)-v(o3n))
 meas ac gcal max g3cal
 let rejection = 20*log10(gcal/$open)
 echo "CAL high: peak gain $&gcal, $&rejection dB against open"
+
+* output offset moved by the CAL short, 60 mV of DA2 offset at the inputs
+* DA3 has no DC gain, so only the tails' output conductance turns the input
+* difference into an output offset; the short takes that offset away.
+alterparam offset = 0.06
+alterparam calibrate = 0
+reset
+op
+let open_offset = 1e3*(v(o3p) - v(o3n))
+set open_offset = $&open_offset
+alterparam calibrate = 1
+reset
+op
+let cal_offset = 1e3*(v(o3p) - v(o3n))
+let cal_shift = cal_offset - $open_offset
+echo "CAL shift: output offset $open_offset mV open, $&cal_offset mV with CAL, shift $&cal_shift mV"
 .endc
 .end

@@ -5,55 +5,50 @@ shaper bench: DA2 into DA3 with a preamp-like step
 .include ../../cells/core.sp
 
 .param charge = 80
-.param sens   = {0.85*2.78e-3}
+.param sens   = {0.87*2.63e-3}
 .param start  = 20n
 
-* supplies, one ammeter per block
+* supply with its ammeter
 vdda     VDDA   0      {vdd}
-vmeter2  VDDA   vdda2  0
-vmeter3  VDDA   vdda3  0
+vmeter   VDDA   vddm   0
 
 * bias inputs and the VCM divider of the bias block
-ib2      vdda2  ib2    10u
-ib3      vdda3  ib3    10u
+ib2      vddm   ib2    10u
+ib3      vddm   ib3    10u
 rtop     VDDA   VCM    100k
 rbottom  VCM    0      100k
 
-* preamp outputs: step of 0.85*2.78 mV/fC*Q, 3 ns rise, 180 ns decay, split +-half
-bsigp    srcp   0  V = 1.8 + 0.5*charge*sens*(time > start ? min((time-start)/3n, 1)*exp(-(time-start)/180n) : 0)
-bsign    srcn   0  V = 1.8 - 0.5*charge*sens*(time > start ? min((time-start)/3n, 1)*exp(-(time-start)/180n) : 0)
+* preamp outputs: step of 0.87*2.63 mV/fC*Q, 3 ns rise, 190 ns decay, split +-half
+bsigp    srcp   0  V = 1.4 + 0.5*charge*sens*(time > start ? min((time-start)/3n, 1)*exp(-(time-start)/190n) : 0)
+bsign    srcn   0  V = 1.4 - 0.5*charge*sens*(time > start ? min((time-start)/3n, 1)*exp(-(time-start)/190n) : 0)
 vacp     srcp   srcacp  dc 0  ac  0.5
 vacn     srcn   srcacn  dc 0  ac -0.5
 rsrcp    srcacp pa     100
 rsrcn    srcacn pd     100
 
-* chain
-xda2     pa   pd   o2p  o2n  ib2  VCM  vdda2  0  da2
-xda3     o2p  o2n  cal  o3p  o3n  ib3  VCM  vdda3  0  da3
+* chain: the core, DA2 into the RC section into DA3
+xcore    pa   pd   cal  o3p  o3n  ib2  ib3  VCM  VDDA  0  core
 vcal     cal  0    0
-cw2p     o2p  0    15f
-cw2n     o2n  0    15f
 
 * DA4 input estimate: two gate loads and wire each side
 cload3p  o3p  0    140f
 cload3n  o3n  0    140f
 
 .option method=gear reltol=1e-4
-.save v(VCM) v(pa) v(pd) v(o2p) v(o2n) v(o3p) v(o3n) i(vmeter2) i(vmeter3)
+.save v(VCM) v(pa) v(pd) v(xcore.d2p) v(xcore.d2n) v(o3p) v(o3n) i(vmeter) i(vdda)
 
 .control
 set wr_singlescale
 op
-let cm2   = (v(o2p)+v(o2n))/2 - v(VCM)
+let cm2   = (v(xcore.d2p)+v(xcore.d2n))/2 - v(VCM)
 let cm3   = (v(o3p)+v(o3n))/2 - v(VCM)
-let idda2 = i(vmeter2)*1e3
-let idda3 = i(vmeter3)*1e3
-echo "DC: pa $&v(pa)  o2 $&v(o2p) $&v(o2n)  o3 $&v(o3p) $&v(o3n)  vcm $&v(VCM)"
-echo "DC: cm2-vcm $&cm2  cm3-vcm $&cm3  idd2 $&idda2 mA  idd3 $&idda3 mA"
+let idd   = -i(vdda)*1e3
+echo "DC: pa $&v(pa)  o2 $&v(xcore.d2p) $&v(xcore.d2n)  o3 $&v(o3p) $&v(o3n)  vcm $&v(VCM)"
+echo "DC: cm2-vcm $&cm2  cm3-vcm $&cm3  supply $&idd mA (bench divider included)"
 
 ac dec 20 1k 1g
-let g2 = abs(v(o2p)-v(o2n))
-let g3 = abs(v(o3p)-v(o3n))/abs(v(o2p)-v(o2n))
+let g2 = abs(v(xcore.d2p)-v(xcore.d2n))
+let g3 = abs(v(o3p)-v(o3n))/abs(v(xcore.d2p)-v(xcore.d2n))
 meas ac g2_low  find g2 at=10k
 meas ac g2_high find g2 at=10meg
 meas ac g3_peak max g3
