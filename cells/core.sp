@@ -97,105 +97,6 @@ xtailp   tailp    control  VSS    VSS  sg13_hv_nmos  w=320u  l=1u    ng=16  ad=6
 xtailn   tailn    control  VSS    VSS  sg13_hv_nmos  w=320u  l=1u    ng=16  ad=60.8p  as=66.8p  pd=326.1u  ps=366.7u
 
 * common-mode loop, dominant pole at the tail gates
-* common-mode loop against VCM, drives the tail gates
-* ============================================================================
-.subckt cmfb OUTP OUTN VCM CONTROL IB VDDA VSS
-
-* bias input, sets the cascode gates
-xbias    IB     IB     VSS  VSS  sg13_hv_nmos  w=2u   l=2u    ng=1  ad=0.68p  as=0.68p  pd=4.68u  ps=4.68u
-
-* common-mode sense, triode pair on the outputs
-* The summed triode current is linear in OUTP + OUTN, so the differential swing leaves
-* the sensed level alone. The reference branch is the same pair at VCM.
-xsensep  sense      OUTP  VSS  VSS  sg13_hv_nmos  w=1.5u  l=5u    ng=1  ad=0.51p  as=0.51p  pd=3.68u  ps=3.68u
-xsensen  sense      OUTN  VSS  VSS  sg13_hv_nmos  w=1.5u  l=5u    ng=1  ad=0.51p  as=0.51p  pd=3.68u  ps=3.68u
-xrefp    reference  VCM   VSS  VSS  sg13_hv_nmos  w=1.5u  l=5u    ng=1  ad=0.51p  as=0.51p  pd=3.68u  ps=3.68u
-xrefn    reference  VCM   VSS  VSS  sg13_hv_nmos  w=1.5u  l=5u    ng=1  ad=0.51p  as=0.51p  pd=3.68u  ps=3.68u
-xcass    mirror     IB    sense      VSS  sg13_hv_nmos  w=10u  l=2u    ng=1  ad=3.4p  as=3.4p  pd=20.7u  ps=20.7u
-xcasr    CONTROL    IB    reference  VSS  sg13_hv_nmos  w=10u  l=2u    ng=1  ad=3.4p  as=3.4p  pd=20.7u  ps=20.7u
-xmirra   mirror     mirror  VDDA  VDDA  sg13_hv_pmos  w=4u  l=4u  ng=1  ad=1.36p  as=1.36p  pd=8.68u  ps=8.68u
-xmirrb   CONTROL    mirror  VDDA  VDDA  sg13_hv_pmos  w=4u  l=4u  ng=1  ad=1.36p  as=1.36p  pd=8.68u  ps=8.68u
-.ends cmfb
-
-* ============================================================================
-* DA2, pole-zero stage, degenerated NMOS pair
-* ============================================================================
-.subckt da2 INP INN OUTP OUTN IB VCM VDDA VSS
-
-* input pair, moderate inversion
-xinp     OUTN   INP    sourcep  VSS  sg13_hv_nmos  w=80u  l=0.5u  ng=8  ad=15.2p  as=18.2p  pd=83u    ps=104u
-xinn     OUTP   INN    sourcen  VSS  sg13_hv_nmos  w=80u  l=0.5u  ng=8  ad=15.2p  as=18.2p  pd=83u    ps=104u
-
-* loads, 11 kohm
-xloadp   VDDA   OUTP   VSS  rppd  w=1u  l=42.2u  b=0
-xloadn   VDDA   OUTN   VSS  rppd  w=1u  l=42.2u  b=0
-
-* pole-zero network, R1 || (R2 + C2), 6.2 k || (2 x 2.3 k + 1.84 pF)
-* No longer a cancellation of the preamp's 190 ns pole: with the tube's fixed
-* 470 pF high-pass and the ion tail's fixed 1/t shape, that network (zero at
-* 155 ns) left 2.7-3.6% of the peak after 500 ns over the corners. This mild
-* lead (zero 39 ns, pole 32 ns, gain 2.6 to 3.1 at tt, da2_tb, schematic),
-* chosen together with DA3 and the RC section, leaves 1.9-2.1%. All shaping
-* constants are rppd x cmim, so they move together over corners.
-xr1      sourcep  sourcen  VSS  rppd  w=1u  l=23.9u  b=0
-xr2p     sourcep  midp     VSS  rppd  w=1u  l=8.75u  b=0
-xr2n     sourcen  midn     VSS  rppd  w=1u  l=8.75u  b=0
-xc2      midp     midn     cap_cmim  w=35.0u  l=35.0u
-
-* tails, gate from the common-mode loop
-* Wide and short for a low Vdsat: PA sits at 1.13 V at ff, 85 C, where the
-* tails keep 0.19 V above Vdsat.
-xtailp   sourcep  control  VSS  VSS  sg13_hv_nmos  w=128u  l=1u  ng=8  ad=24.32p  as=29.12p  pd=131u  ps=163.6u
-xtailn   sourcen  control  VSS  VSS  sg13_hv_nmos  w=128u  l=1u  ng=8  ad=24.32p  as=29.12p  pd=131u  ps=163.6u
-
-* common-mode loop, dominant pole at the tail gates
-* 4.5 pF, because the wide tails raise the loop's gain; 67-72 deg over the
-* corners, loop broken at the sense gates (schematic).
-xcm      OUTP  OUTN  VCM  control  IB  VDDA  VSS  cmfb
-xccomp   control  VSS  cap_cmim  w=55u  l=55u
-.ends da2
-
-* ============================================================================
-* DA3, bipolar CR shaper, degenerated NMOS pair
-* ============================================================================
-.subckt da3 INP INN CAL OUTP OUTN IB VCM VDDA VSS
-
-* input pair, wide for a low VGS that leaves room for the cascoded tails
-xinp     OUTN   INP    sourcep  VSS  sg13_hv_nmos  w=320u  l=0.45u  ng=32  ad=60.8p  as=63.8p  pd=332.2u  ps=352.8u
-xinn     OUTP   INN    sourcen  VSS  sg13_hv_nmos  w=320u  l=0.45u  ng=32  ad=60.8p  as=63.8p  pd=332.2u  ps=352.8u
-
-* loads, 8.25 kohm
-xloadp   VDDA   OUTP   VSS  rppd  w=1u  l=31.6u  b=0
-xloadn   VDDA   OUTN   VSS  rppd  w=1u  l=31.6u  b=0
-
-* differentiator, series R3-C3 between the sources, 2 x 1.19 k + 3.15 pF
-xr3p     sourcep  midp     VSS  rppd  w=2u  l=8.9u  b=0
-xr3n     sourcen  midn     VSS  rppd  w=2u  l=8.9u  b=0
-xc3      midp     midn     cap_cmim  w=45.8u  l=45.8u
-
-* output pole, 0.28 pF floating so the common-mode loop does not see it
-xcload   OUTP   OUTN   cap_cmim  w=13.7u  l=13.7u
-
-* calibration short across the inputs, open when CAL is low
-xcal     INP    CAL    INN      VSS  sg13_hv_nmos  w=10u  l=0.5u  ng=2  ad=1.9p   as=3.4p   pd=10.8u  ps=21.4u
-
-* cascoded tails
-* The CAL short removes DA2's DC output difference from DA3's inputs and so
-* moves DA3's sources apart by that difference; the tails' output conductance
-* turns it into an output offset that exists only outside calibration. The
-* cascodes cut that conductance by their gain. They are wide for a low VGS,
-* which puts the tails' drains 0.30-0.38 V above ground from the IB diode.
-xcasp    sourcep  IB       tailp  VSS  sg13_hv_nmos  w=640u  l=0.5u  ng=32  ad=121.6p  as=127.6p  pd=652.2u  ps=692.8u
-xcasn    sourcen  IB       tailn  VSS  sg13_hv_nmos  w=640u  l=0.5u  ng=32  ad=121.6p  as=127.6p  pd=652.2u  ps=692.8u
-xtailp   tailp    control  VSS    VSS  sg13_hv_nmos  w=320u  l=1u    ng=16  ad=60.8p  as=66.8p  pd=326.1u  ps=366.7u
-xtailn   tailn    control  VSS    VSS  sg13_hv_nmos  w=320u  l=1u    ng=16  ad=60.8p  as=66.8p  pd=326.1u  ps=366.7u
-
-* common-mode loop, dominant pole at the tail gates
-<<<<<<< HEAD
-* 1.5 pF: the cascodes' pole left 47 deg of margin with 0.6 pF (loops bench, tt).
-xcm      OUTP  OUTN  VCM  control  IB  VDDA  VSS  cmfb
-xccomp   control  VSS  cap_cmim  w=32u  l=32u
-=======
 * 2.4 pF for 55-62 deg over the corners, loop broken at the sense gates
 * (schematic); the wide cascodes and input pair load the loop's fast nodes.
 xcm      OUTP  OUTN  VCM  control  IB  VDDA  VSS  cmfb
