@@ -9,8 +9,10 @@ Medrik pulse bench: 10, 30, 55 and 80 fC through the tube network
 Vdda     VDDA  0  {vdd}
 Vddd     VDDD  0  {vddd}
 
-* threshold at zero, hysteresis off, trim at mid code, not calibrating
-Vthp     THPS  0  {vdd/2}
+* threshold at 10 fC, hysteresis off, trim at mid code, not calibrating
+* A threshold of zero leaves the comparator balanced at its trip point, and the
+* operating point then converges or not by chance; COMP plays no part here.
+Vthp     THPS  0  {vdd/2 + 0.11}
 Rthp     THPS  THP  1k
 Vthn     THNS  0  {vdd/2}
 Rthn     THNS  THN  1k
@@ -27,6 +29,7 @@ Vcal     CAL   0  0
 Vinj     INJ   0  pwl(0 0 100n 0 102n -0.2)
 
 .options method=gear reltol=1e-4 itl1=400
+.nodeset v(xdut.xdisc.o3)={vdd} v(xdut.xdisc.o4)=0 v(xdut.xdisc.o5)={vddd} v(comp)=0
 .save v(xdut.d3p) v(xdut.d3n) i(vqsense) v(inj)
 
 .control

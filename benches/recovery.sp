@@ -45,5 +45,6 @@ let shaper = v(xdut.d3p) - v(xdut.d3n)
 set wr_vecnames
 set wr_singlescale
 wrdata recovery.txt shaper
+rusage time
 .endc
 .end

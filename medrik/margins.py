@@ -22,7 +22,7 @@ from medrik.measure import MeasureError
 
 # cell, its instance in the channel, gates of its signal devices, drains of those
 STAGES = [
-    ("core", "xcore", {"inp", "inn", "d2p", "d2n"}, {"d2p", "d2n", "outp", "outn"}),
+    ("core", "xcore", {"inp", "inn", "d3inp", "d3inn"}, {"d2p", "d2n", "outp", "outn"}),
     ("da4", "xda4", {"inp", "inn", "thpg", "thng"}, {"outp", "outn"}),
 ]
 SWITCH_GATES = {"cal", "calb"}

@@ -143,7 +143,7 @@ def tran_control(sources, end):
     lines += [f"tran 0.2n {end:.6g} 0 5n",
               "let threshold = v(thp) - v(thn)", "let comp = v(comp)",
               "let shaper = v(xdut.d3p) - v(xdut.d3n)", "let current = i(vqsense)", "let inj = v(inj)",
-              "let da4 = v(xdut.d4p) - v(xdut.d4n)", "let da3in = v(xdut.xcore.d2p) - v(xdut.xcore.d2n)",
+              "let da4 = v(xdut.d4p) - v(xdut.d4n)", "let da3in = v(xdut.xcore.d3inp) - v(xdut.xcore.d3inn)",
               "set wr_vecnames", "set wr_singlescale",
               "wrdata trim.txt threshold comp shaper current inj da4 da3in"]
     return lines

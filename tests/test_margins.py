@@ -72,10 +72,10 @@ EXTRACTED = """.subckt core INP INN CAL OUTP OUTN IB2 IB3 VCM VDDA VSS
 X1 xda3_xcm_sense OUTN VSS VSS sg13_hv_nmos w=1.5u l=5u pre_layout=0
 X2 VSS OUTP xda3_xcm_sense VSS sg13_hv_nmos w=1.5u l=5u pre_layout=0
 X3 xda3_xcm_mirror IB3 xda3_xcm_sense VSS sg13_hv_nmos w=10u l=2u pre_layout=0
-X4 OUTP d2n xda3_sourcen VSS sg13_hv_nmos w=10u l=0.5u pre_layout=0
-X5 xda3_sourcep d2p OUTN VSS sg13_hv_nmos w=10u l=0.5u pre_layout=0
+X4 OUTP d3inn xda3_sourcen VSS sg13_hv_nmos w=10u l=0.5u pre_layout=0
+X5 xda3_sourcep d3inp OUTN VSS sg13_hv_nmos w=10u l=0.5u pre_layout=0
 X6 VSS xda3_control xda3_tailp VSS sg13_hv_nmos w=20u l=1u pre_layout=0
-X7 d2n CAL d2p VSS sg13_hv_nmos w=5u l=0.5u pre_layout=0
+X7 d3inn CAL d3inp VSS sg13_hv_nmos w=5u l=0.5u pre_layout=0
 X8 OUTP OUTN cap_cmim l=19u w=19u
 .ends core
 """
@@ -84,5 +84,5 @@ X8 OUTP OUTN cap_cmim l=19u w=19u
 def test_extracted_devices_are_found_with_drain_and_source_either_way():
     lines = netlist.flatten(netlist.subcircuits(EXTRACTED), "core")
     chosen = {device.name: triode for device, triode in
-              margins.bias_devices(lines, {"inp", "inn", "d2p", "d2n"}, {"d2p", "d2n", "outp", "outn"})}
+              margins.bias_devices(lines, {"inp", "inn", "d3inp", "d3inn"}, {"d2p", "d2n", "outp", "outn"})}
     assert chosen == {"X1": True, "X2": True, "X3": False, "X6": False}
