@@ -9,9 +9,9 @@ Medrik noise bench: ENC from .noise, decision noise with CAL
 Vdda     VDDA  0  {vdd}
 Vddd     VDDD  0  {vddd}
 
-* threshold at zero with an AC drive for DA4's gain, hysteresis off, mid code
-Vthp     THPS  0  dc {vdd/2} ac 0.5
-Vthn     THNS  0  dc {vdd/2} ac 0.5 180
+* threshold at 10 fC with an AC drive for DA4's gain, hysteresis off, mid code
+Vthp     THPS  0  dc {vdd/2+0.055} ac 0.5
+Vthn     THNS  0  dc {vdd/2-0.055} ac 0.5 180
 Rthp     THPS  THP  1k
 Rthn     THNS  THN  1k
 Iihys    VDDA  IHYS 0

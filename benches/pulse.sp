@@ -12,9 +12,9 @@ Vddd     VDDD  0  {vddd}
 * threshold at 10 fC, hysteresis off, trim at mid code, not calibrating
 * A threshold of zero leaves the comparator balanced at its trip point, and the
 * operating point then converges or not by chance; COMP plays no part here.
-Vthp     THPS  0  {vdd/2 + 0.11}
+Vthp     THPS  0  {vdd/2+0.055}
 Rthp     THPS  THP  1k
-Vthn     THNS  0  {vdd/2}
+Vthn     THNS  0  {vdd/2-0.055}
 Rthn     THNS  THN  1k
 Iihys    VDDD  IHYS 0
 Vt5      T5    0  {vddd}
@@ -29,7 +29,6 @@ Vcal     CAL   0  0
 Vinj     INJ   0  pwl(0 0 100n 0 102n -0.2)
 
 .options method=gear reltol=1e-4 itl1=400
-.nodeset v(xdut.xdisc.o3)={vdd} v(xdut.xdisc.o4)=0 v(xdut.xdisc.o5)={vddd} v(comp)=0
 .save v(xdut.d3p) v(xdut.d3n) i(vqsense) v(inj)
 
 .control

@@ -12,8 +12,8 @@ Vddd     VDDD  0  {vddd}
 * threshold at 10 fC, hysteresis off, mid trim code, not calibrating
 * A threshold of zero leaves the comparator balanced at its trip point, and the
 * operating point then converges or not by chance; COMP plays no part here.
-Vthp     THPS  0  {vdd/2 + 0.11}
-Vthn     THNS  0  {vdd/2}
+Vthp     THPS  0  {vdd/2+0.055}
+Vthn     THNS  0  {vdd/2-0.055}
 Rthp     THPS  THP  1k
 Rthn     THNS  THN  1k
 Iihys    VDDA  IHYS 0
@@ -34,7 +34,6 @@ Bion     T     0  i = i0ion / (1 + max(time - tstart, 0)/t0ion)
 +                     * min(max((time - tstart)/2n, 0), 1) * min(max((tstart + 702n - time)/2n, 0), 1)
 
 .options method=gear reltol=1e-4 itl1=400
-.nodeset v(xdut.xdisc.o3)={vdd} v(xdut.xdisc.o4)=0 v(xdut.xdisc.o5)={vddd} v(comp)=0
 .save v(xdut.d3p) v(xdut.d3n)
 
 .control

@@ -12,9 +12,11 @@ Medrik channel at rest: loop gains and saturation margins
 Vdda     VDDA  0  {vdd}
 Vddd     VDDD  0  {vddd}
 
-* threshold at zero, hysteresis off, mid trim code, not calibrating
-Vthp     THPS  0  {vdd/2}
-Vthn     THNS  0  {vdd/2}
+* threshold at 10 fC, hysteresis off, mid trim code, not calibrating
+* A threshold of zero leaves the comparator balanced at its trip point, and the
+* operating point then converges or not by chance.
+Vthp     THPS  0  {vdd/2+0.055}
+Vthn     THNS  0  {vdd/2-0.055}
 Rthp     THPS  THP  1k
 Rthn     THNS  THN  1k
 Iihys    VDDA  IHYS 0

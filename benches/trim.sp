@@ -47,6 +47,7 @@ Vinj     INJ   0  pwl(0 0 1 0)
 
 * Trapezoidal integration: with gear, the comparator's snap at a slow ramp's trip
 * with 2 uA of hysteresis stopped the run on a time step too small at tt; gear
-* with a 2 ns step gave the same trips to 1 uV.
+* with a 2 ns step gave the same trips to 1 uV. medrik/trim.py also holds the
+* step to 2 ns, without which trapezoidal runs stopped the same way at ss_hot.
 .options method=trap reltol=1e-4 itl1=400
 .end

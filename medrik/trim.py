@@ -37,6 +37,8 @@ HOLDS = [("out_32", 32, 0, 0.0, 0.5e-6), ("out_31", 31, 0, 0.0, 0.5e-6), ("out_3
          ("cal_quiet_1", 32, 1, 0.0, 0.5e-6), ("cal_leak_0", 32, 0, LEAK, 1.5e-6),
          ("cal_leak_1", 32, 1, LEAK, 0.5e-6)]
 SAMPLE = 0.1e-6
+START_THRESHOLD = 0.11        # V at the operating point, so that the comparator is decided there
+START_HOLD = 50e-9            # s until the threshold drops to zero for the held states
 RECOVER = 1.0e-6              # s after the held states before the first ramp
 
 SPAN = 0.05                   # V, each ramp runs from centre - SPAN to centre + SPAN and back
@@ -108,7 +110,8 @@ def schedule(plan, vddd):
     """PWL vectors of every source for the transient, and the pulse's and the run's end times."""
     holds = hold_windows()
     switches = [segment.start(index) - SETTLE + SWITCH_DELAY for index, segment in enumerate(plan)]
-    threshold = [(0.0, 0.0), (FIRST - SETTLE, 0.0), (FIRST - SETTLE + EDGE, plan[0].centre - SPAN)]
+    threshold = [(0.0, START_THRESHOLD), (START_HOLD, START_THRESHOLD), (START_HOLD + EDGE, 0.0),
+                 (FIRST - SETTLE, 0.0), (FIRST - SETTLE + EDGE, plan[0].centre - SPAN)]
     for index, segment in enumerate(plan):
         start = segment.start(index)
         low, high = segment.centre - SPAN, segment.centre + SPAN
@@ -140,7 +143,9 @@ def schedule(plan, vddd):
 # ---------------------------------------------------------------- decks
 def tran_control(sources, end):
     lines = [f"alter @{name}[pwl] = {vector}" for name, vector in sources.items()]
-    lines += [f"tran 0.2n {end:.6g} 0 5n",
+    # 2 ns steps at most: with 5 ns the comparator's snap at the trips with hysteresis
+    # stopped some corners on a time step too small
+    lines += [f"tran 0.2n {end:.6g} 0 2n",
               "let threshold = v(thp) - v(thn)", "let comp = v(comp)",
               "let shaper = v(xdut.d3p) - v(xdut.d3n)", "let current = i(vqsense)", "let inj = v(inj)",
               "let da4 = v(xdut.d4p) - v(xdut.d4n)", "let da3in = v(xdut.xcore.d3inp) - v(xdut.xcore.d3inn)",

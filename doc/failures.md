@@ -83,6 +83,75 @@ Figures are from schematic netlists at tt unless a corner is named.
     in run time; 2 ns passed). The bench integrates with the trapezoidal rule, which gave the same
     trips as gear at 2 ns to 1 uV in half the time.
 
+22. **Channel operating point failed at ff_cold with the core extracted.** The extraction leaves each
+    resistor body as a net joined to the rest only by capacitance (pulse, margins and trim benches,
+    ff_cold, extracted core; the schematic core converged). Every configuration now sets `rshunt` of
+    1 Tohm, which gives those nets a DC path; its noise current is five decades below the
+    termination's.
+
+## Preamplifier noise and overload (block and channel runs, schematic)
+
+23. **A second COMP pulse 551 ns after -800 fC.** The power-up clamp, gated straight from FEEDBACK,
+    fed the overload charge into the 470 pF coupling, which gave it back later; from 1.6 pC the shaper
+    stayed stuck (overload bench, tt). The clamp's gate now follows FEEDBACK through a 0.1 us RC, so an
+    overload leaves it off and the excess charge leaves through the 380 ohm termination.
+24. **Late lobe at ff_cold.** A 0.13-0.27 V lobe near 450 ns fired COMP twice for 0.8 and 1.6 pC: OUT
+    swung 1.8 V to the rail and the loop took about 700 fC (overload bench, ff_cold). A PMOS limiter on
+    OUT, referenced to a replica of the input device and follower, caps OUT 1.35 V above its rest.
+25. **Lobe near 200 ns from 1.6 pC on.** The booster slewed `ncascode` back slowly, the loop stayed open
+    for 50 ns and OUT dropped at once (overload bench, tt). The booster's compensation went from 1 pF
+    to 0.7 pF.
+26. **Start-up of 6.1-6.9 us with the filtered gate line.** An extra filter on the IB line and a slow
+    pgate filter held the load current moving, and IN follows it only by charging the 470 pF through
+    Rf (startup bench, ss_cold). The gate reference now runs at 80 uA with a hold capacitor and one
+    RC section, and the bias block's mirrors are degenerated: 5.08 us at ss_cold.
+27. **Operating points failed at ff_cold and tt while the preamp was reworked.** A start-up bypass
+    switch gated by `ncascode`, and the limiter's drain tied straight to VSS (block runs). The bypass
+    was dropped and the limiter drains through 1 kohm.
+28. **Overload bench: operating point failed at ff_cold.** With hysteresis on, the comparator is
+    bistable at DC. IHYS ramps up over the first 100 ns of the run.
+29. **Overload bench: the injection ramped from t = 0.** In ngspice `vector(n)` holds 0 to n-1, not
+    zeros; the schedule multiplies it by 0 first.
+30. **Overload post script missed a COMP edge** just after a window's start, because it searched each
+    window alone (test case `overload_middle`). Edges are found over the whole run and then sorted.
+31. **Noise sum check too loose.** A device left out of the sum (0.7% of the total) still passed,
+    because the check was relative to the total's maximum (test `test_a_device_left_out_fails_the_sum`).
+    The spectra are compared point by point.
+
+## Shaping and the core's DC margins (channel runs, schematic)
+
+32. **Channel operating point at ff_cold converged by chance.** With the threshold at zero the
+    comparator sits at its trip point with a gain near 10^4, and Newton lands either way (pulse and
+    recovery benches, ff_cold and tt). The pulse and recovery benches hold a 10 fC threshold and set
+    the comparator's stages as nodes, which converges directly at the four corners.
+33. **DA2's tails 0.025-0.05 V above Vdsat at the fast, hot crossings** (Vdsat 0.38 V). Tails of
+    128/1 um: 0.215 V or more at the corners and crossings.
+34. **DA3's tail and cascode 0.141 V (ss, bcs passives) and 0.145 V (ss_hot).** The stack was taller
+    than DA3's source level allows. A wider input pair (320/0.45 um, 45-55 mV less VGS) and wider
+    cascodes: 0.168 V or more.
+35. **DA2's common-mode loop fell to 41 deg, DA3's to 42-47 deg.** The wider tails raise the loops'
+    gain and the wide cascodes and input pair load their fast nodes. 4.5 pF and 2.4 pF on the tail
+    gates: 67-72 and 55-62 deg over the corners.
+36. **A loop broken at the tail gates read -52 to -91 deg** with no ringing in a transient: the large
+    tail-gate capacitance takes the loop's dominant node with it. The loops bench breaks the
+    common-mode loops at the sense gates.
+
+## Drawn core (layout/core.py, signoff/core.toml)
+
+37. **Operating point failed at ff_cold with the first drawing.** Resistors split into series units
+    left nodes with only two resistor models on them (singular matrix). Resistors are split into
+    parallel half-width units.
+38. **core_sensitivity unmeasured.** In an analog configuration every listed cell needs a layout; the
+    configuration lists only the core, and the deck takes the other blocks' schematics.
+39. **Wiring cost 7% of the sensitivity.** d2p and d2n carried 117 fF over four routing channels
+    (9.96 mV/fC at tt, 8.87 at ss_hot, extracted). Resistor sections beside their stage, groups turned
+    independently, an orientation search that weighs wiring, and narrower signal wires: about 50 fF a
+    net, 2.4% below the schematic.
+40. **Mirrored transistor units misplaced** (LVS 25 against 23 devices, DRC TGO.e): the mirrored
+    PCell was moved by its base and top instead of its top.
+41. **DRC M3.b and V2.b at via landings** of one net close together on a track. Close pads are joined
+    at full width, and a net whose stubs come closer than the pitch gets two tracks.
+
 ## Rows still missed
 
 ### Recovery after the ion tail (limit 2% of peak)
