@@ -1,7 +1,7 @@
 * ----------------------------------------------------------------------------
 * cells/bias.sp   bias currents, VCM divider, rppd-referenced DAC current
 * ----------------------------------------------------------------------------
-.subckt bias IBIAS IBPA IBPD IB2 IB3 IB4 IBDAC VCM VDDA VSS
+.subckt bias IBIAS IBPA IBPD IBPAF IBPDF IB2 IB3 IB4 IBDAC VCM VDDA VSS
 
 * input diode, 20 uA
 Xinput_diode  IBIAS  IBIAS  VSS  VSS  sg13_hv_nmos  w=8u  l=2u  ng=1  ad=2.72p  as=2.72p  pd=16.68u  ps=16.68u
@@ -24,10 +24,17 @@ Xpgate_decoupling     pgate     VDDA  cap_cmim  w=18u  l=18u
 Xpcascode_decoupling  pcascode  VDDA  cap_cmim  w=18u  l=18u
 
 * cascoded 10 uA outputs into the blocks' diodes, 0.4 V of degeneration
+* IBPAF and IBPDF feed the preamps' follower sinks, IBPA and IBPD the rest.
 * The comparator biases itself from its own rppd reference, so it takes no output here.
 Xibpa_source   ibpa_middle  pgate     ibpa_top  VDDA  sg13_hv_pmos  w=8u  l=1u    ng=1  ad=2.72p  as=2.72p  pd=16.68u  ps=16.68u
 Xibpa_cascode  IBPA  pcascode  ibpa_middle  VDDA  sg13_hv_pmos  w=8u  l=0.5u  ng=1  ad=2.72p  as=2.72p  pd=16.68u  ps=16.68u
 Xibpa_top  VDDA  ibpa_top  VSS  rppd  w=1u  l=154u  b=0
+Xibpaf_source   ibpaf_middle  pgate     ibpaf_top  VDDA  sg13_hv_pmos  w=8u  l=1u    ng=1  ad=2.72p  as=2.72p  pd=16.68u  ps=16.68u
+Xibpaf_cascode  IBPAF  pcascode  ibpaf_middle  VDDA  sg13_hv_pmos  w=8u  l=0.5u  ng=1  ad=2.72p  as=2.72p  pd=16.68u  ps=16.68u
+Xibpaf_top  VDDA  ibpaf_top  VSS  rppd  w=1u  l=154u  b=0
+Xibpdf_source   ibpdf_middle  pgate     ibpdf_top  VDDA  sg13_hv_pmos  w=8u  l=1u    ng=1  ad=2.72p  as=2.72p  pd=16.68u  ps=16.68u
+Xibpdf_cascode  IBPDF  pcascode  ibpdf_middle  VDDA  sg13_hv_pmos  w=8u  l=0.5u  ng=1  ad=2.72p  as=2.72p  pd=16.68u  ps=16.68u
+Xibpdf_top  VDDA  ibpdf_top  VSS  rppd  w=1u  l=154u  b=0
 Xibpd_source   ibpd_middle  pgate     ibpd_top  VDDA  sg13_hv_pmos  w=8u  l=1u    ng=1  ad=2.72p  as=2.72p  pd=16.68u  ps=16.68u
 Xibpd_cascode  IBPD  pcascode  ibpd_middle  VDDA  sg13_hv_pmos  w=8u  l=0.5u  ng=1  ad=2.72p  as=2.72p  pd=16.68u  ps=16.68u
 Xibpd_top  VDDA  ibpd_top  VSS  rppd  w=1u  l=154u  b=0

@@ -12,11 +12,11 @@
 .subckt channel VDDA VDDD VSS IN INB IBIAS THP THN IHYS COMP T5 T4 T3 T2 T1 T0 CAL
 
 * bias and references
-xbias    IBIAS ibpa ibpd ib2 ib3 ib4 ibdac vcm VDDA VSS  bias
+xbias    IBIAS ibpa ibpd ibpaf ibpdf ib2 ib3 ib4 ibdac vcm VDDA VSS  bias
 
 * preamplifier and its dummy
-xpa      IN  pa ibpa VDDA VSS  preamp
-xpd      INB pd ibpd VDDA VSS  preamp
+xpa      IN  pa ibpa ibpaf VDDA VSS  preamp
+xpd      INB pd ibpd ibpdf VDDA VSS  preamp
 
 * pole-zero stage and shaper
 xcore    pa  pd  cala d3p d3n ib2 ib3 vcm VDDA VSS   core
@@ -47,6 +47,8 @@ Cw_d4n   d4n   VSS  30f
 Cw_vcm   vcm   VSS  60f
 Cw_ibpa  ibpa  VSS  30f
 Cw_ibpd  ibpd  VSS  30f
+Cw_ibpaf ibpaf VSS  30f
+Cw_ibpdf ibpdf VSS  30f
 Cw_ib2   ib2   VSS  20f
 Cw_ib3   ib3   VSS  20f
 Cw_ib4   ib4   VSS  20f

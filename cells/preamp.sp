@@ -1,7 +1,7 @@
 * ----------------------------------------------------------------------------
 * cells/preamp.sp   charge-sensitive preamplifier, power-up clamp, output limiter
 * ----------------------------------------------------------------------------
-.subckt preamp IN OUT IB VDDA VSS
+.subckt preamp IN OUT IB IBF VDDA VSS
 
 * amplifier: input device, regulated cascode, cascoded load, follower
 
@@ -45,8 +45,13 @@ Xload          load_middle  pgate     load_source  VDDA  sg13_hv_pmos  w=240u  l
 Xload_cascode  OUT          pcascode  load_middle  VDDA  sg13_hv_pmos  w=76u   l=0.4u  ng=4   ad=14.44p  as=20.14p  pd=77.52u  ps=116.1u
 
 * follower, 0.13 mA, wide for a pole near 1 GHz; FEEDBACK sits one VGS below OUT
+* The sink has a bias input of its own: on IB, its gate took the signal on
+* FEEDBACK through Cgd into the PMOS gate line, whose filter then spread it
+* over microseconds as a load-current error (recovery bench, ss_hot: 3.8% of
+* the peak, and IB moved 1.3 mV with the pulse).
 Xfollower       VDDA      OUT  FEEDBACK  VSS  sg13_hv_nmos  w=100u  l=0.45u  ng=4  ad=19p    as=26.5p   pd=101.5u  ps=152.1u
-Xfollower_sink  FEEDBACK  IB   VSS       VSS  sg13_hv_nmos  w=52u   l=2u     ng=4  ad=9.88p  as=13.78p  pd=53.52u  ps=80.12u
+Xfollower_sink  FEEDBACK  IBF  VSS       VSS  sg13_hv_nmos  w=52u   l=2u     ng=4  ad=9.88p  as=13.78p  pd=53.52u  ps=80.12u
+Xfollower_diode IBF       IBF  VSS       VSS  sg13_hv_nmos  w=4u    l=2u     ng=1  ad=1.36p  as=1.36p   pd=8.68u   ps=8.68u
 
 * bias from the 10 uA at IB
 Xbias_diode  IB  IB  VSS  VSS  sg13_hv_nmos  w=4u  l=2u  ng=1  ad=1.36p  as=1.36p  pd=8.68u  ps=8.68u
@@ -77,6 +82,7 @@ Cw_ncascode     ncascode     VSS  5f   $ wire load, estimate
 Cw_load_middle  load_middle  VSS  10f  $ wire load, estimate
 Cw_pgate        pgate        VSS  10f  $ wire load, estimate
 Cw_pgate_ref    pgate_reference  VSS  10f  $ wire load, estimate
+Cw_ibf          IBF          VSS  10f  $ wire load, estimate
 Cw_pcascode     pcascode     VSS  5f   $ wire load, estimate
 
 * feedback: Rf parallel Cf, and the power-up clamp

@@ -10,6 +10,8 @@ preamp block bench: power-up with the input clamp
 Vsupply  supply  0  DC {vdd}  PWL(0 0  1u {vdd})
 Ibias_active  supply  bias_active  DC 10u  PWL(0 0  1u 10u)
 Ibias_dummy   supply  bias_dummy   DC 10u  PWL(0 0  1u 10u)
+Ifollow_active  supply  follow_active  DC 10u  PWL(0 0  1u 10u)
+Ifollow_dummy   supply  follow_dummy   DC 10u  PWL(0 0  1u 10u)
 
 * tube and dummy networks start discharged
 Ctube    T  0  10p
@@ -19,8 +21,8 @@ Cdummy_couple  INB  dummy_tube  470p
 Cdummy_tube    dummy_tube  0  10p
 Rdummy_tube    dummy_tube  0  10Meg
 
-Xactive  IN   PA  bias_active  supply  0  preamp
-Xdummy   INB  PD  bias_dummy   supply  0  preamp
+Xactive  IN   PA  bias_active  follow_active  supply  0  preamp
+Xdummy   INB  PD  bias_dummy   follow_dummy   supply  0  preamp
 Cload_active  PA  0  0.12p
 Cload_dummy   PD  0  0.12p
 

@@ -10,6 +10,8 @@ Vactive  supply_active  0  {vdd}
 Vdummy   supply_dummy   0  {vdd}
 Ibias_active  supply_active  bias_active  10u
 Ibias_dummy   supply_dummy   bias_dummy   10u
+Ifollow_active  supply_active  follow_active  10u
+Ifollow_dummy   supply_dummy   follow_dummy   10u
 
 * tube at T, coupled to IN
 * The termination is noiseless so that .noise reads the preamp alone.
@@ -31,8 +33,8 @@ Xinject  step_r  inject  cap_cmim  w=5.72u  l=5.72u
 Vinject  inject  T  0
 
 * preamps, OUT loaded by DA2's input and its wire
-Xactive  IN   PA  bias_active  supply_active  0  preamp
-Xdummy   INB  PD  bias_dummy   supply_dummy   0  preamp
+Xactive  IN   PA  bias_active  follow_active  supply_active  0  preamp
+Xdummy   INB  PD  bias_dummy   follow_dummy   supply_dummy   0  preamp
 Cload_active  PA  0  0.1p
 Cw_active     PA  0  20f  $ wire load, estimate
 Cload_dummy   PD  0  0.1p

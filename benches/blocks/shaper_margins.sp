@@ -16,9 +16,9 @@ ccoupleb tb     inb    470p
 rdummy   tb     inb    10meg
 cdummy   tb     0      10p
 
-xbias    ibias  ibpa  ibpd  ib2  ib3  ib4  ibdac  ibdisc  VCM  VDDA  0  bias
-xpa      in   pa   ibpa  VDDA  0  preamp
-xpd      inb  pd   ibpd  VDDA  0  preamp
+xbias    ibias  ibpa  ibpd  ibpaf  ibpdf  ib2  ib3  ib4  ibdac  VCM  VDDA  0  bias
+xpa      in   pa   ibpa  ibpaf  VDDA  0  preamp
+xpd      inb  pd   ibpd  ibpdf  VDDA  0  preamp
 xda2     pa   pd   o2p  o2n  ib2  VCM  VDDA  0  da2
 xda3     o2p  o2n  cal  o3p  o3n  ib3  VCM  VDDA  0  da3
 vcal     cal  0    0
