@@ -27,6 +27,8 @@ Ecal     CAL   0  VDDD  0  {calon}
 Vinj     INJ   0  pwl(0 0 1 0)
 
 .options method=gear reltol=1e-4 itl1=400
+* comparator decided low, as the positive threshold holds it
+.nodeset v(xdut.xdisc.o3)={vdd} v(xdut.xdisc.o4)=0 v(xdut.xdisc.o5)={vddd} v(comp)=0
 
 .control
 * shaper noise, not calibrating (estimate from .noise)

@@ -30,4 +30,6 @@ Vcal     CAL   0  0
 Vinj     INJ   0  0
 
 .options method=gear reltol=1e-4 itl1=400
+* comparator decided low, as the positive threshold holds it
+.nodeset v(xdut.xdisc.o3)={vdd} v(xdut.xdisc.o4)=0 v(xdut.xdisc.o5)={vddd} v(comp)=0
 .end

@@ -50,4 +50,6 @@ Vinj     INJ   0  pwl(0 0 1 0)
 * with a 2 ns step gave the same trips to 1 uV. medrik/trim.py also holds the
 * step to 2 ns, without which trapezoidal runs stopped the same way at ss_hot.
 .options method=trap reltol=1e-4 itl1=400
+* comparator decided low, as the positive threshold holds it
+.nodeset v(xdut.xdisc.o3)={vdd} v(xdut.xdisc.o4)=0 v(xdut.xdisc.o5)={vddd} v(comp)=0
 .end

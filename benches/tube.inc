@@ -33,10 +33,6 @@ Ibias      VDDA  IBIAS 20u
 .nodeset v(xdut.xdac.g5)={vdd/2} v(xdut.xdac.g4)={vdd/2} v(xdut.xdac.g3)={vdd/2} v(xdut.xdac.g2)={vdd/2}
 .nodeset v(xdut.xdac.g1)={vdd/2} v(xdut.xdac.g0)={vdd/2} v(xdut.xdac.gf)={vdd/2} v(xdut.xdac.gc)={0.68*vdd}
 
-* comparator decided low: every bench that solves an operating point holds a
-* positive threshold on the pins while it does
-.nodeset v(xdut.xdisc.o3)={vdd} v(xdut.xdisc.o4)=0 v(xdut.xdisc.o5)={vddd} v(comp)=0
-
 * logic input on COMP
 Ccompload  COMP  0     5f
 
