@@ -36,17 +36,18 @@ xinn     OUTP   INN    sourcen  VSS  sg13_hv_nmos  w=80u  l=0.5u  ng=8  ad=15.2p
 xloadp   VDDA   OUTP   VSS  rppd  w=1u  l=42.2u  b=0
 xloadn   VDDA   OUTN   VSS  rppd  w=1u  l=42.2u  b=0
 
-* pole-zero network, R1 || (R2 + C2), 6.2 k || (2 x 2.3 k + 1.84 pF)
-* No longer a cancellation of the preamp's 190 ns pole: with the tube's fixed
-* 470 pF high-pass and the ion tail's fixed 1/t shape, that network (zero at
-* 155 ns) left 2.7-3.6% of the peak after 500 ns over the corners. This mild
-* lead (zero 39 ns, pole 32 ns, gain 2.6 to 3.1 at tt, da2_tb, schematic),
-* chosen together with DA3 and the RC section, leaves 1.9-2.1%. All shaping
-* constants are rppd x cmim, so they move together over corners.
-xr1      sourcep  sourcen  VSS  rppd  w=1u  l=23.9u  b=0
-xr2p     sourcep  midp     VSS  rppd  w=1u  l=8.75u  b=0
-xr2n     sourcen  midn     VSS  rppd  w=1u  l=8.75u  b=0
-xc2      midp     midn     cap_cmim  w=35.0u  l=35.0u
+* pole-zero network, R1 || (R2 + C2), 11.9 k || (2 x 7.3 k + 17.4 pF)
+* Not a cancellation of the preamp's 154 ns pole: with the tube's fixed
+* 470 pF high-pass and the ion tail's 1/t shape, a cancelling network left
+* 2.3-3.9% of the peak after 500 ns over the corners (extracted core). This
+* slow lead (zero 460 ns, pole 250 ns, gain rising 1.8 times) lifts the tail
+* that the 700 ns cut leaves, and with DA3 and the RC section sets 1.86-1.95%
+* (extracted core). The values were fitted over all four corners together;
+* all shaping constants are rppd x cmim, so they move together over corners.
+xr1      sourcep  sourcen  VSS  rppd  w=1u  l=45.87u  b=0
+xr2p     sourcep  midp     VSS  rppd  w=1u  l=28.11u  b=0
+xr2n     sourcen  midn     VSS  rppd  w=1u  l=28.11u  b=0
+xc2      midp     midn     cap_cmim  w=107.49u  l=107.49u
 
 * tails, gate from the common-mode loop
 * Wide and short for a low Vdsat: PA sits at 1.13 V at ff, 85 C, where the
@@ -74,13 +75,16 @@ xinn     OUTP   INN    sourcen  VSS  sg13_hv_nmos  w=320u  l=0.45u  ng=32  ad=60
 xloadp   VDDA   OUTP   VSS  rppd  w=1u  l=31.6u  b=0
 xloadn   VDDA   OUTN   VSS  rppd  w=1u  l=31.6u  b=0
 
-* differentiator, series R3-C3 between the sources, 2 x 1.19 k + 3.15 pF
-xr3p     sourcep  midp     VSS  rppd  w=2u  l=8.9u  b=0
-xr3n     sourcen  midn     VSS  rppd  w=2u  l=8.9u  b=0
-xc3      midp     midn     cap_cmim  w=45.8u  l=45.8u
+* differentiator, series R3-C3 between the sources, 2 x 0.53 k + 3.37 pF
+* (3.6 ns); short, so the pair's own 1/gm sets much of the gain and the
+* shaping rests on the CR time constant and the poles before it.
+xr3p     sourcep  midp     VSS  rppd  w=2u  l=3.8u  b=0
+xr3n     sourcen  midn     VSS  rppd  w=2u  l=3.8u  b=0
+xc3      midp     midn     cap_cmim  w=47.38u  l=47.38u
 
-* output pole, 0.28 pF floating so the common-mode loop does not see it
-xcload   OUTP   OUTN   cap_cmim  w=13.7u  l=13.7u
+* output pole, 38 fF floating so the common-mode loop does not see it; with
+* the DA4 load and wiring it trims the peaking time rather than setting it.
+xcload   OUTP   OUTN   cap_cmim  w=4.95u  l=4.95u
 
 * calibration short across the inputs, open when CAL is low
 xcal     INP    CAL    INN      VSS  sg13_hv_nmos  w=10u  l=0.5u  ng=2  ad=1.9p   as=3.4p   pd=10.8u  ps=21.4u
@@ -110,11 +114,11 @@ xccomp   control  VSS  cap_cmim  w=40u  l=40u
 xda2     INP  INN  d2p  d2n  IB2  VCM  VDDA  VSS       da2
 
 * RC section, a third shaping pole that tracks the others
-* 5.0 k each side into 0.11 pF across DA3's inputs and their gate load; it
-* shortens the positive lobe of the shaped pulse for a given peaking time and
-* with it the dip that the ion tail's 700 ns cut leaves.
-xrxp     d2p  d3inp  VSS  rppd  w=1u  l=19.2u  b=0
-xrxn     d2n  d3inn  VSS  rppd  w=1u  l=19.2u  b=0
-xcx      d3inp  d3inn  cap_cmim  w=8.65u  l=8.65u
+* 8.8 k each side into 34 fF across DA3's inputs and, mostly, the gate load
+* of DA3's wide pair; it shortens the positive lobe of the shaped pulse for a
+* given peaking time and with it the dip that the ion tail's 700 ns cut leaves.
+xrxp     d2p  d3inp  VSS  rppd  w=1u  l=34.13u  b=0
+xrxn     d2n  d3inn  VSS  rppd  w=1u  l=34.13u  b=0
+xcx      d3inp  d3inn  cap_cmim  w=4.74u  l=4.74u
 xda3     d3inp  d3inn  CAL  OUTP  OUTN  IB3  VCM  VDDA  VSS  da3
 .ends core

@@ -87,9 +87,10 @@ Cw_pcascode     pcascode     VSS  5f   $ wire load, estimate
 
 * feedback: Rf parallel Cf, and the power-up clamp
 
-* Rf 440 k parallel Cf 0.43 pF, tau 189 ns
+* Rf 360 k parallel Cf 0.43 pF, tau 154 ns; chosen with the core's shaping
+* for the tail after 500 ns, and for a sensitivity of 10.1 mV/fC at tt.
 * Cf sets 2.6 mV/fC with the follower's gain of 0.89, and lowers Zin.
-Xfeedback_resistor   FEEDBACK  IN  VSS  rppd  w=0.5u  l=86.0u  b=9
+Xfeedback_resistor   FEEDBACK  IN  VSS  rppd  w=0.5u  l=70.21u  b=9
 Xfeedback_capacitor  FEEDBACK  IN  cap_cmim  w=16.87u  l=16.87u
 
 * power-up clamp
