@@ -35,14 +35,14 @@ layout-plot: layout
 	$(KLAYOUT) -r layout/plot.py -rd gds=build/layout/core.gds -rd png=doc/plots/core_layout.png
 
 # whole channel at typical
-sim: rtl
+sim: rtl layout
 	signoff sim signoff/medrik.toml pulse --corner tt
 	signoff sim signoff/medrik.toml channel --corner tt
 
 # the crossings of process, supply, temperature and passives, outside CI
 CROSSINGS := ss_cold_typ,ff_hot_low,ff_hot_wcs,ss_cold_bcs,sf_typ,fs_typ
 crossings: rtl layout
-	signoff sim benches/crossings.toml pulse margins loops trim --corner $(CROSSINGS) --out build/crossings
+	signoff sim benches/crossings.toml pulse recovery margins loops trim --corner $(CROSSINGS) --out build/crossings
 
 # what CI runs
 test: rtl pytest signoff

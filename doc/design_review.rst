@@ -5,8 +5,8 @@ The plan was reviewed before design, the first build after its first whole run, 
 again. Each fault found is listed below with its failing case, its severity, the fix or the reason for
 none, and the test or run that covers it. Severity is *high* where a row of the specification would be
 missed or the channel would fail in use, *medium* where a margin or a budget would be lost, and *low*
-for a fault of a bench or a figure. Figures come from the schematic unless marked *extracted*; runs are
-named in section 4.
+for a fault of a bench or a figure. Figures come from the schematic unless marked *extracted*; each
+names the bench and corner that gave it.
 
 1. Planning review
 ------------------
@@ -112,17 +112,22 @@ named in section 4.
    * - R16
      - noise bench, ss_hot: 1.60 fC, 63% of it from the preamp's PMOS gate lines
      - high
-     - see section 3
-     - noise bench prints the three largest contributors and the bias lines' share
+     - The gate reference runs at 80 uA into a hold capacitor and one rppd-cmim section; the bias
+       block's mirrors are degenerated (see F5 for a side effect)
+     - noise bench at every corner, with the three largest contributors and the bias lines' share
+       (rows enc, noise_bias_share)
    * - R17
      - -800 fC makes COMP fire again 550-800 ns later
      - high
-     - see section 3
-     - overload bench at every corner
+     - The power-up clamp's gate follows FEEDBACK through 0.1 us, so an overload leaves it off and the
+       excess charge leaves through the termination; a replica-referenced limiter caps the preamp's
+       output; the booster recovers faster
+     - overload bench at every corner (rows overload_one_pulse, overload_recovered,
+       overload_largest_charge)
    * - R18
      - DA2's tails at 0.025-0.13 V above Vdsat at fast corners and crossings
      - medium
-     - see section 3
+     - DA2's tails 128/1 um; DA3's input pair and cascodes widened for its cascoded tails
      - margins bench at every corner (row saturation_margin); crossings run
    * - R19
      - The preamp's booster and the bias block's DAC-current loop have no stability figure
@@ -145,12 +150,15 @@ named in section 4.
        ends and the hysteresis at two IHYS currents; RSTN held 10 us after the supplies in the
        datasheet and every bench
      - test_calib (negative offsets, early release); trim bench rows trim_lsb_typical, trim_lsb,
-       trim_range_*, hysteresis, hysteresis_growth; planted fault dac_half_unit
+       trim_range_*, hysteresis, hysteresis_growth; planted fault dac_resistor_length (half the
+       unit current)
    * - R22
      - recovery bench: 2.11-2.98% of peak against 2%
      - high
-     - see section 3
-     - recovery bench at every corner; doc/failures.md records the attempts
+     - Rf, the pole-zero network, an RC section before DA3 and DA3's constants chosen together,
+       in the end against the worst of the four corners with a chain model fitted to the transistor
+       waveforms (attempt 4): 1.86-1.95% on the extracted core
+     - recovery bench at every corner and at the crossings; doc/failures.md records the attempts
 
 3. Review of the revised plan
 -----------------------------
@@ -178,8 +186,8 @@ named in section 4.
      - The power-up clamp conducts from about three times full scale; even a linear chain leaves a late
        lobe near 9 fC for 800 fC
      - high
-     - see section 3
-     - overload bench at every corner
+     - As R17; each shaping candidate was judged on an 800 fC overload as well
+     - overload bench at every corner, up to 25.6 pC
    * - R26
      - Recovery budgeted at the wrong peaking time
      - medium
@@ -190,3 +198,70 @@ named in section 4.
      - medium
      - Trim bench with the code and CAL from sources; the pre-trim trip taken during the reset hold
      - trim bench; calib bench
+
+4. Findings of the second build
+-------------------------------
+
+Faults that showed up while this step was built and simulated. Each has its entry in
+doc/failures.md.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 30 30
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - F1
+     - loops bench, tt: DA3's common-mode loop at 47 deg once its tails were cascoded
+     - medium
+     - 2.4 pF on the tail gates
+     - loops bench at every corner (row cmfb_stability)
+   * - F2
+     - Benches with the threshold at zero: the comparator sits at its trip point, and the channel's
+       operating point converged or not by chance (failed at ff_cold and tt)
+     - low
+     - Every bench that solves an operating point holds a 10 fC threshold and sets the comparator's
+       stages as nodes; the trim bench starts from one and drops it before its first sample
+     - every bench at the four corners in the sign-off run
+   * - F3
+     - Core extracted: each resistor body is a net with only capacitance; the operating point failed
+       at ff_cold
+     - low
+     - 10 Gohm from every node to ground in both configurations (1 Tohm at first, which still
+       failed at the fs crossing; doc/failures.md, entry 42)
+     - every bench at the four corners with the core extracted
+   * - F4
+     - Core extracted: the wiring costs 2.4% of the sensitivity (7% with the first drawing)
+     - medium
+     - Compact drawing with resistor sections beside their stage; the shaping keeps 3% of margin at
+       ss_hot for the drawn core
+     - pulse bench on the extracted core (rows sensitivity, core_sensitivity)
+   * - F5
+     - recovery bench, ss_hot: 3.8% once the preamp's gate line was filtered. The follower sink, on
+       the same bias input as the gate line's reference, coupled FEEDBACK into the filter, which spread
+       it over microseconds as a load-current error
+     - high
+     - The follower sinks take a bias input of their own (IBPAF, IBPDF)
+     - recovery bench at every corner
+   * - F6
+     - trim bench, tt: LSB 0.264 fC, above 0.25 fC +-5%; the LSB follows 1/sensitivity, so it moves with
+       every change of the shaping
+     - medium
+     - The DAC's diode units set the step, tuned after the shaping was fixed
+     - trim bench at every corner; planted fault dac_resistor_length
+   * - F7
+     - trim bench: operating points against the code fell back on transient starts; the comparator's
+       snap at a slow ramp's trip with hysteresis stopped gear integration
+     - low
+     - All states held in one transient; trapezoidal integration with 2 ns steps
+     - trim bench at every corner and at the crossings
+
+5. Figures
+----------
+
+The figures of the runs named above, at the four corners of the sign-off and at the crossings, are in
+doc/datasheet.md, sections 6 and 7, each with the run that made it and whether the core was the
+schematic or the extracted layout.

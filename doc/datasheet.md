@@ -4,7 +4,7 @@
 
 Medrik is one readout channel for a drift tube in IHP SG13G2. A charge-sensitive preamplifier and a
 matched dummy drive a pole-zero stage (DA2) and a series-RC bipolar shaper (DA3), which give about
-11 mV/fC of differential peak for the tube's negative charge. DA4 subtracts a threshold set on two
+10 mV/fC of differential peak for the tube's negative charge. DA4 subtracts a threshold set on two
 pins and adds the offset of a 6-bit trim DAC, and a latch-free comparator with hysteresis set by a pin
 current fires on the pulse. At power-up a successive-approximation search (sar_trim) sets the trim code
 so that the discriminator's offset is nulled with the input quiet. The analog blocks use sg13_hv devices
@@ -69,7 +69,7 @@ cycles of settling the search tries the six bits from the MSB down, two cycles a
 while COMP stays low with it set. DONE rises and CAL falls 23 cycles (2.3 us) after the release, and
 TRIM stays frozen until the next reset.
 
-The threshold is applied as a differential voltage on THP and THN about VDDA/2, 11 mV for each fC at
+The threshold is applied as a differential voltage on THP and THN about VDDA/2, about 10 mV for each fC at
 the typical sensitivity. It may stay on the pins through calibration. The hysteresis grows with the
 current into IHYS (figures in section 6); hysteresis is off while CAL is high whatever IHYS is.
 

@@ -85,9 +85,8 @@ Figures are from schematic netlists at tt unless a corner is named.
 
 22. **Channel operating point failed at ff_cold with the core extracted.** The extraction leaves each
     resistor body as a net joined to the rest only by capacitance (pulse, margins and trim benches,
-    ff_cold, extracted core; the schematic core converged). Every configuration now sets `rshunt` of
-    1 Tohm, which gives those nets a DC path; its noise current is five decades below the
-    termination's.
+    ff_cold, extracted core; the schematic core converged). Every configuration sets `rshunt`, which
+    gives those nets a DC path (1 Tohm at first, 10 Gohm since entry 42).
 
 ## Preamplifier noise and overload (block and channel runs, schematic)
 
@@ -152,30 +151,54 @@ Figures are from schematic netlists at tt unless a corner is named.
 41. **DRC M3.b and V2.b at via landings** of one net close together on a track. Close pads are joined
     at full width, and a net whose stubs come closer than the pitch gets two tracks.
 
-## Rows still missed
+## Crossings (make crossings, extracted core)
 
-### Recovery after the ion tail (limit 2% of peak)
+42. **Operating point failed at the fs crossing; the trim bench stopped at ss, -20 C, 3.0 V.** With
+    1 Tohm of `rshunt` Newton did not converge at fs, 3.3 V, 27 C (pulse and recovery benches), and
+    the trim bench's transient stopped with a time step too small at the 2 uA hysteresis trip at the
+    ss, -20 C, 3.0 V crossing; the schematic core converged at fs. Decks run by hand at both
+    crossings converge and run through with 1 Gohm, 10 Gohm and 100 Gohm (gear integration or a 1 ns
+    step also ran the transient through, at more cost). 1 Gohm is too low: it takes 1.2% off the
+    sensitivity (10.694, 10.691, 10.680 and 10.566 mV/fC at 1 Tohm, 100, 10 and 1 Gohm; pulse bench,
+    tt, schematic). `rshunt` is 10 Gohm in both configurations, a margin of ten on convergence and
+    0.13% on the sensitivity.
 
-The recovery row has had one deliberate attempt so far. The table gives every state of the chain
-that was measured.
+## Recovery after the ion tail (row recovery, limit 2% of peak)
 
-| State | Change | Result | Run |
+Four attempts; the fourth meets the row at the four corners on the extracted core. The tail is read
+500 ns after the ion-tail pulse's start (recovery bench).
+
+| State | Change | Result, ss_hot / tt / ss_cold / ff_cold | Run |
 |---|---|---|---|
-| first build | DA2 zero at 180 ns, C3 = 6 pF | 2.64-3.31% over the corners | second whole run |
-| after finding 14 | long DA3 tails, which removed a DC gain of about 0.08 from DA3 | 3.06-4.19% | third whole run |
-| attempt 1 | DA2 zero moved to 155 ns (R1 8.3 kohm), C3 3.9 pF | 2.11-2.98% (tt 2.56%), peaking 12.8-17.4 ns | channel copies at tt, ss_hot, ss_cold, ff_cold, then the last whole run |
+| first build | DA2 zero at 180 ns, C3 = 6 pF | 2.64-3.31% over the corners | second whole run, schematic |
+| after finding 14 | long DA3 tails, which removed a DC gain of about 0.08 from DA3 | 3.06-4.19% | third whole run, schematic |
+| attempt 1 | DA2 zero moved to 155 ns (R1 8.3 kohm), C3 3.9 pF | 2.11-2.98% (tt 2.56%) | recovery bench, four corners, schematic |
+| attempt 2 | values only: Rf 449 k, R1 7.5 k, R2 2 x 2.8 k, C2 2.5 pF, R3 2 x 1.38 k, C3 3.9 pF | 2.15 / 1.97 / 2.07 / 2.07% | recovery bench, four corners, schematic, earlier preamp |
+| attempt 3 | RC section between DA2 and DA3 (5.0 k each side, 0.11 pF) | 2.08 / 1.92 / 2.03 / 2.04% | recovery bench, four corners, schematic, earlier preamp |
+| attempt 3, new preamp and drawn core | same values; the preamp's filtered gate line and follower sink changed its pole, the wiring its gain | 2.37-3.10% over the corners, 3.10% at ss_hot | whole run (CI), extracted core |
+| attempt 4 | all nine constants re-fitted over the four corners at once: Rf 360 k, pole-zero 11.9 k // (2 x 7.3 k + 17.4 pF), R3 2 x 0.53 k, C3 3.37 pF, Cl 38 fF, RC section 8.8 k and 34 fF | 1.93 / 1.86 / 1.93 / 1.95% | recovery bench, four corners, extracted core |
 
-An ideal-chain model fitted to the transistor waveforms (tube coupling, preamp, pole-zero, CR shaper,
-two low-pass poles) puts the best reachable tail near 1.9% at 15-16 ns of peaking, because the chain
-has two zeros at DC: the tube's 470 pF coupling and DA3's C3. The model also shows that a small DC gain
-in DA3 (0.02-0.05) cuts the tail further, but a DC gain in DA3 brings back finding 14 unless the CAL
-short moves ahead of DA2. The row stays pending.
+Why it was hard: the 700 ns cut of the ion tail alone drops the output by about 3.3-3.6% of the peak,
+about 40 ns after the cut, so the best chain leaves a slow residual of about half that lobe just before
+the cut. The residual's time scale moves with the on-chip RC products (0.80-1.22 of tt from rppd and
+cmim alone), while the tube's 182 ns high-pass, the ion tail's shape and the cut do not move; the
+preamp's input resistance (28-38 ohm) moves the prompt charge by about 2.4% between the slow corners.
+An ideal-chain model fitted stage by stage to the transistor waveforms (within 0.05-0.15 points) put
+the best reachable tail near 1.85% at ff_cold's 12.6 ns peaking with the RC section. Attempts 1-3 were
+chosen at tt and checked at the corners; attempt 4 was chosen against the worst of the four corners
+with that model, then checked on transistors. Its slow lead in DA2 (zero 460 ns, pole 250 ns) lifts
+the part of the tail that the cut removes. The margin is 0.05 points; the crossings run reads it at
+the supply and temperature ends (doc/datasheet.md, section 7).
 
-### ENC (limit 1.2 fC)
+## ENC (row enc, limit 1.2 fC)
 
-The preamp reaches 1.25-1.3 nV/rtHz of series noise against a budget of 0.8 (block bench
-`preamp_tb_tt`). ENC read 1.10 (ff_cold) to 1.88 fC (ss_hot) in the third whole run and 0.96 to
-1.60 fC (1.23 at tt) after the recovery attempt, whose smaller C3 shortens DA3's low-frequency
-response and with it the termination's parallel noise. No redesign of the preamp was tried yet.
-ngspice's .noise gives totals only, so the first step is a breakdown by device (the input device,
-its bleed and load, the dummy) from block benches with single noise sources. The row stays pending.
+43. **ENC 1.10-1.88 fC over the corners** (third whole run), 0.96-1.60 fC after the first recovery
+    attempt. The preamp's input device was first suspected (1.25-1.3 nV/rtHz against a budget of 0.8,
+    block bench `preamp_tb_tt`). Per-device contributions (noise bench, ss_hot, schematic) showed
+    instead that the line making the preamp's PMOS gate carried about 63% of the output noise power:
+    that gate drives 1 mA of bleed and load current into the input drain. The gate line now runs from
+    an 80 uA reference with a hold capacitor and one rppd-cmim section (-3 dB at 0.66 MHz), and the
+    input device is split into ten instances, because the kit's model lumps a fixed gate resistance
+    into each instance: 0.90-0.91 fC at ss_hot, bias lines 4.6-6.6% of the noise. With the shaping of
+    recovery attempt 4: 0.94 fC at ss_hot, 0.79 fC at tt, bias lines 5.0% (noise bench, extracted core).
+    The stretch row of 0.8 fC stays missed at ss_hot; the termination's own noise is 76% of the total.
