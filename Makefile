@@ -50,8 +50,20 @@ test: rtl pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# The configurations run side by side, each into its own log, printed in order when all are done:
+# the core's uses four of the eight cores for most of its run.
 signoff: rtl layout
-	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+	@mkdir -p build/logs; status=0; \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  signoff run $$config > build/logs/signoff-$$name.log 2>&1 & echo $$! > build/logs/signoff-$$name.pid; \
+	done; \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  wait $$(cat build/logs/signoff-$$name.pid) || status=1; \
+	  echo "== signoff run $$config"; cat build/logs/signoff-$$name.log; \
+	done; \
+	exit $$status
 
 clean:
 	rm -rf build

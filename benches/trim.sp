@@ -45,11 +45,13 @@ Ileak    IN    0  pwl(0 0 1 0)
 * 30 fC for the sensitivity
 Vinj     INJ   0  pwl(0 0 1 0)
 
-* Trapezoidal integration: with gear, the comparator's snap at a slow ramp's trip
-* with 2 uA of hysteresis stopped the run on a time step too small at tt; gear
-* with a 2 ns step gave the same trips to 1 uV. medrik/trim.py also holds the
-* step to 2 ns, without which trapezoidal runs stopped the same way at ss_hot.
-.options method=trap reltol=1e-4 itl1=400
+* Gear integration with the step held to 2 ns by medrik/trim.py. The
+* comparator's snap at a slow ramp's trip with 2 uA of hysteresis stops a run
+* on a time step too small where the step is longer (gear, 5 ns, tt), and
+* trapezoidal runs stopped the same way, at the tube's node, at the ss, -20 C,
+* 3.0 V crossing and at ff_cold (decks run by hand). Gear at 2 ns ran through
+* at both, and gave the trapezoidal rule's trips to 1 uV at tt.
+.options method=gear reltol=1e-4 itl1=400
 * comparator decided low, as the positive threshold holds it
 .nodeset v(xdut.xdisc.o3)={vdd} v(xdut.xdisc.o4)=0 v(xdut.xdisc.o5)={vddd} v(comp)=0
 .end

@@ -230,7 +230,7 @@ doc/failures.md.
      - Core extracted: each resistor body is a net with only capacitance; the operating point failed
        at ff_cold
      - low
-     - 10 Gohm from every node to ground in both configurations (1 Tohm at first, which still
+     - 100 Gohm from every node to ground in both configurations (1 Tohm at first, which still
        failed at the fs crossing; doc/failures.md, entry 42)
      - every bench at the four corners with the core extracted
    * - F4
@@ -256,8 +256,20 @@ doc/failures.md.
      - trim bench: operating points against the code fell back on transient starts; the comparator's
        snap at a slow ramp's trip with hysteresis stopped gear integration
      - low
-     - All states held in one transient; trapezoidal integration with 2 ns steps
+     - All states held in one transient; gear integration with 2 ns steps
      - trim bench at every corner and at the crossings
+   * - F8
+     - The planted half-step DAC made the trim bench stop (no value) instead of failing its row: the
+       ramps of codes 0 and 63 were centred on the nominal step
+     - medium
+     - Those ramps span zero to twice the nominal range at the common slope
+     - faults check (dac_resistor_length turns trim_lsb_typical to failing); test_trim
+   * - F9
+     - Whole CI 35 min on 8 cores, two thirds of each calibration run in the power-up
+     - medium
+     - Calibration deck at reltol 1e-3 (same kept codes, trips within 0.011 fC); the two
+       configurations run side by side
+     - .ci/run prints the elapsed time and each bench's CPU-minutes
 
 5. Figures
 ----------

@@ -66,23 +66,41 @@ FIRST = hold_windows()[-1][2] + RECOVER   # s, start of the first ramp
 
 @dataclass
 class Segment:
+    """One threshold ramp up and back, from centre - span to centre + span."""
     name: str
     code: int
     ihys: float
     centre: float = 0.0
+    span: float = SPAN
+    begin: float = 0.0
 
-    def start(self, index):
-        return FIRST + index * (2 * RAMP + SETTLE)
+    @property
+    def ramp(self):
+        """s per direction; every ramp has the same slope, SPAN over RAMP."""
+        return RAMP * self.span / SPAN
+
+    @property
+    def end(self):
+        return self.begin + 2 * self.ramp
 
 
 def segments(ihys=IHYS):
-    """The ramp schedule: codes 0, 32, 63 with hysteresis off, then 32 at each IHYS."""
+    """The ramp schedule: codes 0, 32, 63 with hysteresis off, then 32 at each IHYS.
+
+    The ramps of codes 0 and 63 run from the trip of code 32 to twice the
+    nominal range, so that any step from zero to twice NOMINAL_LSB of the
+    intended sign is measured rather than refused; the others span SPAN.
+    """
     def centre(code):
         return (code - 32) * NOMINAL_LSB
 
-    plan = [Segment("code0", 0, 0.0, centre(0)), Segment("code32", 32, 0.0, centre(32)),
-            Segment("code63", 63, 0.0, centre(63))]
+    plan = [Segment("code0", 0, 0.0, centre(0), 32 * NOMINAL_LSB), Segment("code32", 32, 0.0, centre(32)),
+            Segment("code63", 63, 0.0, centre(63), 31 * NOMINAL_LSB)]
     plan += [Segment(f"ihys{index}", 32, current, centre(32)) for index, current in enumerate(ihys, start=1)]
+    time = FIRST
+    for segment in plan:
+        segment.begin = time
+        time = segment.end + SETTLE
     return plan
 
 
@@ -109,16 +127,16 @@ def stepped(values, times, initial):
 def schedule(plan, vddd):
     """PWL vectors of every source for the transient, and the pulse's and the run's end times."""
     holds = hold_windows()
-    switches = [segment.start(index) - SETTLE + SWITCH_DELAY for index, segment in enumerate(plan)]
+    switches = [segment.begin - SETTLE + SWITCH_DELAY for segment in plan]
     threshold = [(0.0, START_THRESHOLD), (START_HOLD, START_THRESHOLD), (START_HOLD + EDGE, 0.0),
-                 (FIRST - SETTLE, 0.0), (FIRST - SETTLE + EDGE, plan[0].centre - SPAN)]
+                 (FIRST - SETTLE, 0.0), (FIRST - SETTLE + EDGE, plan[0].centre - plan[0].span)]
     for index, segment in enumerate(plan):
-        start = segment.start(index)
-        low, high = segment.centre - SPAN, segment.centre + SPAN
+        start = segment.begin
+        low, high = segment.centre - segment.span, segment.centre + segment.span
         if index:
             threshold += [(switches[index], threshold[-1][1]), (switches[index] + EDGE, low)]
-        threshold += [(start, low), (start + RAMP, high), (start + 2 * RAMP, low)]
-    last = plan[-1].start(len(plan) - 1) + 2 * RAMP
+        threshold += [(start, low), (start + segment.ramp, high), (start + 2 * segment.ramp, low)]
+    last = plan[-1].end
     pulse = last + PULSE_AFTER
     threshold += [(last + EDGE, 0.0)]
     # codes: the held states, then each segment's from its switch (the first from the end of the holds)
@@ -187,10 +205,10 @@ def cal_shift(dc, lsb_fc):
 def trips(table, plan, logic_level):
     """(trip, up, down) of every segment, V of threshold."""
     found = {}
-    for index, segment in enumerate(plan):
-        start = segment.start(index)
+    for segment in plan:
+        start, turn = segment.begin, segment.begin + segment.ramp
         found[segment.name] = measure.trip_point(table["time"], table["threshold"], table["comp"], logic_level,
-                                                 (start, start + RAMP), (start + RAMP, start + 2 * RAMP))
+                                                 (start, turn), (turn, segment.end))
     return found
 
 

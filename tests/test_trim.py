@@ -24,7 +24,7 @@ def evaluate(vector, times):
 
 
 def synthetic_run(plan, sources, pulse, end, hysteresis=HYSTERESIS, sign=1.0, lsb_out=0.0115,
-                  cal_extra=0.0, leak_extra=0.0):
+                  cal_extra=0.0, leak_extra=0.0, lsb=LSB):
     """Threshold, COMP, DA4's output and a 30 fC pulse as an ideal chain would give them.
 
     DA4's output is lsb_out (code - 32) - 0.5 lsb_out CAL + gain threshold, plus
@@ -40,7 +40,7 @@ def synthetic_run(plan, sources, pulse, end, hysteresis=HYSTERESIS, sign=1.0, ls
     da4 = lsb_out * (code - 32) + 2e-5 - 0.5 * lsb_out * cal - 4.1 * threshold + cal * cal_extra \
         + leak * (0.004 + cal * leak_extra)
     da3in = 1e-5 + 0.03 * leak * (1 - cal)
-    trip = OFFSET + sign * LSB * (code - 32)
+    trip = OFFSET + sign * lsb * (code - 32)
     width = np.interp(ihys, [0, 1e-6, 2e-6], [hysteresis[0.0], hysteresis[1e-6], hysteresis[2e-6]])
     comp = np.zeros_like(t)
     state = 1.0
@@ -54,7 +54,8 @@ def synthetic_run(plan, sources, pulse, end, hysteresis=HYSTERESIS, sign=1.0, ls
         comp[index] = state * VDDD
     x = np.clip((t - pulse - 1e-9) / 15e-9, 0, None)
     shaper = SENSITIVITY * 30 * x * np.exp(1 - x)
-    current = np.where((t >= pulse) & (t < pulse + 2e-9), -30e-15 / 2e-9, 0.0)
+    # 30 fC over 2 ns, as the derivative of the charge so that its integral does not hang on the grid
+    current = np.gradient(-30e-15 * np.clip((t - pulse) / 2e-9, 0, 1), t)
     inj = -0.6 * np.clip((t - pulse) / 2e-9, 0, 1)
     return {"time": t, "threshold": threshold, "comp": comp, "shaper": shaper, "current": current, "inj": inj,
             "da4": da4, "da3in": da3in}
@@ -76,12 +77,12 @@ def as_dict(result):
 def test_schedule_sets_each_code_and_current_during_its_ramps():
     plan, sources, pulse, end = ideal_plan()
     for index, segment in enumerate(plan):
-        middle = segment.start(index) + trim.RAMP
+        middle = segment.begin + segment.ramp
         code = sum(round(float(evaluate(sources[f"vt{bit}"], middle)) / VDDD) * 2 ** bit for bit in range(6))
         assert code == segment.code
         assert float(evaluate(sources["iihys"], middle)) == pytest.approx(segment.ihys)
         threshold = float(evaluate(sources["vthp"], middle) - evaluate(sources["vthn"], middle))
-        assert threshold == pytest.approx(segment.centre + trim.SPAN)
+        assert threshold == pytest.approx(segment.centre + segment.span)
         assert float(evaluate(sources["vcals"], middle)) == 0.0
         assert float(evaluate(sources["ileak"], middle)) == 0.0
     for (name, code, cal, current, _), (_, start, stop) in zip(trim.HOLDS, trim.hold_windows()):
@@ -89,7 +90,7 @@ def test_schedule_sets_each_code_and_current_during_its_ramps():
         assert sum(round(float(evaluate(sources[f"vt{bit}"], held)) / VDDD) * 2 ** bit for bit in range(6)) == code
         assert float(evaluate(sources["vcals"], held)) == pytest.approx(cal * VDDD)
         assert float(evaluate(sources["ileak"], held)) == pytest.approx(current)
-    assert pulse > plan[-1].start(len(plan) - 1) + 2 * trim.RAMP
+    assert pulse > plan[-1].end
     assert end > pulse
 
 
@@ -105,6 +106,23 @@ def test_figures_give_the_known_step_range_and_hysteresis():
     assert found["hyst_fc"] == pytest.approx([1.1e-3 / SENSITIVITY, 2.2e-3 / SENSITIVITY], rel=0.02)
     assert found["hyst_ratio"][0] == pytest.approx(2.0, rel=0.03)
     assert found["cal_shift_fc"][0] == pytest.approx(0.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("scale", [0.5, 1.8])
+def test_a_step_far_from_the_nominal_one_is_measured(scale):
+    """A DAC at half its unit current, or nearly twice, is measured, so its rows can fail."""
+    plan, sources, pulse, end = ideal_plan()
+    table = synthetic_run(plan, sources, pulse, end, lsb=scale * LSB)
+    result, _ = trim.figures(table, plan, pulse, 0.5 * VDDD)
+    found = as_dict(result)
+    assert found["lsb_fc"][0] == pytest.approx(scale * LSB / SENSITIVITY, rel=5e-3)
+    assert found["range_lo_fc"][0] == pytest.approx(-32 * scale * LSB / SENSITIVITY, rel=5e-3)
+
+
+def test_the_ramps_keep_one_slope():
+    """The comparator's delay on the ramps cancels between segments only at one slope."""
+    slopes = {round(segment.span / segment.ramp, 3) for segment in trim.segments()}
+    assert slopes == {round(trim.SPAN / trim.RAMP, 3)}
 
 
 def test_inverted_dac_gives_a_negative_step():

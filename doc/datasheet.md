@@ -76,3 +76,62 @@ current into IHYS (figures in section 6); hysteresis is off while CAL is high wh
 ## 6. Electrical characteristics
 
 ## 7. Verification
+
+### 7.1 Corners
+
+Every row of section 6 is judged by `signoff run signoff/medrik.toml` at the four corners below,
+which are locked in signoff/medrik.limits.toml. Passives are the kit's resistor and capacitor corners.
+
+| Corner | MOS | VDDA | VDDD | Temperature | Passives |
+|---|---|---|---|---|---|
+| tt | typical | 3.3 V | 1.2 V | 27 C | typical |
+| ss_hot | slow | 3.0 V | 1.08 V | 85 C | wcs |
+| ss_cold | slow | 3.0 V | 1.08 V | -20 C | wcs |
+| ff_cold | fast | 3.6 V | 1.32 V | -20 C | bcs |
+
+The DA2-DA3 core is simulated from its extracted layout (capacitance, `parasitics = "c"`); the other
+blocks from their schematic netlists with junction areas and estimated wire loads. Mismatch is
+simulated in the calib bench only, with 10 fixed seeds at each of the four corners (rows
+residual_offset_mismatch and offset_before_trim_mismatch).
+
+### 7.2 Crossings
+
+The crossings of process, supply, temperature and passives that the operating ranges allow, outside
+the four corners, were run once with `make crossings` (benches/crossings.toml: the pulse, recovery,
+margins, loops and trim benches, core extracted, 22 December 2026). No row of the configuration holds
+them, since a row's `at` can move supply and temperature but not the MOS or passive corner; the run is
+repeated by hand after a change of the shaping or the bias. Every row that these benches measure is
+met at all six.
+
+| Crossing | MOS | VDDA | Temp. | Passives | Sensitivity (mV/fC) | Nonlin. (% FS) | Peaking (ns) | Recovery (%) | Smallest margin (V) | Phase margins preamp / CMFB / DAC (deg) | LSB (fC) | Range (fC) | CAL shift (fC) | Hysteresis 1 / 2 uA (fC) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| ss_cold_typ | ss | 3.0 V | -20 C | typical | 10.21 | 0.31 | 14.34-14.59 | 1.86 | 0.173 | 59.6 / 54.0 / 72.3 | 0.229 | -7.33 to 7.11 | 0.024 | 0.125 / 0.313 |
+| ff_hot_low | ff | 3.0 V | 85 C | typical | 9.40 | 0.26 | 15.40-15.72 | 1.85 | 0.171 | 67.1 / 62.4 / 72.7 | 0.270 | -8.65 to 8.38 | 0.015 | 0.165 / 0.407 |
+| ff_hot_wcs | ff | 3.6 V | 85 C | wcs | 9.50 | 0.22 | 17.07-17.42 | 1.98 | 0.184 | 63.2 / 65.8 / 74.0 | 0.291 | -9.30 to 9.02 | 0.007 | 0.137 / 0.342 |
+| ss_cold_bcs | ss | 3.0 V | -20 C | bcs | 10.63 | 0.35 | 12.67-12.89 | 1.90 | 0.166 | 64.2 / 54.6 / 72.6 | 0.226 | -7.24 to 7.02 | 0.029 | 0.111 / 0.282 |
+| sf_typ | sf | 3.3 V | 27 C | typical | 10.11 | 0.28 | 14.61-14.86 | 1.85 | 0.184 | 61.2 / 60.9 / 73.8 | 0.256 | -8.20 to 7.95 | 0.021 | 0.122 / 0.310 |
+| fs_typ | fs | 3.3 V | 27 C | typical | 10.09 | 0.27 | 14.81-15.07 | 1.87 | 0.192 | 63.2 / 61.5 / 73.0 | 0.254 | -8.11 to 7.86 | 0.021 | 0.119 / 0.301 |
+
+Limits, for reading the table: sensitivity 8.8-13.2 mV/fC, nonlinearity 2% FS, peaking 12-22 ns,
+recovery 2% of peak, margin 0.15 V, phase margins 45 deg, LSB 0.20-0.30 fC, range beyond +-6.4 fC, CAL
+shift 0.05 fC, hysteresis at least 0.05 fC and growing 1.5 times from 1 to 2 uA. The first crossings
+run failed at fs (operating point) and stopped in the trim bench at ss_cold_typ; both were mended in
+the simulator's DC path for the extraction's floating nets, not in the circuit (doc/failures.md,
+entry 42). Recovery at ff_hot_wcs, 1.98%, is the closest of all runs to its limit.
+
+### 7.3 Planted faults
+
+Each fault is a patch that `signoff run` applies to a copy of the project; the check named must then
+fail. Both are entered as `[[fault]]` in their configuration and pass in the CI run.
+
+| Fault | Patch | Configuration | Must fail |
+|---|---|---|---|
+| The trim DAC's reference resistor drawn twice its length: half the unit current, 0.125 fC a code | tests/faults/dac_resistor_length.patch | signoff/medrik.toml | row trim_lsb_typical |
+| The drain connections of two units in the DA2 input pair's common-centroid swapped in the layout | tests/faults/crossed_input_drains.patch | signoff/core.toml | LVS |
+
+### 7.4 Not yet verified
+
+signoff/pending lists what is not built: the channel model and its agreement row, the logic bench
+and reset test of sar_trim, the OpenROAD flow's rows, a circuit fault that moves a model figure and a
+logic fault. The noise figures are estimates from .noise (ngspice has no periodic noise analysis,
+and its devices are silent in transient). Antenna rules are not run on the core.

@@ -80,13 +80,14 @@ Figures are from schematic netlists at tt unless a corner is named.
     held and sampled, and centres its ramps on the nominal step instead of on operating points.
 21. **Trim bench: time step too small at the hysteresis trip.** With 2 uA of hysteresis the
     comparator's snap on a slow ramp stopped gear integration at tt (5 ns and 1 ns steps differ only
-    in run time; 2 ns passed). The bench integrates with the trapezoidal rule, which gave the same
-    trips as gear at 2 ns to 1 uV in half the time.
+    in run time; 2 ns passed). The bench integrated with the trapezoidal rule for a while, which gave
+    the same trips as gear at 2 ns to 1 uV in half the time, until trapezoidal runs stopped the same
+    way at ff_cold and at the ss, -20 C, 3.0 V crossing (entry 42): gear at 2 ns again.
 
 22. **Channel operating point failed at ff_cold with the core extracted.** The extraction leaves each
     resistor body as a net joined to the rest only by capacitance (pulse, margins and trim benches,
     ff_cold, extracted core; the schematic core converged). Every configuration sets `rshunt`, which
-    gives those nets a DC path (1 Tohm at first, 10 Gohm since entry 42).
+    gives those nets a DC path (1 Tohm at first, 100 Gohm since entry 42).
 
 ## Preamplifier noise and overload (block and channel runs, schematic)
 
@@ -157,11 +158,34 @@ Figures are from schematic netlists at tt unless a corner is named.
     1 Tohm of `rshunt` Newton did not converge at fs, 3.3 V, 27 C (pulse and recovery benches), and
     the trim bench's transient stopped with a time step too small at the 2 uA hysteresis trip at the
     ss, -20 C, 3.0 V crossing; the schematic core converged at fs. Decks run by hand at both
-    crossings converge and run through with 1 Gohm, 10 Gohm and 100 Gohm (gear integration or a 1 ns
-    step also ran the transient through, at more cost). 1 Gohm is too low: it takes 1.2% off the
-    sensitivity (10.694, 10.691, 10.680 and 10.566 mV/fC at 1 Tohm, 100, 10 and 1 Gohm; pulse bench,
-    tt, schematic). `rshunt` is 10 Gohm in both configurations, a margin of ten on convergence and
-    0.13% on the sensitivity.
+    crossings ran through with 1, 10 and 100 Gohm (gear integration or a 1 ns step also ran the
+    transient through, at more cost). 1 Gohm takes 1.2% off the sensitivity (10.694, 10.691, 10.680
+    and 10.566 mV/fC at 1 Tohm, 100, 10 and 1 Gohm; pulse bench, tt, schematic). With 10 Gohm the
+    whole run's operating points at ff_cold fell back on ngspice's transient start (CI run). Newton's
+    convergence hangs on many nodes at once: seeding all of them from a solved point converged, and
+    leaving out the bias block's, the core's, DA4's or the preamp's nodes did not (ff_cold, op runs by
+    hand). With 100 Gohm the operating points of the pulse, recovery, noise and overload decks at the
+    four corners, and of the pulse and recovery decks at the six crossings, converged directly, and
+    the trim transient ran through at ss, -20 C, 3.0 V. `rshunt` is 100 Gohm in both configurations;
+    it moves the sensitivity by 0.03%.
+
+## Whole CI run
+
+43. **CI took 35 min 27 s on 8 cores** (limit 30), 212 CPU-minutes, 138 of them in the 44 calibration
+    runs. Two thirds of a calibration run went into its power-up, where the chain swings and the
+    comparator chatters (time points counted in a deck run by hand at tt: 4600 of 6400 between 1.0
+    and 1.75 us); holding the clock or a threshold during the reset saved little. The calib deck runs
+    at reltol 1e-3, which moved the trips by at most 0.011 fC before the search and 0.003 fC after it
+    with the same kept code (tt and three mismatch seeds); and the two sign-off configurations run
+    side by side, since the core's uses four cores.
+
+44. **The planted fault dac_resistor_length gave no value instead of a failing one.** With half the
+    unit current the trip of code 0 lay 44 mV from code 32's, at the edge of a ramp centred on the
+    nominal 88 mV, and the trim bench stopped with "COMP does not fall" (faults check, CI run). The
+    ramps of codes 0 and 63 now run from code 32's nominal trip to twice the nominal range at the same slope,
+    so that any step between zero and twice the nominal one is measured (tests
+    `test_a_step_far_from_the_nominal_one_is_measured`); the fault then reads 0.124 fC a code (trim
+    bench with the patch, tt).
 
 ## Recovery after the ion tail (row recovery, limit 2% of peak)
 
@@ -192,7 +216,7 @@ the supply and temperature ends (doc/datasheet.md, section 7).
 
 ## ENC (row enc, limit 1.2 fC)
 
-43. **ENC 1.10-1.88 fC over the corners** (third whole run), 0.96-1.60 fC after the first recovery
+45. **ENC 1.10-1.88 fC over the corners** (third whole run), 0.96-1.60 fC after the first recovery
     attempt. The preamp's input device was first suspected (1.25-1.3 nV/rtHz against a budget of 0.8,
     block bench `preamp_tb_tt`). Per-device contributions (noise bench, ss_hot, schematic) showed
     instead that the line making the preamp's PMOS gate carried about 63% of the output noise power:
