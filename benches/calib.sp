@@ -23,12 +23,13 @@ Iihys    VDDD  IHYS 0
 * 30 fC injection after the residual trip
 Vinj     INJ   0  pwl(0 0 1 0)
 
-* reltol 1e-3: two thirds of this deck's time goes into the power-up, where the
-* chain swings and the comparator chatters. Against 1e-4, the trips moved by at
-* most 0.011 fC before the search and 0.003 fC after it, and the code kept
-* was the same (tt and three mismatch seeds at ss_hot and ss_cold, decks run
-* by hand); the run takes a third less time.
-.options method=gear reltol=1e-3 itl1=400
+* reltol 5e-4: two thirds of this deck's time goes into the power-up, where the
+* chain swings and the comparator chatters. Against 1e-4 the trips moved by at
+* most 0.034 fC before the search and 0.002 fC after it, with the same kept
+* code (two mismatch seeds at ff_cold, decks run by hand), for a third less
+* time. At 1e-3 (nearly half) those two seeds stopped on a time step too
+* small during the power-up (CI run).
+.options method=gear reltol=5e-4 itl1=400
 .save v(thp) v(thn) v(comp) v(rstn) v(done) v(xdut.d3p) v(xdut.d3n) i(vqsense) v(inj)
 
 .control

@@ -267,8 +267,8 @@ doc/failures.md.
    * - F9
      - Whole CI 35 min on 8 cores, two thirds of each calibration run in the power-up
      - medium
-     - Calibration deck at reltol 1e-3 (same kept codes, trips within 0.011 fC); the two
-       configurations run side by side
+     - Calibration deck at reltol 5e-4 (same kept codes, trips within 0.034 fC of 1e-4; 1e-3 stopped
+       two seeds); the two configurations run side by side
      - .ci/run prints the elapsed time and each bench's CPU-minutes
 
 5. Figures

@@ -174,10 +174,11 @@ Figures are from schematic netlists at tt unless a corner is named.
 43. **CI took 35 min 27 s on 8 cores** (limit 30), 212 CPU-minutes, 138 of them in the 44 calibration
     runs. Two thirds of a calibration run went into its power-up, where the chain swings and the
     comparator chatters (time points counted in a deck run by hand at tt: 4600 of 6400 between 1.0
-    and 1.75 us); holding the clock or a threshold during the reset saved little. The calib deck runs
-    at reltol 1e-3, which moved the trips by at most 0.011 fC before the search and 0.003 fC after it
-    with the same kept code (tt and three mismatch seeds); and the two sign-off configurations run
-    side by side, since the core's uses four cores.
+    and 1.75 us); holding the clock or a threshold during the reset saved little. The two sign-off
+    configurations now run side by side, since the core's uses four cores. The calib deck at reltol
+    1e-3 ran a third faster, but two mismatch seeds at ff_cold stopped on a time step too small in
+    the power-up (second CI run, 26 min 52 s); at 5e-4 both ran through, and against 1e-4 the trips
+    moved by at most 0.034 fC before the search and 0.002 fC after it, with the same kept code.
 
 44. **The planted fault dac_resistor_length gave no value instead of a failing one.** With half the
     unit current the trip of code 0 lay 44 mV from code 32's, at the edge of a ramp centred on the
