@@ -39,7 +39,8 @@ sim: rtl layout
 	signoff sim signoff/medrik.toml pulse --corner tt
 	signoff sim signoff/medrik.toml channel --corner tt
 
-# the crossings of process, supply, temperature and passives, outside CI
+# the crossings of process, supply, temperature and passives, outside CI; signoff sim also judges
+# the rows held at tt alone there, which miss at some crossings and make the target exit non-zero
 CROSSINGS := ss_cold_typ,ff_hot_low,ff_hot_wcs,ss_cold_bcs,sf_typ,fs_typ
 crossings: rtl layout
 	signoff sim benches/crossings.toml pulse recovery margins loops trim --corner $(CROSSINGS) --out build/crossings

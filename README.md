@@ -42,13 +42,38 @@ resistor and capacitor sections beside their stage, a channel router for the wir
 
 ## 2. Results
 
-`doc/datasheet.md` gives every row of the specification with its figures at the four corners of the
-sign-off (section 6) and at the crossings of process, supply, temperature and passives (section 7),
-each with the run that made it and whether the core was the schematic or the extracted layout.
-`doc/design_review.rst` answers each fault found in review with the test or run that covers it, and
-`doc/failures.md` records each design failure with its cause and fix.
+The table gives each row of the specification with its worst value over the four corners (tt,
+ss_hot, ss_cold, ff_cold), from one CI run (`bash .ci/run` on a clean clone, 22 December 2026). In
+every figure the DA2-DA3 core is its extracted layout and the other blocks are their schematic
+netlists. ENC is an estimate from .noise. `doc/datasheet.md` gives minimum, typical and maximum of
+these and of the project's own rows (section 6), and the crossings run (section 7).
 
-Rows not met and parts not built are listed in `signoff/pending`, and CI prints that list.
+| Figure | Limit | Worst value (corner) | Typical | Source, run | Status |
+|---|---|---|---|---|---|
+| Sensitivity | 8.8-13.2 mV/fC | 9.09 (ss_hot), 11.06 (ff_cold) | 10.12 | extracted core, pulse bench | met |
+| Nonlinearity, 10-80 fC | 2% FS (stretch 1%) | 0.38% (ff_cold) | 0.28% | extracted core, pulse bench | met |
+| Peaking time | 12-22 ns | 12.88 (ff_cold), 17.05 ns (ss_hot) | 14.7-15.0 ns | extracted core, pulse bench | met |
+| ENC, estimate from .noise | 1.2 fC (stretch 0.8) | 0.94 fC (ss_hot) | 0.79 fC | extracted core, noise bench | met (stretch missed at ss_hot) |
+| Residual offset after calibration | 0.3 fC | 0.0040 fC (ss_cold) | 0.0026 fC | extracted core, calib bench | met |
+| Residual offset, 10 seeds a corner | 0.3 fC | 0.128 fC (ss_cold) | | extracted core, calib bench | met |
+| Calibration cycles | 64 | 22.52 | 22.51 | extracted core, calib bench | met |
+| Offset before trim, 10 seeds a corner | reported | -3.23 to 2.15 fC | | extracted core, calib bench | reported |
+| Recovery after the ion tail, from 500 ns | 2% of peak | 1.95% (ff_cold) | 1.86% | extracted core, recovery bench | met |
+| Supply current, VDDA plus VDDD | 7 mA at tt | | 4.43 mA | extracted core, supply bench | met |
+| Whole channel works | 1 | 1 at all four | 1 | extracted core, channel bench | met |
+| Preamp loops' phase margin | 45 deg | 55.2 deg (ss_cold) | 62.1 deg | schematic (preamp), loops bench | met |
+| Common-mode loops' phase margin | 45 deg | 53.5 deg (ss_cold) | 61.2 deg | extracted core, loops bench | met |
+| Start-up settling | 10 us | 4.56 us (ss_hot) | 4.00 us | extracted core, startup bench | met |
+| Channel model agreement, logic bench, reset test, flow | | | | | not built (signoff/pending) |
+
+The drawn core alone: DRC clean, LVS match, 67683 um2, sensitivity at the four corners on its
+extraction (`signoff run signoff/core.toml`, SIGNOFF PASS in the same CI run). The shaper's pulses
+at tt and the recovery at the four corners are drawn in `doc/plots/` by `doc/plots/make_plots.py`
+from that run's waveforms; `doc/plots/core_layout.png` is drawn by `make layout-plot`.
+
+`doc/design_review.rst` answers each fault found in review with the test or run that covers it, and
+`doc/failures.md` records each design failure with its cause and fix. Rows not met and parts not
+built are listed in `signoff/pending`, and CI prints that list.
 
 ## 3. Sign-off
 

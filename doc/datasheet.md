@@ -75,6 +75,55 @@ current into IHYS (figures in section 6); hysteresis is off while CAL is high wh
 
 ## 6. Electrical characteristics
 
+Each row of the specification and each row of the project's own configuration is given with its
+limit and its smallest, typical (tt) and largest value over the four corners of section 7.1. All
+figures come from one CI run (`bash .ci/run` on a clean clone, `signoff run signoff/medrik.toml`,
+22 December 2026), with the DA2-DA3 core from its extracted layout and every other block from its
+schematic netlist; the bench that gives each figure is named. ENC and the decision noise are
+estimates from .noise: ngspice has no periodic noise analysis.
+
+| Parameter | Limit | Min | Typ | Max | Bench |
+|---|---|---|---|---|---|
+| Sensitivity, differential peak at DA3 | 8.8-13.2 mV/fC | 9.09 (ss_hot) | 10.12 | 11.06 (ff_cold) | pulse |
+| Nonlinearity, 10 to 80 fC | 2% FS (stretch 1%) | 0.23% | 0.28% | 0.38% (ff_cold) | pulse |
+| Peaking time | 12-22 ns | 12.88 ns (ff_cold) | 14.71-14.96 ns | 17.05 ns (ss_hot) | pulse |
+| ENC, estimate from .noise | 1.2 fC (stretch 0.8) | 0.68 fC (ff_cold) | 0.79 fC | 0.94 fC (ss_hot) | noise |
+| Bias lines' share of the output noise | 10% at ss_hot | 3.5% | 4.4% | 5.0% (ss_hot) | noise |
+| Decision noise with CAL high, estimate from .noise | reported | 0.046 fC | 0.053 fC | 0.064 fC (ss_hot) | noise |
+| Recovery after the ion tail, from 500 ns | 2% of peak | 1.86% | 1.86% | 1.95% (ff_cold) | recovery |
+| Residual offset after calibration | 0.3 fC | 0.0023 fC (ff_cold) | 0.0026 fC | 0.0040 fC (ss_cold) | calib |
+| Residual offset, 10 mismatch seeds a corner | 0.3 fC | 0.0033 fC | | 0.128 fC (ss_cold, seed 10) | calib |
+| Calibration cycles from the release of RSTN to DONE | 64 | 22.51 | 22.51 | 22.52 | calib |
+| Offset before trim, nominal | reported | 0.018 fC (ff_cold) | 0.022 fC | 0.029 fC (ss_cold) | calib |
+| Offset before trim, 10 mismatch seeds a corner | reported | -3.23 fC | | 2.15 fC | calib |
+| Trim step | 0.2375-0.2625 fC at tt, 0.20-0.30 fC | 0.232 fC (ss_cold) | 0.254 fC | 0.280 fC (ss_hot) | trim |
+| Trim range, code 0 against code 32 | -8 fC at tt, -6.4 fC | -8.97 fC (ss_hot) | -8.13 fC | -7.42 fC (ss_cold) | trim |
+| Trim range, code 63 against code 32 | 7.75 fC at tt, 6.4 fC | 7.19 fC (ss_cold) | 7.88 fC | 8.70 fC (ss_hot) | trim |
+| Shift of the offset between CAL high and low, at 60 mV at DA3's inputs | 0.05 fC | 0.006 fC | 0.021 fC | 0.031 fC (ff_cold) | trim |
+| Hysteresis at IHYS 1 uA | at least 0.05 fC | 0.078 fC (ff_cold) | 0.118 fC | 0.191 fC | trim |
+| Hysteresis at IHYS 2 uA | | 0.203 fC (ff_cold) | 0.302 fC | 0.474 fC | trim |
+| Hysteresis growth, 2 uA against 1 uA | at least 1.5 | 2.48 | 2.56 | 2.60 | trim |
+| COMP pulses for -800 fC, and for 30 fC 1 us later | 1 and 1 | 1 and 1 | 1 and 1 | 1 and 1 | overload |
+| Largest charge with one COMP pulse and a clean follower | 800 fC | 6400 fC (ff_cold) | 12800 fC | 12800 fC | overload |
+| Smallest saturation margin, tails and CMFB devices | 0.15 V | 0.173 V (ss_hot) | 0.189 V | 0.189 V | margins |
+| Preamp loops' phase margin (loop, booster, both preamps) | 45 deg | 55.2 deg (ss_cold) | 62.1 deg | | loops |
+| Common-mode loops' phase margin (DA2, DA3, DA4) | 45 deg | 53.5 deg (ss_cold) | 61.2 deg | | loops |
+| DAC-current loop's phase margin | 45 deg | 72.0 deg (ss_cold) | 73.4 deg | 74.4 deg | loops |
+| Start-up settling from the supply ramp | 10 us | 3.57 us (ff_cold) | 4.00 us | 4.56 us (ss_hot) | startup |
+| Supply current, VDDA plus VDDD | 7 mA at tt | | 4.43 mA | | supply |
+| Whole channel works: calibration, then one COMP pulse at 30 fC and none at 3 fC or quiet | 1 | 1 | 1 | 1 | channel |
+| Drawn core's area | | | 67683 um2 | | core.toml |
+
+The residual offset is a magnitude; its signed value spans -0.110 to +0.128 fC over the 40 seeds.
+The typical peaking time is the range over the four charges. The loops print one phase margin for
+each loop; the table gives the smallest over the loops of a row. In the overload bench the ladder
+of charges runs to 25.6 pC; at 12.8 pC ff_cold gives three COMP pulses, so its largest clean charge
+is 6.4 pC. The drawn core is signed off on its own by `signoff run signoff/core.toml` (DRC, LVS,
+extraction and its sensitivity at the four corners, same CI run).
+
+Not in the table: the channel model's agreement, the logic bench and reset test, and the flow's
+slack and violations are not built yet (section 7.4).
+
 ## 7. Verification
 
 ### 7.1 Corners
@@ -97,27 +146,29 @@ residual_offset_mismatch and offset_before_trim_mismatch).
 ### 7.2 Crossings
 
 The crossings of process, supply, temperature and passives that the operating ranges allow, outside
-the four corners, were run once with `make crossings` (benches/crossings.toml: the pulse, recovery,
-margins, loops and trim benches, core extracted, 22 December 2026). No row of the configuration holds
-them, since a row's `at` can move supply and temperature but not the MOS or passive corner; the run is
-repeated by hand after a change of the shaping or the bias. Every row that these benches measure is
-met at all six.
+the four corners, were run with `make crossings` (benches/crossings.toml: the pulse, recovery,
+margins, loops and trim benches, core extracted, the configuration of the CI run, 22 December 2026).
+No row of the configuration holds them, since a row's `at` can move supply and temperature but not
+the MOS or passive corner; the run is repeated by hand after a change of the shaping or the bias.
+Every row that these benches measure is met at all six, except the three rows held at tt alone
+(trim_lsb_typical, trim_range_low_typical, trim_range_high_typical), which `signoff sim` also judges
+at the crossings, where they do not apply, and for which `make crossings` exits non-zero.
 
 | Crossing | MOS | VDDA | Temp. | Passives | Sensitivity (mV/fC) | Nonlin. (% FS) | Peaking (ns) | Recovery (%) | Smallest margin (V) | Phase margins preamp / CMFB / DAC (deg) | LSB (fC) | Range (fC) | CAL shift (fC) | Hysteresis 1 / 2 uA (fC) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| ss_cold_typ | ss | 3.0 V | -20 C | typical | 10.21 | 0.31 | 14.34-14.59 | 1.86 | 0.173 | 59.6 / 54.0 / 72.3 | 0.229 | -7.33 to 7.11 | 0.024 | 0.125 / 0.313 |
-| ff_hot_low | ff | 3.0 V | 85 C | typical | 9.40 | 0.26 | 15.40-15.72 | 1.85 | 0.171 | 67.1 / 62.4 / 72.7 | 0.270 | -8.65 to 8.38 | 0.015 | 0.165 / 0.407 |
-| ff_hot_wcs | ff | 3.6 V | 85 C | wcs | 9.50 | 0.22 | 17.07-17.42 | 1.98 | 0.184 | 63.2 / 65.8 / 74.0 | 0.291 | -9.30 to 9.02 | 0.007 | 0.137 / 0.342 |
-| ss_cold_bcs | ss | 3.0 V | -20 C | bcs | 10.63 | 0.35 | 12.67-12.89 | 1.90 | 0.166 | 64.2 / 54.6 / 72.6 | 0.226 | -7.24 to 7.02 | 0.029 | 0.111 / 0.282 |
-| sf_typ | sf | 3.3 V | 27 C | typical | 10.11 | 0.28 | 14.61-14.86 | 1.85 | 0.184 | 61.2 / 60.9 / 73.8 | 0.256 | -8.20 to 7.95 | 0.021 | 0.122 / 0.310 |
-| fs_typ | fs | 3.3 V | 27 C | typical | 10.09 | 0.27 | 14.81-15.07 | 1.87 | 0.192 | 63.2 / 61.5 / 73.0 | 0.254 | -8.11 to 7.86 | 0.021 | 0.119 / 0.301 |
+| ss_cold_typ | ss | 3.0 V | -20 C | typical | 10.22 | 0.31 | 14.34-14.59 | 1.86 | 0.173 | 59.6 / 54.0 / 72.3 | 0.229 | -7.32 to 7.09 | 0.024 | 0.123 / 0.311 |
+| ff_hot_low | ff | 3.0 V | 85 C | typical | 9.41 | 0.27 | 15.40-15.72 | 1.85 | 0.171 | 67.1 / 62.4 / 72.7 | 0.268 | -8.59 to 8.32 | 0.014 | 0.164 / 0.401 |
+| ff_hot_wcs | ff | 3.6 V | 85 C | wcs | 9.51 | 0.22 | 17.07-17.42 | 1.98 | 0.184 | 63.2 / 65.8 / 74.0 | 0.290 | -9.29 to 9.00 | 0.008 | 0.136 / 0.344 |
+| ss_cold_bcs | ss | 3.0 V | -20 C | bcs | 10.64 | 0.35 | 12.67-12.89 | 1.90 | 0.166 | 64.2 / 54.5 / 72.6 | 0.225 | -7.21 to 6.99 | 0.029 | 0.113 / 0.282 |
+| sf_typ | sf | 3.3 V | 27 C | typical | 10.12 | 0.28 | 14.61-14.86 | 1.85 | 0.184 | 61.2 / 60.8 / 73.8 | 0.256 | -8.19 to 7.93 | 0.021 | 0.121 / 0.307 |
+| fs_typ | fs | 3.3 V | 27 C | typical | 10.10 | 0.27 | 14.81-15.07 | 1.87 | 0.193 | 63.2 / 61.5 / 73.0 | 0.253 | -8.09 to 7.84 | 0.020 | 0.117 / 0.298 |
 
 Limits, for reading the table: sensitivity 8.8-13.2 mV/fC, nonlinearity 2% FS, peaking 12-22 ns,
 recovery 2% of peak, margin 0.15 V, phase margins 45 deg, LSB 0.20-0.30 fC, range beyond +-6.4 fC, CAL
 shift 0.05 fC, hysteresis at least 0.05 fC and growing 1.5 times from 1 to 2 uA. The first crossings
 run failed at fs (operating point) and stopped in the trim bench at ss_cold_typ; both were mended in
-the simulator's DC path for the extraction's floating nets, not in the circuit (doc/failures.md,
-entry 42). Recovery at ff_hot_wcs, 1.98%, is the closest of all runs to its limit.
+the simulation, not in the circuit: the DC path for the extraction's floating nets and gear
+integration in the trim bench (doc/failures.md, entries 21 and 42). Recovery at ff_hot_wcs, 1.98%, is the closest of all runs to its limit.
 
 ### 7.3 Planted faults
 
