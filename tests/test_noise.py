@@ -18,6 +18,14 @@ sys.path.insert(0, str(CASES))
 import make_cases  # noqa: E402
 
 
+@pytest.fixture(scope="module")
+def noise_folder(tmp_path_factory):
+    """The noise case with known answers, written for this module's tests."""
+    folder = tmp_path_factory.mktemp("noise")
+    make_cases.noise_case(folder)
+    return folder
+
+
 def run_post(folder):
     return subprocess.run([sys.executable, "-m", "medrik.post", "noise", str(folder)], cwd=ROOT,
                           capture_output=True, text=True)
@@ -60,8 +68,8 @@ def test_integration_rejects_bad_inputs():
 
 
 # raw file and devices
-def test_devices_are_read_whole_and_add_up():
-    names, data = noise.read_raw(CASES / "noise" / "noise_shaper.raw")
+def test_devices_are_read_whole_and_add_up(noise_folder):
+    names, data = noise.read_raw(noise_folder / "noise_shaper.raw")
     frequency, total, devices = noise.device_spectra(names, data)
     assert len(devices) == 4 + make_cases.NOISE_INPUTS
     assert "xdut.xbias.xibpa_source.nsg13_hv_pmos" in devices
@@ -73,8 +81,8 @@ def test_devices_are_read_whole_and_add_up():
         expected["n.xdut.xbias.xibpa_source.nsg13_hv_pmos"], rel=1e-6)
 
 
-def test_a_device_left_out_fails_the_sum(tmp_path):
-    names, data = noise.read_raw(CASES / "noise" / "noise_shaper.raw")
+def test_a_device_left_out_fails_the_sum(tmp_path, noise_folder):
+    names, data = noise.read_raw(noise_folder / "noise_shaper.raw")
     keep = [index for index, name in enumerate(names) if not name.startswith("onoise_n.xdut.xpa.xinput3.")]
     with pytest.raises(MeasureError, match="do not add up"):
         noise.device_spectra([names[index] for index in keep], data[:, keep])
@@ -87,8 +95,8 @@ def test_a_device_left_out_fails_the_sum(tmp_path):
     (lambda lines: [line.replace("1.000000000e+03", "x.x") for line in lines], "not a number"),
     (lambda lines: [], "Variables"),
 ])
-def test_broken_raw_files_fail(tmp_path, change, words):
-    lines = (CASES / "noise" / "noise_shaper.raw").read_text().splitlines()
+def test_broken_raw_files_fail(tmp_path, change, words, noise_folder):
+    lines = (noise_folder / "noise_shaper.raw").read_text().splitlines()
     broken = tmp_path / "noise_shaper.raw"
     broken.write_text("\n".join(change(lines)) + "\n")
     with pytest.raises(MeasureError, match=words):
@@ -125,8 +133,8 @@ def test_largest_groups_numbered_instances_in_both_orders(first, second):
 
 
 # the bench's post script
-def test_noise_post_reports_enc_shares_and_contributors():
-    done = run_post(CASES / "noise")
+def test_noise_post_reports_enc_shares_and_contributors(noise_folder):
+    done = run_post(noise_folder)
     assert done.returncode == 0, done.stderr
     values = figures(done.stdout)
     total, powers = make_cases.noise_answers()
@@ -144,10 +152,10 @@ def test_noise_post_reports_enc_shares_and_contributors():
     assert "xpgate_filter" in contributors[2]
 
 
-def test_noise_post_fails_when_spectra_and_total_disagree(tmp_path):
+def test_noise_post_fails_when_spectra_and_total_disagree(tmp_path, noise_folder):
     for name in ("noise_shaper.raw", "noise_pulse.txt"):
-        (tmp_path / name).write_text((CASES / "noise" / name).read_text())
-    values = (CASES / "noise" / "noise_values.txt").read_text().splitlines()
+        (tmp_path / name).write_text((noise_folder / name).read_text())
+    values = (noise_folder / "noise_values.txt").read_text().splitlines()
     scaled = float(values[0].split("=")[1]) * 1.1
     (tmp_path / "noise_values.txt").write_text("\n".join([f"onoise_shaper = {scaled:.9e}"] + values[1:]) + "\n")
     done = run_post(tmp_path)
@@ -156,9 +164,9 @@ def test_noise_post_fails_when_spectra_and_total_disagree(tmp_path):
     assert " = " not in done.stdout
 
 
-def test_noise_post_fails_without_the_spectra(tmp_path):
+def test_noise_post_fails_without_the_spectra(tmp_path, noise_folder):
     for name in ("noise_values.txt", "noise_pulse.txt"):
-        (tmp_path / name).write_text((CASES / "noise" / name).read_text())
+        (tmp_path / name).write_text((noise_folder / name).read_text())
     done = run_post(tmp_path)
     assert done.returncode != 0
     assert "no such raw file" in done.stderr

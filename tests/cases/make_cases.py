@@ -3,6 +3,9 @@
 # ----------------------------------------------------------------------------
 """Writes the waveform files under tests/cases/ that the measurement tests read.
 
+The noise case (noise_case) is written by tests/test_noise.py into a
+temporary folder instead.
+
     python3 tests/cases/make_cases.py
 
 Every answer is set here in closed form: pulses of the form
@@ -132,13 +135,14 @@ def raw_text(names, columns, title):
     return "\n".join(lines) + "\n"
 
 
-def noise_case():
-    """A noise bench run: spectra, the deck's scalars and its 30 fC pulse.
+def noise_case(folder):
+    """A noise bench run in folder: spectra, the deck's scalars and its 30 fC pulse.
 
     Each MOS and resistor appears whole and split into two sources, as OSDI
     devices do; the MOS has its flicker source twice, as the kit's model has.
+    The tests write it into a temporary folder: its spectra are a raw file,
+    which is not kept in the tree.
     """
-    folder = HERE / "noise"
     names, columns = ["frequency"], [NOISE_FREQUENCY]
     total = np.zeros_like(NOISE_FREQUENCY)
     devices = dict(NOISE_DEVICES)
@@ -230,5 +234,4 @@ if __name__ == "__main__":
     recovery_case()
     trip_case()
     broken_cases()
-    noise_case()
     overload_cases()
