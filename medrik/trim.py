@@ -87,8 +87,8 @@ class Segment:
 def segments(ihys=IHYS):
     """The ramp schedule: codes 0, 32, 63 with hysteresis off, then 32 at each IHYS.
 
-    The ramps of codes 0 and 63 run from the trip of code 32 to twice the
-    nominal range, so that any step from zero to twice NOMINAL_LSB of the
+    The ramps of codes 0 and 63 run from code 32's nominal trip (zero) to
+    twice the nominal range, so that any step from zero to twice NOMINAL_LSB of the
     intended sign is measured rather than refused; the others span SPAN.
     """
     def centre(code):
@@ -135,7 +135,7 @@ def schedule(plan, vddd):
         low, high = segment.centre - segment.span, segment.centre + segment.span
         if index:
             threshold += [(switches[index], threshold[-1][1]), (switches[index] + EDGE, low)]
-        threshold += [(start, low), (start + segment.ramp, high), (start + 2 * segment.ramp, low)]
+        threshold += [(start, low), (start + segment.ramp, high), (segment.end, low)]
     last = plan[-1].end
     pulse = last + PULSE_AFTER
     threshold += [(last + EDGE, 0.0)]
