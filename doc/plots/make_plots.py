@@ -18,7 +18,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
-from medrik import measure  # noqa: E402
+from medrik import measure, noise  # noqa: E402
 
 HERE = Path(__file__).resolve().parent
 CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold"]
@@ -61,12 +61,30 @@ def recovery(spec):
     figure.savefig(HERE / "recovery.png")
 
 
+def spectrum(spec):
+    figure, axis = plt.subplots(figsize=(6, 3.4), dpi=100)
+    for corner in CORNERS:
+        names, data = noise.read_raw(spec / "noise" / corner / "noise_shaper.raw")
+        frequency = data[:, names.index("frequency")]
+        density = data[:, names.index(noise.TOTAL)]
+        axis.loglog(frequency, density * 1e9, label=corner)
+    axis.set_xlim(1e3, 1e10)
+    axis.set_xlabel("frequency (Hz)")
+    axis.set_ylabel("DA3 OUTP - OUTN (nV/rtHz)")
+    axis.set_title("Output noise at DA3, core extracted (noise bench, .noise)")
+    axis.grid(alpha=0.3, which="both")
+    axis.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(HERE / "noise_da3.png")
+
+
 def main():
     spec = Path(sys.argv[1] if len(sys.argv) > 1 else "build/signoff/medrik/spec")
     if not spec.is_dir():
         sys.exit(f"no sign-off run at {spec}")
     pulses(spec)
     recovery(spec)
+    spectrum(spec)
 
 
 if __name__ == "__main__":
