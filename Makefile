@@ -8,7 +8,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: all rtl layout layout-plot sim test pytest signoff crossings clean
+.PHONY: all rtl layout layout-plot sim test pytest signoff crossings clean logic
 
 all: rtl layout
 
@@ -68,3 +68,11 @@ signoff: rtl layout
 
 clean:
 	rm -rf build
+
+# trim logic benches under Icarus, by hand
+logic:
+	@mkdir -p build/logic
+	iverilog -g2012 -Wall -o build/logic/sar_trim_tb.vvp rtl/sar_trim.sv tb/sar_trim_tb.sv
+	vvp -n build/logic/sar_trim_tb.vvp
+	iverilog -g2012 -Wall -o build/logic/sar_trim_reset_tb.vvp rtl/sar_trim.sv tb/sar_trim_reset_tb.sv
+	vvp -n build/logic/sar_trim_reset_tb.vvp
