@@ -104,7 +104,6 @@ module sar_trim_tb;
 
     initial begin
         int n;
-        real e;
         // Ascending then descending, n LSB +- 0.45 LSB over the whole range
         for (n = -32; n <= 32; n++) begin
             run_case((real'(n) - 0.45) * LSB_FC);
