@@ -227,3 +227,16 @@ the supply and temperature ends (doc/datasheet.md, section 7).
     into each instance: 0.90-0.91 fC at ss_hot, bias lines 4.6-6.6% of the noise. With the shaping of
     recovery attempt 4: 0.94 fC at ss_hot, 0.79 fC at tt, bias lines 5.0% (noise bench, extracted core).
     The stretch row of 0.8 fC stays missed at ss_hot; the termination's own noise is 76% of the total.
+
+## Logic bench and reset test (tb/, Icarus, `signoff sim signoff/medrik.toml logic`)
+
+46. **Every kept code one below the rounded one** (256 of 272 cases, e.g. 36 against 37 at -1.3 fC;
+    first logic bench run). The bench's comparator model added half an LSB while CAL is high, but the
+    trim DAC sinks the CAL unit from OUTP (cells/trimdac.sp), -0.5 LSB, and only that sign makes the
+    search round. The model now subtracts it and the bench states the sign; failures = 0 (logic bench
+    at tt).
+
+47. **The reset test counted 444 unknowns on known outputs** (trim = 100000, cal = 0, done = 0 printed).
+    `$isunknown` on a concatenation reported known values as unknown in this Icarus build. The test
+    compares the reduction XOR with `1'bx` instead; it reads 0 on the RTL and 116 on a copy whose
+    reset leaves TRIM unset.
