@@ -68,3 +68,14 @@ signoff: rtl layout
 
 clean:
 	rm -rf build
+
+# trim logic through the kit's stock OpenROAD flow, into build/flow/orfs
+FLOW_RESULTS := build/flow/orfs/results/ihp-sg13g2/sar_trim/base
+
+.PHONY: flow flow-plot
+
+flow:
+	flow/run.sh
+
+flow-plot: flow
+	$(KLAYOUT) -r layout/plot.py -rd gds=$(FLOW_RESULTS)/6_final.gds -rd png=doc/plots/sar_trim_layout.png
