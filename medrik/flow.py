@@ -73,6 +73,13 @@ def derate_pct(sdc):
     return round(min(100 * (1 - sides["early"]), 100 * (sides["late"] - 1)), 6)
 
 
+def worst(corners):
+    """Worst setup and worst hold slack over {corner: (setup, hold)}."""
+    if not corners:
+        raise ValueError("no corner timed")
+    return min(value[0] for value in corners.values()), min(value[1] for value in corners.values())
+
+
 TIMING = """\
 read_liberty {lib}
 read_db {odb}
@@ -109,18 +116,17 @@ def main(argv=None):
     corners = {"slow": platform / "sg13g2_stdcell_slow_1p08V_125C.lib",
                "fast": platform / "sg13g2_stdcell_fast_1p32V_m40C.lib"}
     violations = route_violations((logs / "5_2_route.log").read_text())
-    setup, hold = [], []
+    timed = {}
     for corner, lib in corners.items():
-        corner_setup, corner_hold = time_corner(results, lib, WORK)
-        print(f"{corner}: setup {corner_setup:.4f} ns, hold {corner_hold:.4f} ns")
-        setup.append(corner_setup)
-        hold.append(corner_hold)
+        timed[corner] = time_corner(results, lib, WORK)
+        print(f"{corner}: setup {timed[corner][0]:.4f} ns, hold {timed[corner][1]:.4f} ns")
+    setup, hold = worst(timed)
     derate = derate_pct((results / "6_final.sdc").read_text())
     print(f"violations = {violations}")
-    print(f"setup_slack_ns = {min(setup):.4f}")
-    print(f"hold_slack_ns = {min(hold):.4f}")
+    print(f"setup_slack_ns = {setup:.4f}")
+    print(f"hold_slack_ns = {hold:.4f}")
     print(f"derate_pct = {derate:g}")
-    return 0 if violations == 0 and min(setup) >= 0 and min(hold) >= 0 and derate >= 5 else 1
+    return 0 if violations == 0 and setup >= 0 and hold >= 0 and derate >= 5 else 1
 
 
 if __name__ == "__main__":

@@ -59,3 +59,11 @@ def test_a_missing_or_garbled_derate_fails():
         flow.derate_pct("create_clock -period 100 clk\n")
     with pytest.raises(ValueError):
         flow.derate_pct("set_timing_derate -early 0.9500\nset_timing_derate -late l.05\n")
+
+
+def test_worst_takes_each_slack_from_its_own_worst_corner_in_either_order():
+    assert flow.worst({"slow": (1.5, 0.6), "fast": (2.0, 0.1)}) == (1.5, 0.1)
+    assert flow.worst({"fast": (2.0, 0.1), "slow": (1.5, 0.6)}) == (1.5, 0.1)
+    assert flow.worst({"slow": (-0.2, 0.6), "fast": (2.0, -0.1)}) == (-0.2, -0.1)
+    with pytest.raises(ValueError):
+        flow.worst({})
