@@ -8,7 +8,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: all rtl layout layout-plot sim test pytest signoff crossings clean logic
+.PHONY: all rtl layout layout-plot sim test pytest signoff crossings clean logic flow flow-plot
 
 all: rtl layout
 
@@ -76,3 +76,12 @@ logic:
 	vvp -n build/logic/sar_trim_tb.vvp
 	iverilog -g2012 -Wall -o build/logic/sar_trim_reset_tb.vvp rtl/sar_trim.sv tb/sar_trim_reset_tb.sv
 	vvp -n build/logic/sar_trim_reset_tb.vvp
+
+# trim logic through the kit's stock OpenROAD flow, into build/flow/orfs
+FLOW_RESULTS := build/flow/orfs/results/ihp-sg13g2/sar_trim/base
+
+flow:
+	flow/run.sh
+
+flow-plot: flow
+	$(KLAYOUT) -r layout/plot.py -rd gds=$(FLOW_RESULTS)/6_final.gds -rd png=doc/plots/sar_trim_layout.png
