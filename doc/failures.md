@@ -240,3 +240,12 @@ the supply and temperature ends (doc/datasheet.md, section 7).
     `$isunknown` on a concatenation reported known values as unknown in this Icarus build. The test
     compares the reduction XOR with `1'bx` instead; it reads 0 on the RTL and 116 on a copy whose
     reset leaves TRIM unset.
+
+## Stock OpenROAD flow of sar_trim (flow/, `signoff sim signoff/medrik.toml flow`)
+
+48. **Setup and hold slack read 0.0000 ns at both corners, and the bench passed** (first timing
+    script, `python3 -m medrik.flow --no-run` on a finished flow). The script called OpenSTA's internal
+    `sta::worst_slack_cmd`, which printed zero without a warning; `report_worst_slack` on the same
+    database gave 77.88 ns and 0.60 ns. The bench now reads `worst slack max|min` from
+    `report_worst_slack -max/-min -digits 4`, one session a corner, and a missing or garbled value
+    fails.
