@@ -68,3 +68,12 @@ signoff: rtl layout
 
 clean:
 	rm -rf build
+
+# Verilog-A channel model, compiled for ngspice
+model: build/model/medrik_channel.osdi
+
+build/model/medrik_channel.osdi: model/medrik_channel.va
+	@mkdir -p $(@D)
+	openvaf $< -o $@
+
+test: model
