@@ -6,6 +6,9 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
+// logic level of a digital pin against half of VDDD
+`define BIT(pin) (0.5 * (1 + tanh(12 * (V(pin, VSS) - 0.5 * V(VDDD, VSS)))))
+
 module medrik_channel(VDDA, VDDD, VSS, IN, INB, IBIAS, THP, THN, IHYS, COMP,
                       T5, T4, T3, T2, T1, T0, CAL, D3P, D3N);
   inout VDDA, VDDD, VSS, IN, INB, IBIAS, THP, THN, IHYS, COMP;
@@ -18,7 +21,7 @@ module medrik_channel(VDDA, VDDD, VSS, IN, INB, IBIAS, THP, THN, IHYS, COMP,
   parameter real rf     = 360e3;      // ohm
   parameter real cf     = 427e-15;    // F
   parameter real a0     = 2000;       // open-loop gain
-  parameter real fa     = 2.0e6;      // Hz, open-loop pole
+  parameter real fa     = 0.15e6;     // Hz, open-loop pole
   parameter real cin    = 2e-12;      // F, input gate capacitance
   parameter real vin0   = 0.65;       // V, input operating point
   // DA2 pole-zero stage: g2 (1 + s tz) / (1 + s tp)
@@ -26,11 +29,11 @@ module medrik_channel(VDDA, VDDD, VSS, IN, INB, IBIAS, THP, THN, IHYS, COMP,
   parameter real tz     = 460e-9;     // s
   parameter real tp     = 250e-9;     // s
   // DA3 bipolar shaper: g3 s t3 / (1 + s t3), output pole t3o
-  parameter real g3     = 4.0;
-  parameter real t3     = 3.6e-9;     // s
-  parameter real t3o    = 3.0e-9;     // s
+  parameter real g3     = 30.3;
+  parameter real t3     = 10.0e-9;    // s
+  parameter real t3o    = 9.0e-9;     // s
   parameter real vcm    = 1.65;       // V, shaper common mode
-  parameter real vlim3  = 1.0;        // V, shaper differential limit
+  parameter real vlim3  = 4.0;        // V, shaper differential limit
   // DA4 with the threshold and the trim DAC
   parameter real g4     = 2.0;
   parameter real lsb    = 2.75e-3;    // V of threshold a code
@@ -43,12 +46,6 @@ module medrik_channel(VDDA, VDDD, VSS, IN, INB, IBIAS, THP, THN, IHYS, COMP,
   parameter real rout   = 100;        // ohm, COMP and probe outputs
 
   real wa, u, code, cal, hyst, vth, vd4, bit5, bit4, bit3, bit2, bit1, bit0;
-
-  analog function real bit_of;
-    input level, supply;
-    real level, supply;
-    bit_of = 0.5 * (1 + tanh(40 * (level - 0.5 * supply) / supply));
-  endfunction
 
   analog begin
     wa = 2 * `M_PI * fa;
@@ -76,13 +73,13 @@ module medrik_channel(VDDA, VDDD, VSS, IN, INB, IBIAS, THP, THN, IHYS, COMP,
     I(D3N, VSS) <+ (V(D3N, VSS) - vcm + 0.5 * V(d3)) / rout;
 
     // DA4: threshold and trim offset, CAL adds half an LSB
-    bit5 = bit_of(V(T5, VSS), V(VDDD, VSS));
-    bit4 = bit_of(V(T4, VSS), V(VDDD, VSS));
-    bit3 = bit_of(V(T3, VSS), V(VDDD, VSS));
-    bit2 = bit_of(V(T2, VSS), V(VDDD, VSS));
-    bit1 = bit_of(V(T1, VSS), V(VDDD, VSS));
-    bit0 = bit_of(V(T0, VSS), V(VDDD, VSS));
-    cal  = bit_of(V(CAL, VSS), V(VDDD, VSS));
+    bit5 = `BIT(T5);
+    bit4 = `BIT(T4);
+    bit3 = `BIT(T3);
+    bit2 = `BIT(T2);
+    bit1 = `BIT(T1);
+    bit0 = `BIT(T0);
+    cal  = `BIT(CAL);
     code = 32 * bit5 + 16 * bit4 + 8 * bit3 + 4 * bit2 + 2 * bit1 + bit0;
     vth  = V(THP, THN) + (code - 32 + 0.5 * cal) * lsb;
     vd4  = g4 * (V(d3) - vth);
