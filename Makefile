@@ -8,7 +8,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: all rtl layout layout-plot sim test pytest signoff crossings clean logic flow flow-plot
+.PHONY: all rtl layout layout-plot sim test pytest signoff crossings clean logic flow flow-plot model
 
 all: rtl layout
 
@@ -46,14 +46,14 @@ crossings: rtl layout
 	signoff sim benches/crossings.toml pulse recovery margins loops trim --corner $(CROSSINGS) --out build/crossings
 
 # what CI runs
-test: rtl pytest signoff
+test: rtl model pytest signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
 # The configurations run side by side, each into its own log, printed in order when all are done:
 # the core's uses four of the eight cores for most of its run.
-signoff: rtl layout
+signoff: rtl model layout
 	@mkdir -p build/logs; status=0; \
 	for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
@@ -85,3 +85,11 @@ flow:
 
 flow-plot: flow
 	$(KLAYOUT) -r layout/plot.py -rd gds=$(FLOW_RESULTS)/6_final.gds -rd png=doc/plots/sar_trim_layout.png
+
+# Verilog-A channel model, compiled for ngspice
+model: build/model/medrik_channel.osdi
+
+build/model/medrik_channel.osdi: model/medrik_channel.va
+	@mkdir -p $(@D)
+	openvaf $< -o $@
+

@@ -121,8 +121,29 @@ of charges runs to 25.6 pC; at 12.8 pC ff_cold gives three COMP pulses, so its l
 is 6.4 pC. The drawn core is signed off on its own by `signoff run signoff/core.toml` (DRC, LVS,
 extraction and its sensitivity at the four corners, same CI run).
 
-Not in the table: the channel model's agreement, the logic bench and reset test, and the flow's
-slack and violations are not built yet (section 7.4).
+### 6.1 Trim logic
+
+The trim logic's rows come from the `logic` and `flow` benches of the same configuration; no analog
+corner bears on them, so they are judged once. The logic figures come from the RTL under Icarus
+(tb/sar_trim_tb.sv, tb/sar_trim_reset_tb.sv). The flow figures come from the routed block of the
+kit's stock OpenROAD flow (flow/run.sh, flow/config.mk) on the kit's 1.2 V standard cells, timed on
+its extracted parasitics at the slow and fast library corners, each alone, with a 5% on-chip-variation
+derate (early 0.95, late 1.05) at both.
+
+| Parameter | Limit | Value | Bench |
+|---|---|---|---|
+| Failures of the self-checking bench (272 cases: offsets at n LSB +-0.45 LSB over the range in both orders, range ends and beyond, resets mid-search) | 0 | 0 | logic |
+| Unknown outputs from the first clock edge after a reset assertion (5 assertions) | 0 | 0 | logic |
+| Routing and antenna violations after the flow | 0 | 0 | flow |
+| Worst setup slack at 10 MHz, slow and fast | at least 0 ns | 77.88 ns (slow) | flow |
+| Worst hold slack, slow and fast | at least 0 ns | 0.107 ns (fast) | flow |
+| Derate applied in the flow's timing | at least 5% | 5% | flow |
+| Cells after synthesis, flip-flops among them | | 66, 15 | flow |
+| Cell area | | 1248 um2 | flow |
+
+The search holds DONE low for exactly 23 clock edges after the release of RSTN in the logic bench,
+the count the transistor-level calib bench also reads (22.5 cycles from the release's midpoint).
+The hold slack of the fast corner is the margin the flow was asked to repair to (0.1 ns).
 
 ## 7. Verification
 
