@@ -249,3 +249,19 @@ the supply and temperature ends (doc/datasheet.md, section 7).
     database gave 77.88 ns and 0.60 ns. The bench now reads `worst slack max|min` from
     `report_worst_slack -max/-min -digits 4`, one session a corner, and a missing or garbled value
     fails.
+
+## Channel model (model/medrik_channel.va, `signoff sim signoff/medrik.toml model`)
+
+49. **Every node of the model NaN at the operating point, gmin stepping failed** (first model run,
+    a deck run by hand). The logic threshold of TRIM and CAL divided by V(VDDD), which is zero when
+    the iteration starts. It is now tanh(12 (V(pin) - V(VDDD)/2)), with no division.
+
+50. **Model peaking 4.4 ns and 4.48 mV/fC against 14.9 ns and 10.12 mV/fC on transistors** (model
+    bench at tt). The preamp's open-loop gain-bandwidth of 4 GHz was too high, and DA3's constant was
+    taken from the drawn R3-C3 (3.6 ns) without the pair's 1/gm, which lengthens it. Set by hand to a
+    0.15 MHz open-loop pole, t3 10 ns, an output pole of 9 ns and g3 30.3: 0.27% at tt.
+
+51. **Model sensitivity 10.2% above the transistors at ss_hot and 8.6% below at ff_cold** (model
+    bench at both corners; limit 5%). The model's parameters are constants set at tt, while the
+    transistor gain moves by -10/+9% over the corners. Not mended: the block decks and the fit of
+    the gain, the preamp's pole and DA3's output pole at each corner are not built (signoff/pending).
