@@ -46,7 +46,7 @@ The table gives each row of the specification with its worst value over the four
 ss_hot, ss_cold, ff_cold), from one CI run (`bash .ci/run` on a clean clone, 22 December 2026). In
 every figure the DA2-DA3 core is its extracted layout and the other blocks are their schematic
 netlists. ENC is an estimate from .noise. `doc/datasheet.md` gives minimum, typical and maximum of
-these and of the project's own rows (section 6), and the crossings run (section 7).
+these and of the project's own rows (section 6), the trim logic (section 6.1), the main curves (section 7) and the crossings run (section 8).
 
 | Figure | Limit | Worst value (corner) | Typical | Source, run | Status |
 |---|---|---|---|---|---|
@@ -64,7 +64,9 @@ these and of the project's own rows (section 6), and the crossings run (section 
 | Preamp loops' phase margin | 45 deg | 55.2 deg (ss_cold) | 62.1 deg | schematic (preamp), loops bench | met |
 | Common-mode loops' phase margin | 45 deg | 53.5 deg (ss_cold) | 61.2 deg | extracted core, loops bench | met |
 | Start-up settling | 10 us | 4.56 us (ss_hot) | 4.00 us | extracted core, startup bench | met |
-| Channel model agreement, logic bench, reset test, flow | | | | | not built (signoff/pending) |
+| Channel model's sensitivity against the transistors | 5% | 10.2% (ss_hot) | 0.27% | model against extracted core, model bench (single runs) | missed away from tt, pending: parameters not yet fitted |
+| Logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | RTL under Icarus, logic bench | met |
+| Flow: violations, setup and hold slack, derate | 0, 0 ns, 0 ns, 5% | 0, 77.88 ns (slow), 0.107 ns (fast), 5% | | routed trim logic, flow bench | met |
 
 The drawn core alone: DRC clean, LVS match, 67683 um2, sensitivity at the four corners on its
 extraction (`signoff run signoff/core.toml`, SIGNOFF PASS in the same CI run). The shaper's pulses
@@ -89,14 +91,18 @@ list, and anything else is a failure.
 
 ## 4. Use
 
-The project needs ngspice (with the d_cosim code model), Icarus Verilog, KLayout, Python 3 with
-numpy and pytest, the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, and `signoff`.
+The project needs ngspice (with the d_cosim code model), Icarus Verilog, KLayout, OpenVAF, the
+OpenROAD flow scripts under `$FLOW_HOME` with OpenROAD and Yosys, Python 3 with numpy and pytest, the
+IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, and `signoff`.
 
 | Command | What it does |
 |---|---|
 | `make layout` | draws the core into build/layout/core.gds; needed after any change of cells/core.sp |
 | `make sim` | builds the trim logic and the core and runs the pulse and channel benches at tt |
 | `make test` | what CI runs: the measurement tests (pytest), then `signoff run` on each configuration in `signoff/` |
+| `make model` | compiles the Verilog-A channel model (model/medrik_channel.va) into build/model/ with OpenVAF |
+| `make logic` | runs the logic bench and the reset test of sar_trim under Icarus |
+| `make flow`, `make flow-plot` | the kit's stock OpenROAD flow on sar_trim into build/flow/, and the plot of the routed block |
 | `make crossings` | the pulse, recovery, margins, loops and trim benches at six crossings (benches/crossings.toml), outside CI |
 | `bash .ci/run` | installs what CI needs, then `make test`, then prints each bench's CPU time, `signoff/pending` and the elapsed time |
 | `signoff sim signoff/medrik.toml BENCH --corner tt` | one bench at one corner |
@@ -108,6 +114,10 @@ recovery tail, comparator trip, trim step and range, hysteresis, overload pulses
 measures every feedback loop's phase margin, `medrik/margins.py` every saturated device's margin and
 `medrik/noise.py` each device's share of the noise. The calib, channel and supply benches
 co-simulate `rtl/sar_trim.sv` with the transistors through d_cosim and Icarus.
+
+The `model` bench runs the Verilog-A channel and the transistors on the pulse stimulus at the same
+corner; the `logic` bench runs tb/ under Icarus; the `flow` bench runs flow/run.sh and times the routed
+block at the slow and fast corners.
 
 Planted faults (`tests/faults/`) are patches that the sign-off applies to a copy; each must make its
 named row or check fail.

@@ -41,7 +41,7 @@ inside the macro.
 
 ## 4. Operating conditions
 
-The channel is specified over the ranges below. The corners of verification are listed in section 7.
+The channel is specified over the ranges below. The corners of verification are listed in section 8.
 
 | Parameter | Min | Typ | Max | Unit |
 |---|---|---|---|---|
@@ -76,7 +76,7 @@ current into IHYS (figures in section 6); hysteresis is off while CAL is high wh
 ## 6. Electrical characteristics
 
 Each row of the specification and each row of the project's own configuration is given with its
-limit and its smallest, typical (tt) and largest value over the four corners of section 7.1. All
+limit and its smallest, typical (tt) and largest value over the four corners of section 8.1. All
 figures come from one CI run (`bash .ci/run` on a clean clone, `signoff run signoff/medrik.toml`,
 22 December 2026), with the DA2-DA3 core from its extracted layout and every other block from its
 schematic netlist; the bench that gives each figure is named. ENC and the decision noise are
@@ -113,12 +113,18 @@ estimates from .noise: ngspice has no periodic noise analysis.
 | Supply current, VDDA plus VDDD | 7 mA at tt | | 4.43 mA | | supply |
 | Whole channel works: calibration, then one COMP pulse at 30 fC and none at 3 fC or quiet | 1 | 1 | 1 | 1 | channel |
 | Drawn core's area | | | 67683 um2 | | core.toml |
+| Model sensitivity against the transistors, magnitude | 5% | 0.27% (tt) | 0.27% | 10.2% (ss_hot), missed | model |
 
 The residual offset is a magnitude; its signed value spans -0.110 to +0.128 fC over the 40 seeds.
 The typical peaking time is the range over the four charges. The loops print one phase margin for
 each loop; the table gives the smallest over the loops of a row. In the overload bench the ladder
 of charges runs to 25.6 pC; at 12.8 pC ff_cold gives three COMP pulses, so its largest clean charge
-is 6.4 pC. The drawn core is signed off on its own by `signoff run signoff/core.toml` (DRC, LVS,
+is 6.4 pC. The model row compares the Verilog-A channel (model/medrik_channel.va) with the
+transistors on the pulse stimulus at the same corner; its figures are from `signoff sim
+signoff/medrik.toml model` at tt, ss_hot (model 10.02 against 9.09 mV/fC, +10.2%) and ff_cold (10.11
+against 11.06 mV/fC, -8.6%), before the CI run. The model's parameters are still set by hand at tt
+rather than fitted at each corner from block simulations, so the row is missed away from tt and
+stands in signoff/pending. The drawn core is signed off on its own by `signoff run signoff/core.toml` (DRC, LVS,
 extraction and its sensitivity at the four corners, same CI run).
 
 ### 6.1 Trim logic
@@ -145,9 +151,37 @@ The search holds DONE low for exactly 23 clock edges after the release of RSTN i
 the count the transistor-level calib bench also reads (22.5 cycles from the release's midpoint).
 The hold slack of the fast corner is the margin the flow was asked to repair to (0.1 ns).
 
-## 7. Verification
+## 7. Main curves
 
-### 7.1 Corners
+The plots below are drawn by committed scripts from runs named in each title: doc/plots/make_plots.py
+(pulse, recovery and noise benches of a sign-off run, core extracted), `make layout-plot` (the core's
+GDS) and `make flow-plot` (the routed trim logic). The curves of the model sweeps (linearity from 2 to
+100 fC, peaking time against charge, recovery against the ion tail's t0, threshold scan) are not made
+yet, because the model's parameters are not fitted at each corner (section 8.4).
+
+The shaper's differential output for the four charges of the pulse bench at tt:
+
+![Pulse shapes at tt](plots/pulse_tt.png)
+
+The shaper's output after the ion tail at the four corners, in % of its peak:
+
+![Recovery after the ion tail](plots/recovery.png)
+
+The output noise density at DA3 from .noise at the four corners (an estimate, as in section 6):
+
+![Noise spectrum at DA3](plots/noise_da3.png)
+
+The drawn DA2-DA3 core, 356 x 190 um:
+
+![Core layout](plots/core_layout.png)
+
+The trim logic after the stock flow, 100 x 100 um of core:
+
+![Routed sar_trim](plots/sar_trim_layout.png)
+
+## 8. Verification
+
+### 8.1 Corners
 
 Every row of section 6 is judged by `signoff run signoff/medrik.toml` at the four corners below,
 which are locked in signoff/medrik.limits.toml. Passives are the kit's resistor and capacitor corners.
@@ -164,7 +198,7 @@ blocks from their schematic netlists with junction areas and estimated wire load
 simulated in the calib bench only, with 10 fixed seeds at each of the four corners (rows
 residual_offset_mismatch and offset_before_trim_mismatch).
 
-### 7.2 Crossings
+### 8.2 Crossings
 
 The crossings of process, supply, temperature and passives that the operating ranges allow, outside
 the four corners, were run with `make crossings` (benches/crossings.toml: the pulse, recovery,
@@ -191,19 +225,26 @@ run failed at fs (operating point) and stopped in the trim bench at ss_cold_typ;
 the simulation, not in the circuit: the DC path for the extraction's floating nets and gear
 integration in the trim bench (doc/failures.md, entries 21 and 42). Recovery at ff_hot_wcs, 1.98%, is the closest of all runs to its limit.
 
-### 7.3 Planted faults
+### 8.3 Planted faults
 
 Each fault is a patch that `signoff run` applies to a copy of the project; the check named must then
-fail. Both are entered as `[[fault]]` in their configuration and pass in the CI run.
+fail. Each is entered as `[[fault]]` in its configuration.
 
 | Fault | Patch | Configuration | Must fail |
 |---|---|---|---|
 | The trim DAC's reference resistor drawn twice its length: half the unit current, 0.125 fC a code | tests/faults/dac_resistor_length.patch | signoff/medrik.toml | row trim_lsb_typical |
 | The drain connections of two units in the DA2 input pair's common-centroid swapped in the layout | tests/faults/crossed_input_drains.patch | signoff/core.toml | LVS |
+| The trim search's keep rule inverted (a trial bit kept while COMP is high) | tests/faults/keep_rule_inverted.patch | signoff/medrik.toml | row logic_bench (269 of 272 cases fail, logic bench on a patched copy) |
 
-### 7.4 Not yet verified
+The fourth fault the specification asks for, a circuit slip that moves a figure of the model, needs
+the model's parameters fitted from the blocks and is not built yet.
 
-signoff/pending lists what is not built: the channel model and its agreement row, the logic bench
-and reset test of sar_trim, the OpenROAD flow's rows, a circuit fault that moves a model figure and a
-logic fault. The noise figures are estimates from .noise (ngspice has no periodic noise analysis,
-and its devices are silent in transient). Antenna rules are not run on the core.
+### 8.4 Not yet verified
+
+signoff/pending lists what is not met or not built. The model's parameters are set by hand at tt, not
+fitted at each corner from block simulations, so the model agreement row is missed at ss_hot and
+ff_cold. The model's block decks and fit, its sweeps, and the circuit fault that moves a model figure
+are not built. The noise figures are estimates from .noise (ngspice has no periodic noise analysis,
+and its devices are silent in transient). Antenna rules are not run on the core. The flow's timing is
+the bench's own OpenSTA sessions on the routed block; signoff's own timing of a digital block is not
+run, since the logic has no configuration of kind block.
