@@ -33,12 +33,35 @@ def pulse_body(channel):
     return re.sub(r"(?is)^\.control.*?^\.endc\s*$", "", body, flags=re.M)
 
 
-def model_body(folder):
-    """The pulse circuit around the model: node sets on transistor nodes removed."""
+def tube_for_model(folder):
+    """benches/tube.inc without the node sets on transistor nodes, written into folder."""
     tube = (deck.ROOT / "benches" / "tube.inc").read_text()
     tube = "\n".join(line for line in tube.split("\n") if not re.match(r"(?i)\s*\.(nodeset|param calon)", line))
-    (folder / "tube_model.inc").write_text(tube)
-    body = pulse_body(f".include {MODEL}")
+    path = folder / "tube_model.inc"
+    path.write_text(tube)
+    return path
+
+
+def write_model(folder, parameters, name="channel_model.sp"):
+    """The channel subcircuit around the Verilog-A model, its .model card carrying parameters."""
+    card = " ".join(f"{key}={value:.6g}" for key, value in parameters.items())
+    text = MODEL.read_text().replace(".model medrik_va medrik_channel", f".model medrik_va medrik_channel {card}")
+    if card and card not in text:
+        raise MeasureError(f"{MODEL}: no .model line for the parameters")
+    path = folder / name
+    path.write_text(text)
+    return path
+
+
+def fit_blocks(folder, header, netlist):
+    """The model's parameters at this corner, from the block decks (not yet: the file's defaults)."""
+    return model_parameters()
+
+
+def model_body(folder, model_path):
+    """The pulse circuit around the model file model_path."""
+    tube_for_model(folder)
+    body = pulse_body(f".include {model_path}")
     body = body.replace(f".include {deck.ROOT / 'benches' / 'tube.inc'}", ".include tube_model.inc")
     return "\n".join(line for line in body.split("\n") if not re.match(r"(?i)\s*\.nodeset", line))
 
@@ -94,14 +117,15 @@ def main(argv=None):
     try:
         if not OSDI.is_file():
             raise MeasureError(f"{OSDI}: not built (make model)")
-        parameters = model_parameters()
+        parameters = fit_blocks(folder, header, netlist)
+        model_path = write_model(folder, parameters)
         transistor = folder / "pulse_transistor.sp"
         transistor.write_text(deck.compose("model bench, transistor channel", header, netlist,
                                            pulse_body(deck.channel_without_includes()),
                                            pulse_control("transistor")))
         deck.run_ngspice(folder, transistor, "transistor")
         model = folder / "pulse_model.sp"
-        model.write_text(deck.compose("model bench, Verilog-A channel", header, "", model_body(folder),
+        model.write_text(deck.compose("model bench, Verilog-A channel", header, "", model_body(folder, model_path),
                                       pulse_control("model", [f"pre_osdi {OSDI}"])))
         deck.run_ngspice(folder, model, "model")
         transistor_slope, transistor_peaking = sensitivity(folder, "transistor")
