@@ -1,30 +1,67 @@
 # ----------------------------------------------------------------------------
 # medrik/model.py   channel model against the transistor chain
 # ----------------------------------------------------------------------------
-"""Model bench: the Verilog-A channel against the transistor channel on the pulse.
+"""Model bench: the Verilog-A channel, fitted to its blocks, against the transistor channel.
 
-Runs as a signoff command bench. Both channels get the pulse bench's stimulus
+Runs as a signoff command bench, at each corner:
+
+1. Block decks through $SIGNOFF_HEADER and $SIGNOFF_NETLIST. An AC run of the
+   transistor channel on the pulse bench's circuit, a current into the tube
+   node, reads each block's transfer at its own ports, so that each block is
+   driven by the one before it and loaded by the one after it: the preamp
+   (transimpedance and input impedance, its input current from the 470 pF
+   coupling), DA2 with the RC section (DA2's inputs to DA3's inputs), DA3
+   (DA3's inputs to the channel's D3 outputs) and DA4 (D3 to DA4's outputs).
+   Operating points of the same deck give the preamp's input level, the
+   shaper's common mode, the trim DAC's step (codes 16 and 48) and the
+   threshold pins' gain. A transient of the comparator alone, its inputs
+   ramped through a 1 kohm source around DA4's output level, gives the
+   hysteresis at 2 uA into IHYS.
+2. The fit (medrik.fit) gives the model's parameters; each block's largest
+   relative error over its fitted band is printed.
+3. Both channels get the pulse bench's stimulus
 (benches/pulse.sp: tube network, 10/30/55/80 fC through 50 fF) and are
 measured the same way, the least-squares slope of the signed DA3 differential
 peak against the injected charge (medrik.post.pulse_figures).
 
 Figures: sens_err_pct = |model / transistor - 1| * 100, sens_err_signed_pct,
 sens_mv_fc (model), sens_transistor_mv_fc, tpeak_ns and tpeak_transistor_ns
-(at 30 fC), and the model's parameters as the model file sets them.
+(at 30 fC), fit_err_*_pct of each block, and the fitted parameters (param_*).
+The comparator's decision slope and time (gcomp, tcomp) and the pin loads are
+set in the model file and not fitted.
 
     python3 -m medrik.model [FOLDER]
 """
 import re
 import sys
+from pathlib import Path
 
-from medrik import deck, measure, post
+import numpy as np
+
+from medrik import deck, fit, measure, post
 from medrik.measure import MeasureError
 
 MODEL = deck.ROOT / "model" / "medrik_channel.sp"
 OSDI = deck.ROOT / "build" / "model" / "medrik_channel.osdi"
 VERILOG_A = deck.ROOT / "model" / "medrik_channel.va"
 STEPS = (0.2, 0.6, 1.1, 1.6)          # V on the 50 fF injection capacitor
-PARAMETERS = ("rf", "cf", "a0", "fa", "g2", "tz", "tp", "g3", "t3", "t3o", "g4", "lsb")
+PARAMETERS = ("rf", "crf", "cf", "ccl", "tcl", "a0", "fa", "fb", "cin", "vin0",
+              "g2", "tz", "tp", "c1", "c2", "b1", "b2", "tx",
+              "g3", "r3", "t3", "t3o", "t3z", "t3p", "vcm", "vlim3",
+              "g4", "t4", "lsb", "lcal", "gth", "rhys")
+COUPLING = 470e-12                    # F, the tube's coupling capacitor (benches/tube.inc)
+PROBES = ("t", "in", "xdut.pa", "xdut.pd", "xdut.xcore.d3inp", "xdut.xcore.d3inn",
+          "xdut.d3p", "xdut.d3n", "xdut.d4p", "xdut.d4n")
+# fitted bands, Hz: the pulse's spectrum lies within them
+BAND_PREAMP = (1e5, 6e7)
+BAND_DA2 = (1e4, 6e7)
+BAND_DA3 = (1e4, 1e8)
+BAND_DA4 = (1e4, 1e8)
+FIT_LIMIT = 0.05                      # largest relative error a block's fit may leave in its band
+THRESHOLD = 0.11                      # V, THP - THN of the pulse bench (10 fC)
+WORD_NODES = ("t5a", "t4a", "t3a", "cala")  # level shifters' outputs of the bits the operating points set
+HYSTERESIS_CURRENT = 2e-6             # A into IHYS for the hysteresis
+HYSTERESIS_SPAN = 0.06                # V, half the differential ramp at the comparator
 
 
 def pulse_body(channel):
@@ -53,9 +90,153 @@ def write_model(folder, parameters, name="channel_model.sp"):
     return path
 
 
+def blocks_control(vdd, vddd):
+    """AC run with the block probes, then operating points at codes 16 and 48, at zero threshold, and with CAL."""
+    names = " ".join(f"v({probe})" for probe in PROBES)
+    lines = ["op"]
+    lines += [f"echo {name} = $&v({probe}) >> blocks_op.txt" for name, probe in
+              (("vin0", "in"), ("d3p", "xdut.d3p"), ("d3n", "xdut.d3n"), ("d4p", "xdut.d4p"), ("d4n", "xdut.d4n"))]
+    lines += ["ac dec 20 10k 1g", "set wr_vecnames", "set wr_singlescale", f"wrdata blocks_ac.txt {names}"]
+    # At zero threshold the comparator would sit at its trip point, where the
+    # operating point converges by chance (it failed at ff_cold): those
+    # points take code 40, eight steps away from it.
+    for label, t5, t4, t3, cal, threshold in (("code48", vddd, vddd, 0, 0, THRESHOLD),
+                                              ("code16", 0, vddd, 0, 0, THRESHOLD),
+                                              ("thr", vddd, 0, vddd, 0, THRESHOLD),
+                                              ("zero", vddd, 0, vddd, 0, 0),
+                                              ("cal", vddd, 0, vddd, vddd, 0)):
+        lines += [f"alter vt5 dc = {t5}", f"alter vt4 dc = {t4}", f"alter vt3 dc = {t3}", f"alter vcal dc = {cal}",
+                  f"alter vthp dc = {vdd / 2 + threshold / 2}", f"alter vthn dc = {vdd / 2 - threshold / 2}", "op",
+                  "let d4 = v(xdut.d4p) - v(xdut.d4n)", f"echo {label}_d4 = $&d4 >> blocks_op.txt"]
+        lines += [f"echo {label}_{node} = $&v(xdut.{node}) >> blocks_op.txt" for node in WORD_NODES]
+    return lines
+
+
+def blocks_body():
+    """The pulse bench's circuit with every node kept and a current into the tube node for the AC run."""
+    body = pulse_body(deck.channel_without_includes())
+    body = re.sub(r"(?im)^\.save\b.*$", "", body)
+    return body + "\n* block transfer: current into the tube node\nIac 0 T dc 0 ac 1\n"
+
+
+def comparator_deck(vdd, vddd, level):
+    """The comparator alone, its inputs ramped through 1 kohm around DA4's output level."""
+    a = HYSTERESIS_SPAN / 2
+    ramp_p = f"pwl(0 {level - a} 0.2u {level - a} 2.2u {level + a} 2.4u {level + a} 4.4u {level - a})"
+    ramp_n = f"pwl(0 {level + a} 0.2u {level + a} 2.2u {level - a} 2.4u {level - a} 4.4u {level + a})"
+    body = f"""
+* comparator alone: supplies, inputs through 1 kohm, CAL low, 2 uA of hysteresis
+Vdda   VDDA 0 {vdd}
+Vddd   VDDD 0 {vddd}
+Vinp   SP   0 {ramp_p}
+Vinn   SN   0 {ramp_n}
+Rinp   SP   INP 1k
+Rinn   SN   INN 1k
+Vcalb  CALB 0 {vdd}
+Iihys  VDDD IHYS {HYSTERESIS_CURRENT}
+Ccomp  COMP 0 5f
+xdisc  INP INN IHYS CALB COMP VDDA VDDD 0 disc
+.options method=gear reltol=1e-4
+"""
+    control = ["tran 2n 4.4u 0 2n", "let diff = v(inp) - v(inn)", "let comp = v(comp)",
+               "set wr_vecnames", "set wr_singlescale", "wrdata comparator.txt diff comp"]
+    return body, control
+
+
+def comparator_width(table, vddd):
+    """Distance between the rising trip on the up ramp and the falling trip on the down ramp, V."""
+    t, diff, comp = table["time"], table["diff"], table["comp"]
+    up = [time for time, rising in measure.crossings(t, comp, vddd / 2, 0.2e-6, 2.2e-6) if rising]
+    down = [time for time, rising in measure.crossings(t, comp, vddd / 2, 2.4e-6, 4.4e-6) if not rising]
+    if len(up) != 1 or len(down) != 1:
+        raise MeasureError(f"comparator trips: {len(up)} on the up ramp, {len(down)} on the down ramp, not one each")
+    return float(np.interp(up[0], t, diff) - np.interp(down[0], t, diff))
+
+
+def read_ac(path):
+    """Complex block probes from the AC run: (frequency, dict of complex arrays by probe).
+
+    wrdata writes the frequency once, then the real and imaginary part of each
+    vector under the vector's name twice.
+    """
+    measure.read_table(path)                      # numbers, finite, frequency rising
+    lines = [line for line in Path(path).read_text().splitlines() if line.strip()]
+    names = lines[0].lower().split()
+    expected = ["frequency"] + [name for probe in PROBES for name in (f"v({probe})",) * 2]
+    if names != expected:
+        raise MeasureError(f"{path}: columns {names}, expected {expected}")
+    raw = np.array([[float(word) for word in line.split()] for line in lines[1:]])
+    values = {probe: raw[:, 1 + 2 * i] + 1j * raw[:, 2 + 2 * i] for i, probe in enumerate(PROBES)}
+    return raw[:, 0], values
+
+
+def block_fit(frequency, v, ops, width, vdd):
+    """The model's parameters and each block's largest relative fit error from the block data."""
+    s = 2j * np.pi * frequency
+
+    def band(limits):
+        keep = (frequency >= limits[0]) & (frequency <= limits[1])
+        if keep.sum() < 10:
+            raise MeasureError(f"fewer than ten AC points in {limits}")
+        return keep
+
+    p, errors = {}, {}
+    current = s * COUPLING * (v["t"] - v["in"])
+    k = band(BAND_PREAMP)
+    p.update(fit.preamp(frequency[k], current[k], v["in"][k], v["xdut.pa"][k]))
+    zt, zin = fit.preamp_impedances(s[k], p)
+    errors["preamp"] = max(fit.relative_error(zt, (v["xdut.pa"] / current)[k]),
+                           fit.relative_error(zin, (v["in"] / current)[k]))
+    d3in = v["xdut.xcore.d3inp"] - v["xdut.xcore.d3inn"]
+    d3 = v["xdut.d3p"] - v["xdut.d3n"]
+    d4 = v["xdut.d4p"] - v["xdut.d4n"]
+    for name, limits, function, response, h in (
+            ("da2", BAND_DA2, fit.pole_zero, fit.pole_zero_response, d3in / (v["xdut.pa"] - v["xdut.pd"])),
+            ("da3", BAND_DA3, fit.shaper, fit.shaper_response, d3 / d3in),
+            ("da4", BAND_DA4, fit.single_pole, fit.single_pole_response, d4 / d3)):
+        k = band(limits)
+        found = function(frequency[k], h[k])
+        errors[name] = fit.relative_error(response(s[k], found), h[k])
+        p.update(found)
+    for name, error in errors.items():
+        if error > FIT_LIMIT:
+            raise MeasureError(f"the {name} fit leaves {100 * error:.1f}% in its band, more than {100 * FIT_LIMIT:g}%")
+    # operating points
+    p["vin0"] = ops["vin0"]
+    p["vcm"] = 0.5 * (ops["d3p"] + ops["d3n"])
+    p["vlim3"] = 2 * (vdd - p["vcm"])
+    for label, word in (("code48", (1, 1, 0, 0)), ("code16", (0, 1, 0, 0)), ("thr", (1, 0, 1, 0)),
+                        ("zero", (1, 0, 1, 0)), ("cal", (1, 0, 1, 1))):
+        held = tuple(int(ops[f"{label}_{node}"] > vdd / 2) for node in WORD_NODES)
+        if held != word:
+            raise MeasureError(f"the level shifters hold {held}, not {word}, at the {label} operating point")
+    p["lsb"] = (ops["code48_d4"] - ops["code16_d4"]) / (32 * p["g4"])
+    if p["lsb"] == 0:
+        raise MeasureError("the trim code does not move DA4's output")
+    # CAL opens the threshold pins and clamps both threshold gates to VCM
+    p["lcal"] = (ops["cal_d4"] - ops["zero_d4"]) / p["g4"]
+    p["gth"] = -(ops["thr_d4"] - ops["zero_d4"]) / (THRESHOLD * p["g4"])
+    p["rhys"] = fit.hysteresis(width, p["g4"], HYSTERESIS_CURRENT)
+    return p, errors
+
+
 def fit_blocks(folder, header, netlist):
-    """The model's parameters at this corner, from the block decks (not yet: the file's defaults)."""
-    return model_parameters()
+    """Block decks at this corner, then the fit: (parameters, fit errors by block)."""
+    vdd, vddd = deck.parameter(header, "vdd"), deck.parameter(header, "vddd")
+    (folder / "blocks_op.txt").unlink(missing_ok=True)
+    blocks = folder / "blocks.sp"
+    blocks.write_text(deck.compose("model bench, block transfers of the transistor channel", header, netlist,
+                                   blocks_body(), blocks_control(vdd, vddd)))
+    deck.run_ngspice(folder, blocks, "blocks")
+    ops = post.read_scalars(folder / "blocks_op.txt")
+    level = 0.5 * (ops["d4p"] + ops["d4n"])
+    body, control = comparator_deck(vdd, vddd, level)
+    comparator = folder / "comparator.sp"
+    comparator.write_text(deck.compose("model bench, comparator hysteresis", header, netlist, body, control))
+    deck.run_ngspice(folder, comparator, "comparator")
+    width = comparator_width(measure.read_table(folder / "comparator.txt", ["time", "diff", "comp"]), vddd)
+    frequency, values = read_ac(folder / "blocks_ac.txt")
+    return block_fit(frequency, values, ops, width, vdd)
 
 
 def model_body(folder, model_path):
@@ -117,7 +298,7 @@ def main(argv=None):
     try:
         if not OSDI.is_file():
             raise MeasureError(f"{OSDI}: not built (make model)")
-        parameters = fit_blocks(folder, header, netlist)
+        parameters, errors = fit_blocks(folder, header, netlist)
         model_path = write_model(folder, parameters)
         transistor = folder / "pulse_transistor.sp"
         transistor.write_text(deck.compose("model bench, transistor channel", header, netlist,
@@ -139,6 +320,8 @@ def main(argv=None):
     post.figure("sens_transistor_mv_fc", transistor_slope * 1e3, "mV/fC, transistor channel")
     post.figure("tpeak_ns", model_peaking * 1e9, "ns at 30 fC, model")
     post.figure("tpeak_transistor_ns", transistor_peaking * 1e9, "ns at 30 fC, transistor channel")
+    for name, error in errors.items():
+        post.figure(f"fit_err_{name}_pct", 100 * error, "% largest relative error in the fitted band")
     for name, value in parameters.items():
         post.figure(f"param_{name}", value)
 

@@ -31,8 +31,8 @@ def test_agreement_refuses_opposite_signs_and_zero():
 
 def test_parameters_read_from_model_file():
     parameters = model.model_parameters()
-    assert parameters["rf"] == pytest.approx(360e3)
-    assert parameters["tz"] > parameters["tp"]
+    assert set(parameters) == set(model.PARAMETERS)
+    assert parameters["tz"] > parameters["tp"] > parameters["t3"] > parameters["t3o"]
 
 
 def test_parameters_missing_file_fails(tmp_path, monkeypatch):
