@@ -8,7 +8,8 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: all rtl layout layout-plot sim test pytest signoff crossings clean logic flow flow-plot model
+.PHONY: all rtl layout layout-plot sim test pytest signoff crossings clean logic flow flow-plot model \
+        sweeps linearity peaking recovery_t0 threshold_scan
 
 all: rtl layout
 
@@ -93,3 +94,18 @@ build/model/medrik_channel.osdi: model/medrik_channel.va
 	@mkdir -p $(@D)
 	openvaf $< -o $@
 
+
+# Long sweeps of the model at the four locked corners, outside CI. The report is written even when a
+# corner's run fails (it is listed as failed), and the target then exits non-zero. signoff sim runs
+# the corners side by side; -j holds it to two ngspice runs at once on the shared machine.
+SWEEP_CORNERS := tt,ss_hot,ss_cold,ff_cold
+SWEEP_JOBS    ?= 2
+SWEEPS        := linearity peaking recovery_t0 threshold_scan
+
+sweeps: $(SWEEPS)
+
+$(SWEEPS): model layout
+	@rm -rf build/sweeps/$@; status=0; \
+	signoff sim benches/sweeps.toml $@ --corner $(SWEEP_CORNERS) -j $(SWEEP_JOBS) --out build/sweeps/$@ || status=1; \
+	$(PYTHON) -m medrik.sweeps report $@ build/sweeps/$@ || status=1; \
+	exit $$status

@@ -123,16 +123,22 @@ def noise(folder):
 
 
 # ---------------------------------------------------------------- recovery
+def recovery_figures(t, shaper, start=100e-9, base=(40e-9, 95e-9)):
+    """(tail %, early tail %, peak in V) after an ion-tail pulse that starts at `start`."""
+    peak = measure.largest_excursion(t, shaper, base, start, start + 400e-9)
+    if peak <= 0:
+        raise MeasureError("the ion-tail pulse gives no excursion at the shaper")
+    tail = measure.largest_excursion(t, shaper, base, start + 500e-9, start + 1500e-9)
+    early = measure.largest_excursion(t, shaper, base, start + 500e-9, start + 700e-9)
+    return 100 * tail / peak, 100 * early / peak, peak
+
+
 def recovery(folder):
     """Tail after the ion-tail pulse, as a share of the peak."""
     table = measure.read_table(folder / "recovery.txt", ["time", "shaper"])
-    t, shaper = table["time"], table["shaper"]
-    start, base = 100e-9, (40e-9, 95e-9)
-    peak = measure.largest_excursion(t, shaper, base, start, start + 400e-9)
-    tail = measure.largest_excursion(t, shaper, base, start + 500e-9, start + 1500e-9)
-    early = measure.largest_excursion(t, shaper, base, start + 500e-9, start + 700e-9)
-    figure("tail_pct", 100 * tail / peak, "% of peak")
-    figure("tail_early_pct", 100 * early / peak, "% of peak")
+    tail, early, peak = recovery_figures(table["time"], table["shaper"])
+    figure("tail_pct", tail, "% of peak")
+    figure("tail_early_pct", early, "% of peak")
     print(f"* peak {peak * 1e3:.2f} mV")
 
 

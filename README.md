@@ -104,6 +104,7 @@ IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, and `signoff`.
 | `make logic` | runs the logic bench and the reset test of sar_trim under Icarus |
 | `make flow`, `make flow-plot` | the kit's stock OpenROAD flow on sar_trim into build/flow/, and the plot of the routed block |
 | `make crossings` | the pulse, recovery, margins, loops and trim benches at six crossings (benches/crossings.toml), outside CI |
+| `make sweeps` | the model's linearity, peaking, recovery and threshold sweeps at the four corners (benches/sweeps.toml), outside CI, each also a target of its own; writes doc/sweeps/ and doc/plots/model_*.png |
 | `bash .ci/run` | installs what CI needs, then `make test`, then prints each bench's CPU time, `signoff/pending` and the elapsed time |
 | `signoff sim signoff/medrik.toml BENCH --corner tt` | one bench at one corner |
 | `python3 -m medrik.run benches/blocks/NAME.sp --corner tt` | one block bench at one corner |

@@ -265,3 +265,25 @@ the supply and temperature ends (doc/datasheet.md, section 7).
     bench at both corners; limit 5%). The model's parameters are constants set at tt, while the
     transistor gain moves by -10/+9% over the corners. Not mended: the block decks and the fit of
     the gain, the preamp's pole and DA3's output pole at each corner are not built (signoff/pending).
+
+## Model sweeps (benches/sweeps.toml, `make sweeps`)
+
+52. **Threshold scan: 50% point 1.3 fC above the charge at 30 fC** (first scan at tt, 50 pulses a
+    threshold). The injection step was returned by a 200 ns ramp after each pulse, and the response to
+    that opposite charge still sat 1.2 fC from the baseline at the next pulse. The source now steps
+    down at every pulse (a staircase, the kit's cap_cmim being linear): 0.18 fC at 30 fC.
+
+53. **Linearity: the deviation from the line jumped by 0.3% FS between neighbouring charges** (first
+    `make sweeps`, all corners). The measured charge, the integral of the injection current, moved
+    by 0.1% with the length of the first step after the edge's breakpoints. The charge sweep now
+    steps at most 0.02 ns, and the charge per volt drifts smoothly (0.07% over the sweep, no jump
+    above 0.01%).
+
+54. **`make sweeps` ran four ngspice at once** (first run). `signoff sim` runs the corners side by
+    side. The targets pass `-j 2`.
+
+55. **Model recovery 10.5% of peak at t0 = 10 ns, against 1.86% on transistors** (recovery_t0 sweep,
+    every corner; limit 2%). The model's parameters were set by hand on the pulse's peak and peaking
+    time only (entry 50), and its slow part (DA2's zero and pole against the preamp's Rf Cf and the
+    tube coupling) was never matched. Not mended here: it waits for the block fit.
+
