@@ -155,7 +155,9 @@ def setup(tool, argv):
     folder, header, netlist = deck.environment(tool, argv)
     if not model.OSDI.is_file():
         raise MeasureError(f"{model.OSDI}: not built (make model)")
-    parameters = model.fit_blocks(folder, header, netlist)
+    parameters, errors = model.fit_blocks(folder, header, netlist)
+    for name, error in errors.items():
+        print(f"* {name} fit: {100 * error:.2f}% largest relative error in its band")
     model_path = model.write_model(folder, parameters)
     with (folder / "parameters.csv").open("w", newline="") as out:
         writer = csv.writer(out)
