@@ -227,6 +227,20 @@ def single_pole_response(s, p):
     return p["g4"] / (1 + s * p["t4"])
 
 
+def expansion(x1, y1, x2, y2):
+    """k of y = G x (1 + k y): a block's gain against its own output, from two amplitudes.
+
+    (x1, y1) and (x2, y2) are the signed input and output peaks of a small and a
+    large pulse; with r the ratio of the two gains, k = (r - 1) / (y2 - r y1).
+    """
+    if 0 in (x1, x2, y1) or (x1 > 0) != (x2 > 0) or (y1 > 0) != (y2 > 0):
+        raise FitError(f"peaks {x1:g}, {y1:g}, {x2:g}, {y2:g}: zero or of opposite signs")
+    ratio = (y2 / x2) / (y1 / x1)
+    if y2 == ratio * y1:
+        raise FitError("two pulses of the same size")
+    return (ratio - 1) / (y2 - ratio * y1)
+
+
 def hysteresis(width, gain, current):
     """rhys: the comparator's hysteresis at DA3's output an ampere of IHYS.
 

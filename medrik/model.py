@@ -48,7 +48,7 @@ STEPS = (0.2, 0.6, 1.1, 1.6)          # V on the 50 fF injection capacitor
 PARAMETERS = ("rf", "crf", "cf", "ccl", "tcl", "a0", "fa", "fb", "cin", "vin0",
               "g2", "tz", "tp", "c1", "c2", "b1", "b2", "tx",
               "g3", "r3", "t3", "t3o", "t3z", "t3p", "vcm", "vlim3",
-              "g4", "t4", "lsb", "lcal", "gth", "rhys")
+              "g4", "t4", "lsb", "lcal", "gth", "rhys", "kpa", "k2", "k3")
 COUPLING = 470e-12                    # F, the tube's coupling capacitor (benches/tube.inc)
 PROBES = ("t", "in", "xdut.pa", "xdut.pd", "xdut.xcore.d3inp", "xdut.xcore.d3inn",
           "xdut.d3p", "xdut.d3n", "xdut.d4p", "xdut.d4n")
@@ -61,6 +61,8 @@ FIT_LIMIT = 0.05                      # largest relative error a block's fit may
 THRESHOLD = 0.11                      # V, THP - THN of the pulse bench (10 fC)
 WORD_NODES = ("t5a", "t4a", "t3a", "cala")  # level shifters' outputs of the bits the operating points set
 HYSTERESIS_CURRENT = 2e-6             # A into IHYS for the hysteresis
+LARGE_CHARGES = (10e-15, 80e-15)      # C, the two current pulses into the tube node for the gain against amplitude
+LARGE_PROBES = ("xdut.pa", "xdut.pd", "xdut.xcore.d3inp", "xdut.xcore.d3inn", "xdut.d3p", "xdut.d3n")
 HYSTERESIS_SPAN = 0.06                # V, half the differential ramp at the comparator
 
 
@@ -119,6 +121,47 @@ def blocks_body():
     return body + "\n* block transfer: current into the tube node\nIac 0 T dc 0 ac 1\n"
 
 
+def large_control():
+    """Transients of a small and a large current pulse into the tube node, 2 ns wide, electrons as on the pulse bench."""
+    lines = ["alter @vinj[pwl] = [ 0 0 100n 0 102n 0 ]", "op"]
+    for index, charge in enumerate(LARGE_CHARGES, start=1):
+        top = charge / 1e-9                # triangle of 2 ns: charge = top x 1 ns
+        lines += [f"alter @ilarge[pwl] = [ 0 0 100n 0 101n {-top} 102n 0 ]", "tran 0.1n 300n 0 0.5n",
+                  "set wr_vecnames", "set wr_singlescale",
+                  f"wrdata large{index}.txt {' '.join(f'v({probe})' for probe in LARGE_PROBES)}"]
+    return lines
+
+
+def large_body():
+    """The pulse bench's circuit with every node kept and a current source on the tube node.
+
+    The control lines hold the pulse bench's own injection step at zero.
+    """
+    body = pulse_body(deck.channel_without_includes())
+    body = re.sub(r"(?im)^\.save\b.*$", "", body)
+    return body + "\n* block gains against amplitude: current pulses into the tube node\nIlarge 0 T pwl(0 0 100n 0 101n 0 102n 0)\n"
+
+
+def large_peaks(path):
+    """Signed peaks from the pre-pulse baseline: preamp (pa - pd), DA3's input and DA3's output."""
+    table = measure.read_table(path, ["time"] + [f"v({probe})" for probe in LARGE_PROBES])
+    t = table["time"]
+
+    def peak(p, n):
+        return measure.tail_excursion(t, table[f"v({p})"] - table[f"v({n})"], (40e-9, 95e-9), 100e-9, 300e-9)
+
+    return (peak("xdut.pa", "xdut.pd"), peak("xdut.xcore.d3inp", "xdut.xcore.d3inn"),
+            peak("xdut.d3p", "xdut.d3n"))
+
+
+def amplitude_terms(small, large):
+    """kpa, k2, k3 from the (pa, d3in, d3) peaks of the small and the large pulse."""
+    q1, q2 = LARGE_CHARGES
+    return {"kpa": fit.expansion(q1, small[0], q2, large[0]),
+            "k2": fit.expansion(small[0], small[1], large[0], large[1]),
+            "k3": fit.expansion(small[1], small[2], large[1], large[2])}
+
+
 def comparator_deck(vdd, vddd, level):
     """The comparator alone, its inputs ramped through 1 kohm around DA4's output level."""
     a = HYSTERESIS_SPAN / 2
@@ -170,7 +213,7 @@ def read_ac(path):
     return raw[:, 0], values
 
 
-def block_fit(frequency, v, ops, width, vdd):
+def block_fit(frequency, v, ops, width, vdd, terms=None):
     """The model's parameters and each block's largest relative fit error from the block data."""
     s = 2j * np.pi * frequency
 
@@ -217,6 +260,7 @@ def block_fit(frequency, v, ops, width, vdd):
     p["lcal"] = (ops["cal_d4"] - ops["zero_d4"]) / p["g4"]
     p["gth"] = -(ops["thr_d4"] - ops["zero_d4"]) / (THRESHOLD * p["g4"])
     p["rhys"] = fit.hysteresis(width, p["g4"], HYSTERESIS_CURRENT)
+    p.update(terms or {"kpa": 0.0, "k2": 0.0, "k3": 0.0})
     return p, errors
 
 
@@ -235,8 +279,13 @@ def fit_blocks(folder, header, netlist):
     comparator.write_text(deck.compose("model bench, comparator hysteresis", header, netlist, body, control))
     deck.run_ngspice(folder, comparator, "comparator")
     width = comparator_width(measure.read_table(folder / "comparator.txt", ["time", "diff", "comp"]), vddd)
+    large = folder / "large.sp"
+    large.write_text(deck.compose("model bench, block gains against amplitude", header, netlist,
+                                  large_body(), large_control()))
+    deck.run_ngspice(folder, large, "large")
+    terms = amplitude_terms(large_peaks(folder / "large1.txt"), large_peaks(folder / "large2.txt"))
     frequency, values = read_ac(folder / "blocks_ac.txt")
-    return block_fit(frequency, values, ops, width, vdd)
+    return block_fit(frequency, values, ops, width, vdd, terms)
 
 
 def model_body(folder, model_path):

@@ -67,8 +67,13 @@ module medrik_channel(VDDA, VDDD, VSS, IN, INB, IBIAS, THP, THN, IHYS, COMP,
   parameter real rbias  = 10e3;       // ohm, IBIAS pin to VSS
   parameter real rout   = 100;        // ohm, COMP and probe outputs
   parameter real tn     = 1e-8;       // s, time scale of the biquad's states
+  // gain against amplitude, y = G x (1 + k y) at each block's output, from a
+  // small and a large pulse: preamp (pa), DA2 (DA3's input), DA3 (D3)
+  parameter real kpa    = 0;          // 1/V
+  parameter real k2     = 0;          // 1/V
+  parameter real k3     = 0;          // 1/V
 
-  real wa, wb, u, x2, x3, y3, q3, code, cal, hyst, vth, vd4, bit5, bit4, bit3, bit2, bit1, bit0;
+  real wa, wb, u, x2, x3, y3, q3, out3, code, cal, hyst, vth, vd4, bit5, bit4, bit3, bit2, bit1, bit0;
 
   analog begin
     wa = 2 * `M_PI * fa;
@@ -90,8 +95,9 @@ module medrik_channel(VDDA, VDDD, VSS, IN, INB, IBIAS, THP, THN, IHYS, COMP,
     I(cl) <+ V(cl) - V(pa) + tcl * ddt(V(cl));
     I(IN, VSS) <+ ccl * ddt(V(IN, VSS) - V(cl));
 
-    // DA2: pole-zero section, lag node pz, output x2 = g2 (tz/tp u + (1 - tz/tp) pz)
-    u = V(pa);
+    // DA2: pole-zero section, lag node pz, output x2 = g2 (tz/tp u + (1 - tz/tp) pz);
+    // u is the preamp's output with its gain against amplitude, outside the loop
+    u = V(pa) * (1 + kpa * V(pa));
     I(pz) <+ V(pz) - u + tp * ddt(V(pz));
     x2 = g2 * (tz / tp * u + (1 - tz / tp) * V(pz));
     // its fast section: pole tx, then the biquad, states q1 = z and q2 = tn dz/dt
@@ -99,6 +105,7 @@ module medrik_channel(VDDA, VDDD, VSS, IN, INB, IBIAS, THP, THN, IHYS, COMP,
     I(q1) <+ tn * ddt(V(q1)) - V(q2);
     I(q2) <+ b2 / tn * ddt(V(q2)) + b1 / tn * V(q2) + V(q1) - V(dx);
     x3 = (1 - c2 / b2) * V(q1) + (c1 - c2 * b1 / b2) * V(q2) / tn + c2 / b2 * V(dx);
+    x3 = x3 * (1 + k2 * x3);
 
     // DA3: CR high-pass with leak r3, limit, then the output pole
     I(cr) <+ V(cr) - x3 + t3 * ddt(V(cr));
@@ -108,8 +115,9 @@ module medrik_channel(VDDA, VDDD, VSS, IN, INB, IBIAS, THP, THN, IHYS, COMP,
     q3 = (y3 / vlim3) * (y3 / vlim3);
     I(d3o) <+ V(d3o) - y3 / pow(1 + q3 * q3 * q3, 1.0 / 6) + t3o * ddt(V(d3o));
     I(d3) <+ V(d3) - V(d3o) + t3p * ddt(V(d3)) - t3z * ddt(V(d3o));
-    I(D3P, VSS) <+ (V(D3P, VSS) - vcm - 0.5 * V(d3)) / rout;
-    I(D3N, VSS) <+ (V(D3N, VSS) - vcm + 0.5 * V(d3)) / rout;
+    out3 = V(d3) * (1 + k3 * V(d3));
+    I(D3P, VSS) <+ (V(D3P, VSS) - vcm - 0.5 * out3) / rout;
+    I(D3N, VSS) <+ (V(D3N, VSS) - vcm + 0.5 * out3) / rout;
 
     // DA4: threshold and trim offset (code and CAL), output pole t4; CAL
     // opens the threshold pins and holds the threshold at zero
@@ -122,7 +130,7 @@ module medrik_channel(VDDA, VDDD, VSS, IN, INB, IBIAS, THP, THN, IHYS, COMP,
     cal  = `BIT(CAL);
     code = 32 * bit5 + 16 * bit4 + 8 * bit3 + 4 * bit2 + 2 * bit1 + bit0;
     vth  = (1 - cal) * gth * V(THP, THN) - (code - 32) * lsb - cal * lcal;
-    vd4  = g4 * (V(d3) - vth);
+    vd4  = g4 * (out3 - vth);
     I(d4) <+ V(d4) - vd4 + t4 * ddt(V(d4));
 
     // comparator: state in -1..1, hysteresis from IHYS

@@ -153,3 +153,26 @@ def test_read_ac_refuses_other_columns(tmp_path):
     path.write_text("frequency v(in) v(in)\n1e4 1 0\n2e4 1 0\n")
     with pytest.raises(MeasureError):
         model.read_ac(path)
+
+
+def test_expansion_known_answer():
+    # y = 2 x (1 + k y) with k = 0.5 solves to y = 2 x / (1 - x)
+    x1, x2 = 0.1, 0.8
+    y1, y2 = 0.2 / (1 - 0.1), 1.6 / (1 - 0.8)
+    assert fit.expansion(x1, y1, x2, y2) == pytest.approx(0.5)
+    assert fit.expansion(1.0, 2.0, 8.0, 16.0) == pytest.approx(0.0)
+
+
+def test_expansion_refuses_peaks_of_opposite_sign_or_equal_pulses():
+    with pytest.raises(fit.FitError):
+        fit.expansion(0.1, 0.2, 0.8, -1.6)
+    with pytest.raises(fit.FitError):
+        fit.expansion(0.1, 0.2, 0.1, 0.2)
+
+
+def test_amplitude_terms_of_a_linear_chain_are_zero():
+    q1, q2 = model.LARGE_CHARGES
+    small = (2.5e12 * q1, 5e12 * q1, 1e13 * q1)
+    large = (2.5e12 * q2, 5e12 * q2, 1e13 * q2)
+    terms = model.amplitude_terms(small, large)
+    assert terms == pytest.approx({"kpa": 0.0, "k2": 0.0, "k3": 0.0}, abs=1e-9)
