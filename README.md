@@ -11,8 +11,10 @@ input quiet. The analog blocks use sg13_hv devices at VDDA 3.0-3.6 V; the trim l
 Every analog block is transistors, resistors and capacitors of the kit. The DA2-DA3 core is drawn
 (`layout/core.py`) and the channel's configuration simulates it from its extracted netlist; the
 other blocks are simulated from their schematic netlists with junction areas and estimated wire
-loads. The channel model, the logic bench and reset test, and the flow for the trim logic are not
-built yet; `signoff/pending` lists them.
+loads. A Verilog-A model of the channel, its parameters fitted at each corner from block simulations
+of the transistors, carries the long sweeps; the trim logic has a self-checking bench, a reset test
+and a pass through the kit's stock OpenROAD flow. `doc/datasheet.md` describes the IP as a user
+reads it; `signoff/pending` lists what is not met.
 
 ## 1. Block diagram
 
@@ -64,7 +66,7 @@ these and of the project's own rows (section 6), the trim logic (section 6.1), t
 | Preamp loops' phase margin | 45 deg | 55.2 deg (ss_cold) | 62.1 deg | schematic (preamp), loops bench | met |
 | Common-mode loops' phase margin | 45 deg | 53.5 deg (ss_cold) | 61.2 deg | extracted core, loops bench | met |
 | Start-up settling | 10 us | 4.56 us (ss_hot) | 4.00 us | extracted core, startup bench | met |
-| Channel model's sensitivity against the transistors | 5% | 10.2% (ss_hot) | 0.27% | model against extracted core, model bench (single runs) | missed away from tt, pending: parameters not yet fitted |
+| Channel model's sensitivity against the transistors | 5% | 0.59% (ff_cold) | 0.13% | model, fitted at the corner, against extracted core, model bench | met |
 | Logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | RTL under Icarus, logic bench | met |
 | Flow: violations, setup and hold slack, derate | 0, 0 ns, 0 ns, 5% | 0, 77.88 ns (slow), 0.107 ns (fast), 5% | | routed trim logic, flow bench | met |
 
@@ -93,7 +95,8 @@ list, and anything else is a failure.
 
 The project needs ngspice (with the d_cosim code model), Icarus Verilog, KLayout, OpenVAF, the
 OpenROAD flow scripts under `$FLOW_HOME` with OpenROAD and Yosys, Python 3 with numpy and pytest, the
-IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, and `signoff`.
+IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, and `signoff`. The plots (`doc/plots/make_plots.py`,
+`make sweeps`) also need matplotlib, which CI does not.
 
 | Command | What it does |
 |---|---|
@@ -116,8 +119,9 @@ measures every feedback loop's phase margin, `medrik/margins.py` every saturated
 `medrik/noise.py` each device's share of the noise. The calib, channel and supply benches
 co-simulate `rtl/sar_trim.sv` with the transistors through d_cosim and Icarus.
 
-The `model` bench runs the Verilog-A channel and the transistors on the pulse stimulus at the same
-corner; the `logic` bench runs tb/ under Icarus; the `flow` bench runs flow/run.sh and times the routed
+The `model` bench simulates the channel's blocks at its corner (AC at each block's ports, operating
+points, a small and a large pulse, the comparator's hysteresis), fits the Verilog-A model's
+parameters to them (`medrik/fit.py`), and runs the model and the transistors on the pulse stimulus; the `logic` bench runs tb/ under Icarus; the `flow` bench runs flow/run.sh and times the routed
 block at the slow and fast corners.
 
 Planted faults (`tests/faults/`) are patches that the sign-off applies to a copy; each must make its

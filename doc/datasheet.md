@@ -113,18 +113,18 @@ estimates from .noise: ngspice has no periodic noise analysis.
 | Supply current, VDDA plus VDDD | 7 mA at tt | | 4.43 mA | | supply |
 | Whole channel works: calibration, then one COMP pulse at 30 fC and none at 3 fC or quiet | 1 | 1 | 1 | 1 | channel |
 | Drawn core's area | | | 67683 um2 | | core.toml |
-| Model sensitivity against the transistors, magnitude | 5% | 0.27% (tt) | 0.27% | 10.2% (ss_hot), missed | model |
+| Model sensitivity against the transistors, magnitude | 5% | 0.13% (tt) | 0.13% | 0.59% (ff_cold) | model |
+| Model's fitted preamp feedback resistance (project row, tt) | 0.39-0.47 Mohm | | 0.430 Mohm | | model |
 
 The residual offset is a magnitude; its signed value spans -0.110 to +0.128 fC over the 40 seeds.
 The typical peaking time is the range over the four charges. The loops print one phase margin for
 each loop; the table gives the smallest over the loops of a row. In the overload bench the ladder
 of charges runs to 25.6 pC; at 12.8 pC ff_cold gives three COMP pulses, so its largest clean charge
-is 6.4 pC. The model row compares the Verilog-A channel (model/medrik_channel.va) with the
-transistors on the pulse stimulus at the same corner; its figures are from `signoff sim
-signoff/medrik.toml model` at tt, ss_hot (model 10.02 against 9.09 mV/fC, +10.2%) and ff_cold (10.11
-against 11.06 mV/fC, -8.6%), before the CI run. The model's parameters are still set by hand at tt
-rather than fitted at each corner from block simulations, so the row is missed away from tt and
-stands in signoff/pending. The drawn core is signed off on its own by `signoff run signoff/core.toml` (DRC, LVS,
+is 6.4 pC. The model rows compare the Verilog-A channel (model/medrik_channel.va), with its
+parameters fitted at the same corner from block simulations, against the transistors on the pulse
+stimulus (section 6.2); their figures are from `signoff sim signoff/medrik.toml model` at each corner
+(22 December 2026, the model and circuits of the CI run). The model is always slightly below the
+transistors (signed -0.13% at tt to -0.59% at ff_cold). The drawn core is signed off on its own by `signoff run signoff/core.toml` (DRC, LVS,
 extraction and its sensitivity at the four corners, same CI run).
 
 ### 6.1 Trim logic
@@ -150,6 +150,69 @@ derate (early 0.95, late 1.05) at both.
 The search holds DONE low for exactly 23 clock edges after the release of RSTN in the logic bench,
 the count the transistor-level calib bench also reads (22.5 cycles from the release's midpoint).
 The hold slack of the fast corner is the margin the flow was asked to repair to (0.1 ns).
+
+### 6.2 Channel model
+
+model/medrik_channel.va is the channel as its equations, for records too long for transistors (the
+sweeps of section 7.1). It is continuous-time Verilog-A (ddt on internal nodes, smooth limits, no
+events), compiled by OpenVAF (`make model`), and model/medrik_channel.sp wraps it in a subcircuit with
+the pins of cells/channel.sp, so a bench takes either. Its parts, from the input on:
+
+- Tube coupling and preamp: an open-loop gain a0 / ((1 + s/wa)(1 + s/wb)) around the feedback, which
+  is Rf as a T section about its own capacitance crf, with cf across it; cin loads IN; the power-up
+  clamp's gate capacitance ccl couples IN to a node that follows the output through tcl.
+- DA2 with the RC section into DA3's input: g2 (1 + s tz)/(1 + s tp), the network's slow pole-zero
+  pair, times (1 + s c1 + s^2 c2)/((1 + s b1 + s^2 b2)(1 + s tx)), DA2's fast response as loaded.
+- DA3: g3 (r3 + s t3)/((1 + s t3)(1 + s t3o)), the CR high-pass with its small DC leak r3 and the
+  output pole, with a lead-lag (1 + s t3z)/(1 + s t3p) at the output, and a limit at the differential
+  swing that each side's tail current allows, 2 (VDDA - vcm).
+- Each of the three: its gain against its own output amplitude, y = G x (1 + k y) (kpa, k2, k3).
+- DA4: g4 / (1 + s t4) on the shaper's output less the threshold, gth (THP - THN), and the trim
+  offset, (code - 32) lsb plus lcal with CAL high; CAL holds the threshold at zero, as DA4's switches do.
+- Comparator: a state with decision slope gcomp and time tcomp, hysteresis rhys I(IHYS) referred to
+  DA3's output.
+
+The `model` bench fits every parameter at the corner of its run, from block simulations of the
+transistor channel through the corner's models and netlist (core extracted), and then compares the
+model with the transistors on the pulse stimulus. An AC run of the channel with a current into the
+tube node reads each block at its own ports, driven by the block before it and loaded by the one
+after: the preamp on its transimpedance and input impedance together (0.1-60 MHz, Levenberg-Marquardt
+from linear first estimates), DA2 from its inputs to DA3's inputs and DA3 from its inputs to its
+outputs (rational fits, 10 kHz-60 MHz and 10 kHz-100 MHz), DA4 to 100 MHz. Operating points of the
+same deck give the preamp's input level, the shaper's common mode, the trim step (codes 16 and 48),
+CAL's offset and the threshold pins' gain; a 10 fC and an 80 fC current pulse give each block's gain
+against amplitude; a ramp through the comparator alone gives the hysteresis at 2 uA. A block whose
+fit leaves more than 5% anywhere in its band stops the bench. gcomp, tcomp and the pins' loads are
+set in the file and not fitted, and the output limit is an operating-point estimate, not a
+large-signal fit: the model is not meant for overload.
+
+The fitted parameters and the agreement at the four corners, from the runs named in section 6 (the
+agreement's nonlinearity is measured on that run's four model and transistor pulses the way the pulse
+bench measures it):
+
+| Quantity | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| Preamp a0, fa, fb | 1.39e5, 68 kHz, 236 MHz | 1.11e5, 70 kHz, 216 MHz | 1.49e5, 69 kHz, 253 MHz | 1.44e5, 75 kHz, 256 MHz |
+| Preamp rf, cf, cin | 430 k, 371 fF, 9.1 pF | 485 k, 404 fF, 7.3 pF | 469 k, 408 fF, 8.0 pF | 380 k, 338 fF, 11.1 pF |
+| Preamp crf, ccl, tcl | 68 fF, 72 fF, 116 ns | 68 fF, 66 fF, 137 ns | 60 fF, 68 fF, 138 ns | 69 fF, 76 fF, 95 ns |
+| DA2 g2, tz, tp | 1.52, 432 ns, 267 ns | 1.45, 539 ns, 333 ns | 1.51, 527 ns, 325 ns | 1.58, 348 ns, 218 ns |
+| DA2 fast: b1, b2, tx | 15.8 ns, 150 ns^2, 2.37 ns | 18.4 ns, 200 ns^2, 2.73 ns | 17.9 ns, 192 ns^2, 2.57 ns | 13.6 ns, 114 ns^2, 2.04 ns |
+| DA3 g3, t3, t3o | 6.22, 7.80 ns, 3.05 ns | 6.22, 9.36 ns, 3.59 ns | 6.44, 8.97 ns, 3.38 ns | 6.06, 6.56 ns, 2.56 ns |
+| DA4 g4, t4 | 4.17, 1.37 ns | 3.89, 1.57 ns | 4.25, 1.46 ns | 4.33, 1.19 ns |
+| Trim step lsb, CAL offset lcal (at DA3's output) | 2.50 mV, -1.25 mV | 2.50 mV, -1.25 mV | 2.23 mV, -1.12 mV | 2.56 mV, -1.29 mV |
+| Hysteresis rhys (at DA3's output an ampere of IHYS) | 847 V/A | 1132 V/A | 955 V/A | 662 V/A |
+| Gain against amplitude kpa, k2, k3 (1/V) | -0.033, 0.026, 0.026 | -0.060, 0.039, 0.024 | -0.071, 0.049, 0.028 | -0.027, 0.020, 0.028 |
+| Largest fit error: preamp, DA2, DA3, DA4 | 2.1, 0.7, 0.07, 1.1% | 1.5, 1.3, 0.19, 2.9% | 1.4, 1.1, 0.03, 1.5% | 2.5, 0.5, 0.03, 0.7% |
+| Sensitivity, model and transistors (mV/fC) | 10.10, 10.12 | 9.06, 9.09 | 9.82, 9.85 | 11.00, 11.06 |
+| Peaking time at 30 fC, model and transistors (ns) | 14.94, 14.93 | 17.01, 17.00 | 16.42, 16.31 | 13.09, 13.11 |
+| Nonlinearity over the four charges, model and transistors | 0.21, 0.29% | 0.19, 0.23% | 0.24, 0.24% | 0.21, 0.38% |
+
+The fitted trim step and CAL offset agree with the trim bench's (0.254 fC a code at tt is 2.57 mV at
+10.12 mV/fC), and CAL's unit is half a step against the code's direction, as the trim logic's bench
+models it. The model's hysteresis is fitted on the comparator alone, its inputs driven through
+1 kohm; its full width at 2 uA, 2 rhys I over the sensitivity, is 0.335 fC at tt, against 0.302 fC
+that the trim bench measures through the whole channel (section 6): the model's comparator holds
+about 11% more hysteresis than the channel.
 
 ## 7. Main curves
 

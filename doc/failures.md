@@ -263,8 +263,8 @@ the supply and temperature ends (doc/datasheet.md, section 7).
 
 51. **Model sensitivity 10.2% above the transistors at ss_hot and 8.6% below at ff_cold** (model
     bench at both corners; limit 5%). The model's parameters are constants set at tt, while the
-    transistor gain moves by -10/+9% over the corners. Not mended: the block decks and the fit of
-    the gain, the preamp's pole and DA3's output pole at each corner are not built (signoff/pending).
+    transistor gain moves by -10/+9% over the corners. Mended by the block fit at each corner
+    (entries 56-63): 0.13-0.59% at the four corners.
 
 ## Model sweeps (benches/sweeps.toml, `make sweeps`)
 
@@ -285,5 +285,41 @@ the supply and temperature ends (doc/datasheet.md, section 7).
 55. **Model recovery 10.5% of peak at t0 = 10 ns, against 1.86% on transistors** (recovery_t0 sweep,
     every corner; limit 2%). The model's parameters were set by hand on the pulse's peak and peaking
     time only (entry 50), and its slow part (DA2's zero and pole against the preamp's Rf Cf and the
-    tube coupling) was never matched. Not mended here: it waits for the block fit.
+    tube coupling) was never matched. Mended by the block fit (entries 56-63); the sweep's figures with
+    the fitted model are in doc/sweeps/recovery_t0.md.
+
+## Block fit of the channel model (`signoff sim signoff/medrik.toml model --corner ...`, schematic
+## blocks, core extracted)
+
+56. **Model 6.6% below the transistors at tt with the preamp fitted as Rf || Cf** (first fit). The
+    preamp's feedback admittance, read from the AC run, falls from 430 to 357 fF between 0.1 and
+    10 MHz: the power-up clamp's gate capacitance couples IN to a gate that follows FEEDBACK through
+    0.1 us, and Rf's own capacitance spreads along it. The model's preamp now has the clamp's
+    capacitance to a lagging node (ccl, tcl) and Rf as a T section (crf), and is fitted on its
+    transimpedance and input impedance together: within 0.5% up to 10 MHz.
+57. **DA2 read at its own outputs fitted no low-order form** (AC run, tt). Its gain falls from 2.47 to
+    1.2 between 7 and 40 MHz, where the RC section and DA3's wide input pair load it. Read from DA2's
+    inputs to DA3's inputs, RC section included, a pole-zero pair, a biquad and a real pole fit it
+    within 0.5-1.3% up to 60 MHz at the four corners.
+58. **DA3 as a CR-RC section left 4% and moved the model's sensitivity by 1.2% with the band's edge**
+    (tt). The shaper has a DC leak (a zero at 16 kHz, its tails' finite output resistance) and a
+    lead-lag near 110-150 MHz. With both in the form: 0.03-0.19%.
+59. **The open-loop gain's fit alternated between solutions with a right-half-plane pole** (tt,
+    Sanathanan-Koerner iterations over 10 kHz-300 MHz). 1/A is now fitted as a polynomial in s, one
+    linear solve, and the iterations of the other fits keep their best step.
+60. **The fit's zero-threshold operating point failed at ff_cold** (gmin, source stepping and the
+    transient start all failed): with the threshold at zero and the trim at code 32 the comparator
+    sits at its trip point. The zero-threshold and CAL points are taken at code 40.
+61. **DA4's fit left 6.9% at ss_hot up to 300 MHz, the preamp's 6.3% at ff_cold up to 100 MHz.** DA4
+    is fitted to 100 MHz and the preamp to 60 MHz now (2.9% and 2.5% at the worst corner); the
+    pulse's spectrum lies below.
+62. **Model 2.3-3.2% below the transistors at every corner with linear blocks.** The transistor
+    chain's gain rises with charge: from 10 to 80 fC, DA2's by 2.3% and DA3's by 0.8%, the preamp's
+    falls by 1.6%, so the slope over the four charges exceeds the small-signal gain. Each block's gain
+    against its output amplitude is now fitted from a 10 fC and an 80 fC current pulse into the tube
+    node: 0.13-0.59% at the four corners, and the model's nonlinearity over the four charges
+    0.19-0.24% against 0.23-0.38% on transistors.
+63. **The large-signal runs first read 20 and 90 fC for pulses of 10 and 80 fC** (tt). The pulse
+    bench's own 10 fC injection step was still in the deck beside the new current source. The deck
+    holds it at zero now.
 
