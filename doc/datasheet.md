@@ -218,9 +218,7 @@ about 11% more hysteresis than the channel.
 
 The plots below are drawn by committed scripts from runs named in each title: doc/plots/make_plots.py
 (pulse, recovery and noise benches of a sign-off run, core extracted), `make layout-plot` (the core's
-GDS) and `make flow-plot` (the routed trim logic). The curves of the model sweeps (linearity from 2 to
-100 fC, peaking time against charge, recovery against the ion tail's t0, threshold scan) are not made
-yet, because the model's parameters are not fitted at each corner (section 8.4).
+GDS), `make flow-plot` (the routed trim logic) and `make sweeps` (the model sweeps of section 7.1).
 
 The shaper's differential output for the four charges of the pulse bench at tt:
 
@@ -241,6 +239,57 @@ The drawn DA2-DA3 core, 356 x 190 um:
 The trim logic after the stock flow, 100 x 100 um of core:
 
 ![Routed sar_trim](plots/sar_trim_layout.png)
+
+### 7.1 Model sweeps
+
+The channel model (section 6.2), its parameters fitted at each corner in the same run, carries the
+records too long for the transistors. Each sweep is a make target (`make linearity`, `make peaking`,
+`make recovery_t0`, `make threshold_scan`, or `make sweeps` for all) that runs its command bench of
+benches/sweeps.toml at the four corners and writes a generated table in doc/sweeps/ and a plot in
+doc/plots/. The figures below come from the model, from the runs of 22 December 2026 that
+doc/sweeps/*.md name (the model and fit of the CI run); none was missed.
+
+| Sweep | Figure | tt | ss_hot | ss_cold | ff_cold | Limit |
+|---|---|---|---|---|---|---|
+| Linearity, 50 charges from 2 to 100 fC | sensitivity, fit 10-80 fC (mV/fC) | 10.10 | 9.08 | 9.84 | 11.01 | 8.8-13.2 |
+| | nonlinearity, 10-80 fC (% FS) | 0.29 | 0.26 | 0.33 | 0.29 | 2 |
+| | nonlinearity, 2-100 fC (% FS) | 0.45 | 0.40 | 0.52 | 0.46 | none |
+| Peaking time against charge, same charges | shortest and longest (ns) | 14.90-14.99 | 16.97-17.12 | 16.36-16.55 | 13.06-13.12 | 12-22 |
+| Recovery against the ion tail's t0, from 500 ns | t0 = 5 ns (% of peak) | 1.36 | 1.58 | 1.48 | 1.22 | none |
+| | t0 = 10 ns (% of peak) | 1.83 | 1.94 | 1.89 | 1.92 | 2 |
+| | t0 = 20 ns (% of peak) | 3.18 | 3.35 | 3.32 | 3.22 | none |
+| Threshold scan, 100 pulses a threshold | 50% point at 10 fC (fC) | 9.81 | 9.89 | 9.82 | 9.74 | none |
+| | width 16-84% at 10 fC (fC) | 1.61 | 1.89 | 1.52 | 1.32 | none |
+| | 50% point at 30 fC (fC) | 29.73 | 29.96 | 29.71 | 29.41 | none |
+| | width 16-84% at 30 fC (fC) | 1.77 | 2.10 | 1.67 | 1.58 | none |
+
+The model's nonlinearity over 10-80 fC (0.26-0.33%) is close to the transistors' on the pulse bench
+(0.23-0.38%), since each block's gain against amplitude is fitted; beyond 80 fC the deviation grows
+to about 1% FS at 100 fC. The model's recovery at t0 = 10 ns, 1.83-1.94%, lies within 0.05% of the
+recovery bench's on transistors (1.86-1.95%). An ion tail of t0 = 20 ns with the same 80 fC in its
+first 20 ns carries more charge after 20 ns, and leaves 3.2-3.4% of the peak after 500 ns; the
+specification's limit is set at t0 = 10 ns only. The threshold scan's noise is the ENC of the noise
+bench at each corner (an estimate from .noise), applied as a Gaussian offset of the threshold at each
+pulse, that is noise sampled at the peak; its widths, about twice the ENC, follow from it, and its
+50% points, 0.1-0.6 fC below the charge, from the line's intercept (the sensitivity is the slope over
+10-80 fC, and the gain at 10 and 30 fC is slightly below it).
+
+The deviation from the 10-80 fC line against the injected charge (the charge is measured, so the
+cap corners' 50 fF moves the range):
+
+![Model linearity](plots/model_linearity.png)
+
+Peaking time against charge:
+
+![Model peaking time](plots/model_peaking.png)
+
+Recovery against the ion tail's t0:
+
+![Model recovery against t0](plots/model_recovery_t0.png)
+
+Efficiency against threshold at 10 and 30 fC:
+
+![Model threshold scan](plots/model_threshold_scan.png)
 
 ## 8. Verification
 
@@ -298,16 +347,14 @@ fail. Each is entered as `[[fault]]` in its configuration.
 | The trim DAC's reference resistor drawn twice its length: half the unit current, 0.125 fC a code | tests/faults/dac_resistor_length.patch | signoff/medrik.toml | row trim_lsb_typical |
 | The drain connections of two units in the DA2 input pair's common-centroid swapped in the layout | tests/faults/crossed_input_drains.patch | signoff/core.toml | LVS |
 | The trim search's keep rule inverted (a trial bit kept while COMP is high) | tests/faults/keep_rule_inverted.patch | signoff/medrik.toml | row logic_bench (269 of 272 cases fail, logic bench on a patched copy) |
-
-The fourth fault the specification asks for, a circuit slip that moves a figure of the model, needs
-the model's parameters fitted from the blocks and is not built yet.
+| The preamp's feedback resistor drawn at half its length | tests/faults/feedback_resistor_length.patch | signoff/medrik.toml | row model_preamp_rf: the model's fitted Rf falls from 0.430 to 0.217 Mohm at tt (model bench on a patched copy), while the channel's sensitivity moves by only 3.9%, to 9.72 mV/fC, inside its limits |
 
 ### 8.4 Not yet verified
 
-signoff/pending lists what is not met or not built. The model's parameters are set by hand at tt, not
-fitted at each corner from block simulations, so the model agreement row is missed at ss_hot and
-ff_cold. The model's block decks and fit, its sweeps, and the circuit fault that moves a model figure
-are not built. The noise figures are estimates from .noise (ngspice has no periodic noise analysis,
-and its devices are silent in transient). Antenna rules are not run on the core. The flow's timing is
-the bench's own OpenSTA sessions on the routed block; signoff's own timing of a digital block is not
-run, since the logic has no configuration of kind block.
+signoff/pending lists what is not met or not built. The noise figures are estimates from .noise
+(ngspice has no periodic noise analysis, and its devices are silent in transient); the model has no
+noise, and the threshold scan adds the noise bench's ENC as an offset at the peak. The model is not
+fitted for overload (its output limit is an operating-point estimate) and holds about 11% more
+hysteresis than the channel (section 6.2). Antenna rules are not run on the core. The flow's timing
+is the bench's own OpenSTA sessions on the routed block; signoff's own timing of a digital block is
+not run, since the logic has no configuration of kind block.
