@@ -44,7 +44,8 @@ names the bench and corner that gave it.
      - Reset state with CAL high hides the pre-trim trip; asynchronous release can skip a bit
      - medium
      - Reset code 100000 with CAL low; release through two flip-flops; CAL on the first clock after
-     - calib bench measures the trip in reset (row offset_before_trim); Icarus reset test is not built
+     - calib bench measures the trip in reset (row offset_before_trim); Icarus reset test
+       (tb/sar_trim_reset_tb.sv, row logic_reset) and the logic bench's resets mid-search (row logic_bench)
    * - R6
      - Gain chain 2-3x short of 11 mV/fC
      - high
