@@ -45,7 +45,8 @@ resistor and capacitor sections beside their stage, a channel router for the wir
 ## 2. Results
 
 The table gives each row of the specification with its worst value over the four corners (tt,
-ss_hot, ss_cold, ff_cold), from one CI run (`bash .ci/run` on a clean clone, 22 December 2026). In
+ss_hot, ss_cold, ff_cold), from one CI run (`bash .ci/run` on a clean clone, 22 December 2026: both
+configurations SIGNOFF PASS, nothing pending, 26 min on 8 cores). In
 every figure the DA2-DA3 core is its extracted layout and the other blocks are their schematic
 netlists. ENC is an estimate from .noise. `doc/datasheet.md` gives minimum, typical and maximum of
 these and of the project's own rows (section 6), the trim logic (section 6.1), the main curves (section 7) and the crossings run (section 8).
@@ -73,7 +74,10 @@ these and of the project's own rows (section 6), the trim logic (section 6.1), t
 The drawn core alone: DRC clean, LVS match, 67683 um2, sensitivity at the four corners on its
 extraction (`signoff run signoff/core.toml`, SIGNOFF PASS in the same CI run). The shaper's pulses
 at tt and the recovery at the four corners are drawn in `doc/plots/` by `doc/plots/make_plots.py`
-from that run's waveforms; `doc/plots/core_layout.png` is drawn by `make layout-plot`.
+from that run's waveforms; `doc/plots/core_layout.png` is drawn by `make layout-plot`. The model
+sweeps (`make sweeps`: linearity from 2 to 100 fC, peaking time against charge, recovery against the
+ion tail's t0, threshold scan) write their tables into `doc/sweeps/` and their plots into
+`doc/plots/model_*.png`; the datasheet's section 7.1 sums them up.
 
 `doc/design_review.rst` answers each fault found in review with the test or run that covers it, and
 `doc/failures.md` records each design failure with its cause and fix. Rows not met and parts not
@@ -121,7 +125,8 @@ co-simulate `rtl/sar_trim.sv` with the transistors through d_cosim and Icarus.
 
 The `model` bench simulates the channel's blocks at its corner (AC at each block's ports, operating
 points, a small and a large pulse, the comparator's hysteresis), fits the Verilog-A model's
-parameters to them (`medrik/fit.py`), and runs the model and the transistors on the pulse stimulus; the `logic` bench runs tb/ under Icarus; the `flow` bench runs flow/run.sh and times the routed
+parameters to them (`medrik/fit.py`), and runs the model and the transistors on the pulse stimulus;
+the `logic` bench runs tb/ under Icarus; the `flow` bench runs flow/run.sh and times the routed
 block at the slow and fast corners.
 
 Planted faults (`tests/faults/`) are patches that the sign-off applies to a copy; each must make its

@@ -77,8 +77,9 @@ current into IHYS (figures in section 6); hysteresis is off while CAL is high wh
 
 Each row of the specification and each row of the project's own configuration is given with its
 limit and its smallest, typical (tt) and largest value over the four corners of section 8.1. All
-figures come from one CI run (`bash .ci/run` on a clean clone, `signoff run signoff/medrik.toml`,
-22 December 2026), with the DA2-DA3 core from its extracted layout and every other block from its
+figures come from one CI run (`bash .ci/run` on a clean clone of commit 987e4db,
+`signoff run signoff/medrik.toml`, 22 December 2026, SIGNOFF PASS for both configurations, 26 min),
+with the DA2-DA3 core from its extracted layout and every other block from its
 schematic netlist; the bench that gives each figure is named. ENC and the decision noise are
 estimates from .noise: ngspice has no periodic noise analysis.
 
@@ -122,9 +123,8 @@ each loop; the table gives the smallest over the loops of a row. In the overload
 of charges runs to 25.6 pC; at 12.8 pC ff_cold gives three COMP pulses, so its largest clean charge
 is 6.4 pC. The model rows compare the Verilog-A channel (model/medrik_channel.va), with its
 parameters fitted at the same corner from block simulations, against the transistors on the pulse
-stimulus (section 6.2); their figures are from `signoff sim signoff/medrik.toml model` at each corner
-(22 December 2026, the model and circuits of the CI run). The model is always slightly below the
-transistors (signed -0.13% at tt to -0.59% at ff_cold). The drawn core is signed off on its own by `signoff run signoff/core.toml` (DRC, LVS,
+stimulus (section 6.2), in the same CI run; the model is always slightly below the transistors
+(signed -0.13% at tt to -0.59% at ff_cold). The drawn core is signed off on its own by `signoff run signoff/core.toml` (DRC, LVS,
 extraction and its sensitivity at the four corners, same CI run).
 
 ### 6.1 Trim logic
@@ -186,9 +186,10 @@ fit leaves more than 5% anywhere in its band stops the bench. gcomp, tcomp and t
 set in the file and not fitted, and the output limit is an operating-point estimate, not a
 large-signal fit: the model is not meant for overload.
 
-The fitted parameters and the agreement at the four corners, from the runs named in section 6 (the
-agreement's nonlinearity is measured on that run's four model and transistor pulses the way the pulse
-bench measures it):
+The fitted parameters and the agreement at the four corners, from `signoff sim signoff/medrik.toml
+model` at each corner with the model and circuits of the CI run (the CI run gave the same agreement
+to the last digit); the agreement's nonlinearity is measured on that run's four model and transistor
+pulses the way the pulse bench measures it:
 
 | Quantity | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
