@@ -114,15 +114,18 @@ def blocks_control(vdd, vddd):
     return lines
 
 
-def blocks_body():
-    """The pulse bench's circuit with every node kept and a current into the tube node for the AC run."""
-    body = pulse_body(deck.channel_without_includes())
-    body = re.sub(r"(?im)^\.save\b.*$", "", body)
-    return body + "\n* block transfer: current into the tube node\nIac 0 T dc 0 ac 1\n"
+def probed_body(source):
+    """The pulse bench's circuit with every node kept, and the given source on the tube node."""
+    body = re.sub(r"(?im)^\.save\b.*$", "", pulse_body(deck.channel_without_includes()))
+    return f"{body}\n{source}\n"
 
 
 def large_control():
-    """Transients of a small and a large current pulse into the tube node, 2 ns wide, electrons as on the pulse bench."""
+    """Transients of a small and a large current pulse into the tube node, 2 ns wide, electrons as on the pulse bench.
+
+    The pulse bench's own injection step is held at zero; the deck's current
+    source Ilarge carries the charge.
+    """
     lines = ["alter @vinj[pwl] = [ 0 0 100n 0 102n 0 ]", "op"]
     for index, charge in enumerate(LARGE_CHARGES, start=1):
         top = charge / 1e-9                # triangle of 2 ns: charge = top x 1 ns
@@ -130,16 +133,6 @@ def large_control():
                   "set wr_vecnames", "set wr_singlescale",
                   f"wrdata large{index}.txt {' '.join(f'v({probe})' for probe in LARGE_PROBES)}"]
     return lines
-
-
-def large_body():
-    """The pulse bench's circuit with every node kept and a current source on the tube node.
-
-    The control lines hold the pulse bench's own injection step at zero.
-    """
-    body = pulse_body(deck.channel_without_includes())
-    body = re.sub(r"(?im)^\.save\b.*$", "", body)
-    return body + "\n* block gains against amplitude: current pulses into the tube node\nIlarge 0 T pwl(0 0 100n 0 101n 0 102n 0)\n"
 
 
 def large_peaks(path):
@@ -213,7 +206,7 @@ def read_ac(path):
     return raw[:, 0], values
 
 
-def block_fit(frequency, v, ops, width, vdd, terms=None):
+def block_fit(frequency, v, ops, width, vdd, terms):
     """The model's parameters and each block's largest relative fit error from the block data."""
     s = 2j * np.pi * frequency
 
@@ -260,7 +253,7 @@ def block_fit(frequency, v, ops, width, vdd, terms=None):
     p["lcal"] = (ops["cal_d4"] - ops["zero_d4"]) / p["g4"]
     p["gth"] = -(ops["thr_d4"] - ops["zero_d4"]) / (THRESHOLD * p["g4"])
     p["rhys"] = fit.hysteresis(width, p["g4"], HYSTERESIS_CURRENT)
-    p.update(terms or {"kpa": 0.0, "k2": 0.0, "k3": 0.0})
+    p.update(terms)
     return p, errors
 
 
@@ -270,7 +263,7 @@ def fit_blocks(folder, header, netlist):
     (folder / "blocks_op.txt").unlink(missing_ok=True)
     blocks = folder / "blocks.sp"
     blocks.write_text(deck.compose("model bench, block transfers of the transistor channel", header, netlist,
-                                   blocks_body(), blocks_control(vdd, vddd)))
+                                   probed_body("Iac 0 T dc 0 ac 1"), blocks_control(vdd, vddd)))
     deck.run_ngspice(folder, blocks, "blocks")
     ops = post.read_scalars(folder / "blocks_op.txt")
     level = 0.5 * (ops["d4p"] + ops["d4n"])
@@ -281,17 +274,22 @@ def fit_blocks(folder, header, netlist):
     width = comparator_width(measure.read_table(folder / "comparator.txt", ["time", "diff", "comp"]), vddd)
     large = folder / "large.sp"
     large.write_text(deck.compose("model bench, block gains against amplitude", header, netlist,
-                                  large_body(), large_control()))
+                                  probed_body("Ilarge 0 T pwl(0 0 100n 0 101n 0 102n 0)"), large_control()))
     deck.run_ngspice(folder, large, "large")
     terms = amplitude_terms(large_peaks(folder / "large1.txt"), large_peaks(folder / "large2.txt"))
     frequency, values = read_ac(folder / "blocks_ac.txt")
     return block_fit(frequency, values, ops, width, vdd, terms)
 
 
-def model_body(folder, model_path):
-    """The pulse circuit around the model file model_path."""
+def model_body(folder, model_path, bench="pulse"):
+    """A bench's circuit (without its control) around the model file model_path.
+
+    The tube network comes without the node sets on transistor nodes, and the
+    bench's own node sets go too.
+    """
     tube_for_model(folder)
-    body = pulse_body(f".include {model_path}")
+    body = deck.bench_body(bench).replace(deck.channel_without_includes(), f".include {model_path}")
+    body = re.sub(r"(?is)^\.control.*?^\.endc\s*$", "", body, flags=re.M)
     body = body.replace(f".include {deck.ROOT / 'benches' / 'tube.inc'}", ".include tube_model.inc")
     return "\n".join(line for line in body.split("\n") if not re.match(r"(?i)\s*\.nodeset", line))
 
@@ -307,15 +305,21 @@ def pulse_control(name, extra=()):
     return lines
 
 
+def pulse_measure(table):
+    """(charge, signed peak, peaking time) of one pulse file, as the pulse bench measures them."""
+    return post.pulse_figures(table, 100e-9, 400e-9, (90e-9, 400e-9), (40e-9, 95e-9))
+
+
+def pulse_series(folder, name, count=len(STEPS)):
+    """(charges, peaks, peaking times) of the pulse files NAME1.txt ... NAMEcount.txt."""
+    rows = [pulse_measure(measure.read_table(folder / f"{name}{index}.txt", ["time", "shaper", "current", "inj"]))
+            for index in range(1, count + 1)]
+    return tuple(list(column) for column in zip(*rows))
+
+
 def sensitivity(folder, name):
     """(slope in V/fC, peaking time at 30 fC in s) from the four pulse files."""
-    charges, peaks, times = [], [], []
-    for index in range(1, len(STEPS) + 1):
-        table = measure.read_table(folder / f"{name}{index}.txt", ["time", "shaper", "current", "inj"])
-        charge, peak, peaking = post.pulse_figures(table, 100e-9, 400e-9, (90e-9, 400e-9), (40e-9, 95e-9))
-        charges.append(charge)
-        peaks.append(peak)
-        times.append(peaking)
+    charges, peaks, times = pulse_series(folder, name)
     slope, _, _ = measure.linear_fit(charges, peaks)
     return slope, times[1]
 

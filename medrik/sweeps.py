@@ -202,12 +202,8 @@ def charge_sweep(folder, header, model_path):
                     "let shaper = v(xdut.d3p) - v(xdut.d3n)", "let current = i(vqsense)", "let inj = v(inj)",
                     f"wrdata charge{index}.txt shaper current inj"]
     run_model_deck(folder, header, model_path, "charges", body, control)
-    rows = []
-    for index, nominal in enumerate(CHARGES_FC, start=1):
-        table = measure.read_table(folder / f"charge{index}.txt", ["time", "shaper", "current", "inj"])
-        charge, peak, peaking = post.pulse_figures(table, 100e-9, 400e-9, (90e-9, 400e-9), (40e-9, 95e-9))
-        rows.append((nominal, charge, peak, peaking))
-    return rows
+    charges, peaks, times = model.pulse_series(folder, "charge", len(CHARGES_FC))
+    return list(zip(CHARGES_FC, charges, peaks, times))
 
 
 def linearity(argv):
@@ -241,11 +237,7 @@ def peaking(argv):
 # ================================================================ ion tail
 def recovery_body(folder, model_path, t0, current):
     """benches/recovery.sp's circuit around the model, with the ion tail's t0 and I0."""
-    model.tube_for_model(folder)
-    body = deck.bench_body("recovery").replace(deck.channel_without_includes(), f".include {model_path}")
-    body = body.replace(f".include {deck.ROOT / 'benches' / 'tube.inc'}", ".include tube_model.inc")
-    body = re.sub(r"(?is)^\.control.*?^\.endc\s*$", "", body, flags=re.M)
-    body = "\n".join(line for line in body.split("\n") if not re.match(r"(?i)\s*\.nodeset", line))
+    body = model.model_body(folder, model_path, "recovery")
     body = replace_line(body, ".param t0ion", f".param t0ion = {t0:.6g}")
     return replace_line(body, ".param i0ion", f".param i0ion = {current:.6g}")
 
@@ -326,12 +318,7 @@ def sensitivity_here(folder, header, model_path):
     """(sensitivity in V/fC, injected fC a volt of step) from the pulse bench's four charges, this run."""
     control = model.pulse_control("sens")
     run_model_deck(folder, header, model_path, "sensitivity", model.model_body(folder, model_path), control)
-    charges, peaks = [], []
-    for index in range(1, len(model.STEPS) + 1):
-        table = measure.read_table(folder / f"sens{index}.txt", ["time", "shaper", "current", "inj"])
-        charge, peak, _ = post.pulse_figures(table, 100e-9, 400e-9, (90e-9, 400e-9), (40e-9, 95e-9))
-        charges.append(charge)
-        peaks.append(peak)
+    charges, peaks, _ = model.pulse_series(folder, "sens")
     slope, _, _ = measure.linear_fit(charges, peaks)
     if slope <= 0:
         raise MeasureError("the model's sensitivity is not positive")

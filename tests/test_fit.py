@@ -81,6 +81,9 @@ def test_hysteresis_known_answer_and_bad_input():
         fit.hysteresis(-0.001, 4.0, 2e-6)
 
 
+LINEAR = {"kpa": 0.0, "k2": 0.0, "k3": 0.0}
+
+
 def synthetic_blocks():
     """AC probes and operating points of a channel made of the model's own equations."""
     zt, zin = fit.preamp_impedances(S, PREAMP)
@@ -108,8 +111,9 @@ def synthetic_blocks():
 def test_block_fit_recovers_a_channel_of_known_parameters():
     v, ops, dc = synthetic_blocks()
     width = 2 * DA4["g4"] * 850.0 * model.HYSTERESIS_CURRENT
-    p, errors = model.block_fit(F, v, ops, width, 3.3)
-    close(p, {**DA2, **DA3, **DA4, **dc, "rhys": 850.0, "vin0": 0.6, "vcm": 1.63}, rel=1e-3)
+    terms = {"kpa": -0.03, "k2": 0.026, "k3": 0.026}
+    p, errors = model.block_fit(F, v, ops, width, 3.3, terms)
+    close(p, {**DA2, **DA3, **DA4, **dc, **terms, "rhys": 850.0, "vin0": 0.6, "vcm": 1.63}, rel=1e-3)
     assert p["vlim3"] == pytest.approx(2 * (3.3 - 1.63))
     assert max(errors.values()) < 1e-3
     assert set(p) == set(model.PARAMETERS)          # every parameter the model file declares for the fit
@@ -119,7 +123,7 @@ def test_block_fit_refuses_a_level_shifter_that_did_not_flip():
     v, ops, _ = synthetic_blocks()
     ops["code16_t5a"] = 3.3
     with pytest.raises(MeasureError):
-        model.block_fit(F, v, ops, 0.014, 3.3)
+        model.block_fit(F, v, ops, 0.014, 3.3, LINEAR)
 
 
 def test_block_fit_refuses_a_block_outside_the_model_form():
@@ -128,7 +132,7 @@ def test_block_fit_refuses_a_block_outside_the_model_form():
     v["xdut.d3p"] = v["xdut.d3p"] * (1 + 0.3j * np.sin(np.log(F)))
     v["xdut.d3n"] = -v["xdut.d3p"]
     with pytest.raises(MeasureError):
-        model.block_fit(F, v, ops, 0.014, 3.3)
+        model.block_fit(F, v, ops, 0.014, 3.3, LINEAR)
 
 
 def test_comparator_width_from_trips():
