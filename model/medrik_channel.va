@@ -87,7 +87,8 @@ module medrik_channel(VDDA, VDDD, VSS, IN, INB, IBIAS, THP, THN, IHYS, COMP,
     I(THN, VSS) <+ 1e-12 * V(THN, VSS);
     I(IHYS, VSS) <+ V(IHYS, VSS) / rin_hys;
 
-    // preamp: two-pole inverting amplifier around rf || cf, output pa against VSS
+    // preamp: two-pole inverting amplifier, output pa against VSS, around the
+    // feedback (rf as a T section about crf, cf across) and the clamp's ccl
     I(pa1) <+ V(pa1) + a0 * (V(IN, VSS) - vin0) + ddt(V(pa1)) / wa;
     I(pa)  <+ V(pa) - V(pa1) + ddt(V(pa)) / wb;
     I(IN, VSS) <+ 2 * (V(IN, VSS) - vin0 - V(rm)) / rf + cf * ddt(V(IN, VSS) - V(pa));
@@ -133,8 +134,9 @@ module medrik_channel(VDDA, VDDD, VSS, IN, INB, IBIAS, THP, THN, IHYS, COMP,
     vd4  = g4 * (out3 - vth);
     I(d4) <+ V(d4) - vd4 + t4 * ddt(V(d4));
 
-    // comparator: state in -1..1, hysteresis from IHYS
-    hyst = rhys * V(IHYS, VSS) / rin_hys;
+    // comparator: state in -1..1, hysteresis from IHYS, off while CAL is high
+    // as the comparator's CALB switch turns it off
+    hyst = (1 - cal) * rhys * V(IHYS, VSS) / rin_hys;
     I(state) <+ V(state) - tanh(gcomp * (V(d4) + g4 * hyst * V(state))) + tcomp * ddt(V(state));
     I(COMP, VSS) <+ (V(COMP, VSS) - 0.5 * V(VDDD, VSS) * (1 + V(state))) / rout;
   end

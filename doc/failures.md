@@ -323,3 +323,8 @@ the supply and temperature ends (doc/datasheet.md, section 7).
     bench's own 10 fC injection step was still in the deck beside the new current source. The deck
     holds it at zero now.
 
+64. **The model kept its hysteresis with CAL high** (reading the model file against cells/disc.sp).
+    The comparator's CALB switch turns the hysteresis pair off during calibration, so a trim search
+    run on the model would have decided with hysteresis the channel does not have. The model's
+    hysteresis is now multiplied by (1 - CAL). No bench of this project runs the model with CAL high
+    and IHYS on, so no recorded figure moves.
