@@ -170,7 +170,7 @@ the pins of cells/channel.sp, so a bench takes either. Its parts, from the input
 - DA4: g4 / (1 + s t4) on the shaper's output less the threshold, gth (THP - THN), and the trim
   offset, (code - 32) lsb plus lcal with CAL high; CAL holds the threshold at zero, as DA4's switches do.
 - Comparator: a state with decision slope gcomp and time tcomp, hysteresis rhys I(IHYS) referred to
-  DA3's output.
+  DA3's output, off while CAL is high, as the comparator's own switch turns it off.
 
 The `model` bench fits every parameter at the corner of its run, from block simulations of the
 transistor channel through the corner's models and netlist (core extracted), and then compares the
