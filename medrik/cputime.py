@@ -41,10 +41,12 @@ def main(argv=None):
     if not argv:
         sys.exit("usage: python3 -m medrik.cputime build/signoff/CONFIG ...")
     grand = 0.0
+    empty = []
     for name in argv:
         config = Path(name)
         if not (config / "spec").is_dir():
             print(f"{config}: no spec runs")
+            empty.append(str(config))
             continue
         print(f"{config}: bench, runs, CPU-minutes (ngspice analysis time)")
         for bench, runs, timed, minutes in table(config):
@@ -52,6 +54,8 @@ def main(argv=None):
             print(f"  {bench:<12} {runs:>4} {minutes:8.1f}{missing}")
             grand += minutes
     print(f"total CPU-minutes: {grand:.1f}")
+    if empty:
+        sys.exit(f"medrik.cputime: no bench ran in {', '.join(empty)}")
 
 
 if __name__ == "__main__":

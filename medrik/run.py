@@ -60,8 +60,9 @@ def compose(deck, corner, mismatch=False):
     return f"{title}\n{header(corner, mismatch)}{body}"
 
 
+# A transient start of the operating point leaves latches anywhere, so it voids a run as an error does.
 ERROR = re.compile(r"^\s*(Error|ERROR|Fatal)\b|Timestep too small|simulation\(s\) aborted|"
-                   r"Unable to open input file|^Undefined parameter", re.M)
+                   r"Unable to open input file|^Undefined parameter|Transient op started", re.M)
 
 
 def run(deck, corner_name="tt", out=None, mismatch=False, quiet=False):
