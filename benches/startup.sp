@@ -1,17 +1,20 @@
 Medrik start-up bench: supply ramp to every operating point
 * ----------------------------------------------------------------------------
-* benches/startup.sp   settling of inputs, outputs, CMs, DAC, current
+* benches/startup.sp   settling to the operating point after power-up
 * ----------------------------------------------------------------------------
 .include tube.inc
 .include ../cells/channel.sp
 
 * supplies ramp from zero in 1 us, bias present
-Vdda     VDDA  0  pwl(0 0 1u {vdd})
-Vddd     VDDD  0  pwl(0 0 1u {vddd})
+* Each source's DC value is its final one: the operating point that the
+* transient must reach is solved with it first.
+Vdda     VDDA  0  dc {vdd}  pwl(0 0 1u {vdd})
+Vddd     VDDD  0  dc {vddd} pwl(0 0 1u {vddd})
 
-* threshold at zero, hysteresis off, mid trim code, not calibrating
-Vthp     THPS  0  pwl(0 0 1u {vdd/2})
-Vthn     THNS  0  pwl(0 0 1u {vdd/2})
+* 10 fC threshold, so that the comparator is decided at the operating point;
+* hysteresis off, mid trim code, not calibrating
+Vthp     THPS  0  dc {vdd/2+0.055} pwl(0 0 1u {vdd/2+0.055})
+Vthn     THNS  0  dc {vdd/2-0.055} pwl(0 0 1u {vdd/2-0.055})
 Rthp     THPS  THP  1k
 Rthn     THNS  THN  1k
 Iihys    VDDA  IHYS 0
@@ -28,8 +31,30 @@ Vinj     INJ   0  0
 .save v(xdut.ibdac) v(in) v(inb) v(xdut.pa) v(xdut.pd) v(xdut.xcore.d2p) v(xdut.xcore.d2n) v(xdut.d3p) v(xdut.d3n) v(xdut.d4p) v(xdut.d4n) i(vdda)
 
 .control
+* schedule, set before any analysis so that every plot sees it
 let tramp = 0
 let tend  = 12u
+
+* the operating point at the final supplies, each watched node's target
+op
+let in_op = v(in)
+let inb_op = v(inb)
+let papd_op = v(xdut.pa) - v(xdut.pd)
+let cm2_op = (v(xdut.xcore.d2p) + v(xdut.xcore.d2n))/2
+let cm3_op = (v(xdut.d3p) + v(xdut.d3n))/2
+let cm4_op = (v(xdut.d4p) + v(xdut.d4n))/2
+let dacgate_op = v(xdut.ibdac)
+let idda_op = -i(vdda)
+echo in = $&in_op > startup_op.txt
+echo inb = $&inb_op >> startup_op.txt
+echo papd = $&papd_op >> startup_op.txt
+echo cm2 = $&cm2_op >> startup_op.txt
+echo cm3 = $&cm3_op >> startup_op.txt
+echo cm4 = $&cm4_op >> startup_op.txt
+echo dacgate = $&dacgate_op >> startup_op.txt
+echo idda = $&idda_op >> startup_op.txt
+
+* power-up from zero
 tran 1n $&tend 0 10n uic
 
 let in = v(in)

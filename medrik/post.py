@@ -10,6 +10,7 @@ $SIGNOFF_DIR) and prints its figures as "name = value". Any missing or bad
 file ends the run with a non-zero exit and a message, never with a figure.
 """
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -40,6 +41,21 @@ def pulse_figures(table, start, stop, inject_window, base_window):
     return charge, peak, peak_time - midpoint
 
 
+def cell_sources(folder):
+    """Where the run's cells come from, by the header lines of the cells file that signoff writes beside the deck."""
+    path = folder / "cells.spice"
+    if not path.is_file():
+        return "cells not recorded in the run folder"
+    text = path.read_text(errors="replace")
+    drawn = sorted(set(re.findall(r"(?m)^\*\s*(\w+), extracted\b", text)))
+    cells = sorted(set(re.findall(r"(?im)^\.subckt\s+(\S+)", text)))
+    if not cells:
+        raise MeasureError(f"{path}: holds no subcircuit")
+    if not drawn:
+        return "schematic"
+    return f"extracted {' and '.join(drawn)}, schematic elsewhere"
+
+
 def pulse(folder):
     """Sensitivity, nonlinearity and peaking time from four injections."""
     charges, peaks, times = [], [], []
@@ -51,7 +67,7 @@ def pulse(folder):
         times.append(peaking)
         print(f"* injection {index}: {charge:.3f} fC, peak {peak * 1e3:.2f} mV, peaking {peaking * 1e9:.2f} ns")
     slope, intercept, nonlinearity = measure.linear_fit(charges, peaks)
-    figure("sens_mv_fc", slope * 1e3, "mV/fC, schematic")
+    figure("sens_mv_fc", slope * 1e3, f"mV/fC, {cell_sources(folder)}")
     figure("nonlin_pct", nonlinearity, "% of full scale")
     for peaking in times:
         figure("tpeak_ns", peaking * 1e9, "ns")
@@ -186,10 +202,50 @@ def calib(folder):
 
 
 # ---------------------------------------------------------------- whole channel
+FIRE_WITHIN = 22e-9           # s from the 30 fC injection to COMP's rise
+FALL_WITHIN = 200e-9          # s from the 30 fC injection to COMP's fall
+QUIET_BEFORE = 500e-9         # s of quiet input watched before the 30 fC injection
+
+
+def channel_verdict(t, comp, level, big, end):
+    """Reasons why COMP fails the channel's job around one 30 fC injection at big; empty when it works.
+
+    COMP must be low before the injection, rise once within FIRE_WITHIN, fall once within
+    FALL_WITHIN, and stay low from then to the end (the 3 fC pulse and the quiet input).
+    """
+    start = big - QUIET_BEFORE
+    edges = measure.crossings(t, comp, level, start, end)
+    rises = [time - big for time, rising in edges if rising]
+    falls = [time - big for time, rising in edges if not rising]
+    _, window = measure._window(t, comp, start, big)
+    _, after = measure._window(t, comp, big + FALL_WITHIN, end)
+    reasons = []
+    if np.any(window > level):
+        reasons.append("COMP is high on the quiet input before the 30 fC pulse")
+    fired = [time for time in rises if 0 <= time <= FIRE_WITHIN]
+    if len(fired) != 1:
+        reasons.append(f"30 fC pulse: COMP rose {len(fired)} times within {FIRE_WITHIN * 1e9:g} ns of the injection "
+                       f"(rises at {[round(x * 1e9, 2) for x in rises if x >= 0]} ns)")
+    fell = [time for time in falls if fired and fired[0] < time <= FALL_WITHIN]
+    if len(fell) != 1:
+        reasons.append(f"30 fC pulse: COMP fell {len(fell)} times within {FALL_WITHIN * 1e9:g} ns of the injection "
+                       f"(falls at {[round(x * 1e9, 2) for x in falls if x >= 0]} ns)")
+    if np.any(after > level):
+        high = t[(t >= big + FALL_WITHIN) & (t <= end)][after > level]
+        reasons.append(f"COMP is high where the input is quiet or below threshold, first at {high[0] * 1e6:.4f} us")
+    stray = [time for time in rises if not 0 <= time <= FIRE_WITHIN]
+    if stray:
+        reasons.append(f"COMP rose where it must not: {[round((big + x) * 1e6, 4) for x in stray]} us")
+    return reasons, (fired[0] if fired else None), (fell[0] if fell else None)
+
+
 def channel(folder):
-    """1 when the channel calibrates, fires once on 30 fC within 22 ns and stays quiet otherwise."""
+    """1 when the channel calibrates, fires once on 30 fC and falls again, and stays quiet otherwise."""
     table = measure.read_table(folder / "channel.txt", ["time", "comp", "done", "rstn", "inj"])
     times = read_scalars(folder / "channel_times.txt")
+    for name in ("release", "big", "small", "end"):
+        if name not in times:
+            raise MeasureError(f"channel_times.txt has no {name}")
     t = table["time"]
     vddd = float(table["rstn"][-1])
     if vddd <= 0:
@@ -198,27 +254,17 @@ def channel(folder):
     done = logic_edges(t, table["done"], vddd, t[0], times["big"])
     big = measure.edge_midpoint(t, table["inj"], times["big"] - 10e-9, times["big"] + 20e-9)
     small = measure.edge_midpoint(t, table["inj"], times["small"] - 10e-9, times["small"] + 20e-9)
-    watched = (times["big"] - 500e-9, times["end"])
-    rises = logic_edges(t, table["comp"], vddd, *watched)
-    high_at_start = table["comp"][np.searchsorted(t, watched[0])] > LOGIC_LEVEL_FRACTION * vddd
-    works = True
+    if not big + FALL_WITHIN < small < times["end"]:
+        raise MeasureError("the 3 fC pulse does not lie between the 30 fC pulse's window and the end of the run")
+    reasons, rise, fall = channel_verdict(t, table["comp"], LOGIC_LEVEL_FRACTION * vddd, big, times["end"])
     if len(done) != 1:
-        print(f"* calibration: DONE rose {len(done)} times before the first pulse")
-        works = False
-    if high_at_start:
-        print("* COMP is high on the quiet input before the first pulse")
-        works = False
-    fired = [time - big for time in rises if big <= time <= big + 500e-9]
-    stray = [time for time in rises if not big <= time <= big + 500e-9]
-    if len(fired) != 1 or not 0 <= fired[0] <= 22e-9:
-        print(f"* 30 fC pulse: COMP rose at {[round(x * 1e9, 2) for x in fired]} ns after the injection (needs one within 22 ns)")
-        works = False
-    if stray:
-        print(f"* COMP rose where it must not: {[round(x * 1e6, 4) for x in stray]} us (3 fC pulse at {small * 1e6:.4f} us)")
-        works = False
-    if fired:
-        print(f"* 30 fC pulse: COMP rose {fired[0] * 1e9:.2f} ns after the injection")
-    figure("works", 1 if works else 0)
+        reasons.insert(0, f"calibration: DONE rose {len(done)} times before the first pulse")
+    for reason in reasons:
+        print(f"* {reason}")
+    if rise is not None:
+        print(f"* 30 fC pulse: COMP rose {rise * 1e9:.2f} ns after the injection"
+              + (f" and fell {fall * 1e9:.2f} ns after it" if fall is not None else ""))
+    figure("works", 0 if reasons else 1)
 
 
 # ---------------------------------------------------------------- supply
@@ -235,45 +281,57 @@ def supply(folder):
     window = (times["quiet"], times["quiet"] + 1e-6)
     analog = measure.baseline(t, table["idda"], *window)
     digital = measure.baseline(t, table["iddd"], *window)
+    if analog <= 0 or digital < 0:
+        raise MeasureError(f"supply currents of the wrong sign: VDDA {analog:.4g} A, VDDD {digital:.4g} A")
     figure("idd_ma", (analog + digital) * 1e3, "mA, VDDA plus VDDD")
     print(f"* VDDA {analog * 1e3:.4f} mA, VDDD {digital * 1e3:.4f} mA")
 
 
 # ---------------------------------------------------------------- start-up
-def settle_time(t, v, band, end_window):
-    """Last time v lies outside final +- band, the final value being the mean over end_window."""
-    final = measure.baseline(t, v, *end_window)
-    outside = np.nonzero(np.abs(np.asarray(v) - final) > band)[0]
+# band of each watched node around its operating point; the DAC's gate within 1 mV holds its
+# unit current within about 2%
+STARTUP_BANDS = {"in": 2e-3, "inb": 2e-3, "papd": 2e-3, "cm2": 10e-3, "cm3": 10e-3, "cm4": 10e-3, "dacgate": 1e-3}
+CURRENT_BAND = 0.02           # of the operating point's supply current
+SHOWN_SETTLED = 1e-6          # s that a node must stay in its band before the run ends
+
+
+def settle_time(t, v, target, band, end):
+    """Last time v lies outside target +- band; the run must show it inside for SHOWN_SETTLED before end."""
+    v = np.asarray(v, float)
+    outside = np.nonzero(np.abs(v - target) > band)[0]
     if outside.size == 0:
-        return float(t[0]), final
+        return float(t[0])
     last = int(outside[-1])
-    if t[last] >= end_window[0]:
-        raise MeasureError(f"not settled within the run: still outside +-{band:g} of {final:.4g} at {t[last]:.4g} s")
-    return float(t[min(last + 1, len(t) - 1)]), final
+    settled = float(t[min(last + 1, len(t) - 1)])
+    if settled > end - SHOWN_SETTLED:
+        raise MeasureError(f"not settled within the run: {v[last] - target:+.4g} from its operating point "
+                           f"{target:.4g} (band +-{band:g}) at {t[last] * 1e6:.4g} us")
+    return settled
 
 
 def startup(folder):
-    """Time from the start of the supply ramp until every watched node sits at its operating point."""
-    table = measure.read_table(folder / "startup.txt", ["time"])
+    """Time from the start of the supply ramp until every watched node sits at the deck's own operating point."""
+    table = measure.read_table(folder / "startup.txt", ["time", *STARTUP_BANDS, "idda"])
     times = read_scalars(folder / "startup_times.txt")
+    reference = read_scalars(folder / "startup_op.txt")
+    for name in ("ramp", "end"):
+        if name not in times:
+            raise MeasureError(f"startup_times.txt has no {name}")
     t = table["time"]
-    end_window = (times["end"] - 0.5e-6, times["end"])
-    # the DAC's gate within 1 mV holds its unit current within about 2%
-    bands = {"in": 2e-3, "inb": 2e-3, "papd": 2e-3, "cm2": 10e-3, "cm3": 10e-3, "cm4": 10e-3, "dacgate": 1e-3}
+    if t[-1] < times["end"] * 0.999:
+        raise MeasureError(f"the run ends at {t[-1] * 1e6:.4g} us, before its scheduled end")
+    bands = dict(STARTUP_BANDS, idda=None)
     worst = 0.0
     for name, band in bands.items():
-        if name not in table:
-            raise MeasureError(f"startup.txt has no {name}")
-        settled, final = settle_time(t, table[name], band, end_window)
-        print(f"* {name}: {final:.4f} V, within +-{band * 1e3:g} mV from {settled * 1e6:.3f} us")
+        if name not in reference:
+            raise MeasureError(f"startup_op.txt has no {name}")
+        if band is None:
+            if reference[name] <= 0:
+                raise MeasureError("the operating point draws no supply current")
+            band = CURRENT_BAND * reference[name]
+        settled = settle_time(t, table[name], reference[name], band, times["end"])
+        print(f"* {name}: operating point {reference[name]:.6g}, within +-{band:.3g} from {settled * 1e6:.3f} us")
         worst = max(worst, settled)
-    current = table.get("idda")
-    if current is None:
-        raise MeasureError("startup.txt has no idda")
-    final_current = measure.baseline(t, current, *end_window)
-    settled, _ = settle_time(t, current, 0.02 * abs(final_current), end_window)
-    print(f"* idda: {final_current * 1e3:.4f} mA, within 2% from {settled * 1e6:.3f} us")
-    worst = max(worst, settled)
     figure("settle_us", (worst - times["ramp"]) * 1e6, "us from the start of the supply ramp")
 
 

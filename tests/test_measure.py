@@ -163,3 +163,16 @@ def test_window_outside_the_waveform_fails():
     t = np.linspace(0, 1e-6, 11)
     with pytest.raises(MeasureError, match="outside"):
         measure.baseline(t, t, 0.5e-6, 2e-6)
+
+
+# ---------------------------------------------------------------- where the cells come from
+def test_the_pulse_label_names_each_extracted_cell(tmp_path):
+    from medrik import post
+    (tmp_path / "cells.spice").write_text("* The cells of bench pulse\n* core, extracted by Magic\n.subckt core A B\n.ends\n"
+                                          "* preamp, extracted by Magic\n.subckt preamp A\n.ends\n.subckt da4 A\n.ends\n")
+    assert post.cell_sources(tmp_path) == "extracted core and preamp, schematic elsewhere"
+    (tmp_path / "cells.spice").write_text("* The cells of bench pulse\n.subckt core A B\n.ends\n")
+    assert post.cell_sources(tmp_path) == "schematic"
+    (tmp_path / "cells.spice").write_text("* nothing here\n")
+    with pytest.raises(MeasureError):
+        post.cell_sources(tmp_path)
