@@ -36,6 +36,12 @@ Vinj     INJ   0  pwl(0 0 1 0)
 * comparator decided low, as the positive threshold holds it
 .nodeset v(xdut.xdisc.o3)={vdd} v(xdut.xdisc.o4)=0 v(xdut.xdisc.o5)={vddd} v(comp)=0
 .save v(xdut.d3p) v(xdut.d3n) v(comp) v(vddd) i(vqsense) v(inj)
+* every net of the preamp on the signal side, for its devices' largest voltages
+.save v(in) v(xdut.pa) v(xdut.ibpa) v(xdut.ibpaf) v(vdda) v(xdut.xpa.feedback) v(xdut.xpa.drain)
+.save v(xdut.xpa.pgate) v(xdut.xpa.bleed_source) v(xdut.xpa.ncascode) v(xdut.xpa.boost_source)
+.save v(xdut.xpa.load_source) v(xdut.xpa.load_middle) v(xdut.xpa.pcascode) v(xdut.xpa.pgate_reference)
+.save v(xdut.xpa.pgate_source) v(xdut.xpa.pcascode_source) v(xdut.xpa.clamp_gate) v(xdut.xpa.limit_reference)
+.save v(xdut.xpa.limit_source) v(xdut.xpa.limit_middle) v(xdut.xpa.limit_drain)
 
 .control
 * schedule: 0.6 V a 30 fC step; large charges doubling from 800 fC to 25.6 pC
@@ -96,6 +102,16 @@ let inj = v(inj)
 set wr_vecnames
 set wr_singlescale
 wrdata overload.txt shaper comp logic current inj
+let in = v(in)
+let out = v(xdut.pa)
+let ib = v(xdut.ibpa)
+let ibf = v(xdut.ibpaf)
+let vdda = v(vdda)
+wrdata overload_preamp.txt in out ib ibf vdda v(xdut.xpa.feedback) v(xdut.xpa.drain) v(xdut.xpa.pgate)
++ v(xdut.xpa.bleed_source) v(xdut.xpa.ncascode) v(xdut.xpa.boost_source) v(xdut.xpa.load_source)
++ v(xdut.xpa.load_middle) v(xdut.xpa.pcascode) v(xdut.xpa.pgate_reference) v(xdut.xpa.pgate_source)
++ v(xdut.xpa.pcascode_source) v(xdut.xpa.clamp_gate) v(xdut.xpa.limit_reference) v(xdut.xpa.limit_source)
++ v(xdut.xpa.limit_middle) v(xdut.xpa.limit_drain)
 rusage time
 .endc
 .end

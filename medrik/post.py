@@ -373,8 +373,51 @@ def overload_schedule(times):
     return times["lone"], times["follow"], times["stop"], events
 
 
+PREAMP_SCHEMATIC = Path(__file__).resolve().parent.parent / "cells" / "preamp.sp"
+PREAMP_PORTS = {"in": "in", "out": "out", "ib": "ib", "ibf": "ibf", "vdda": "vdda"}
+
+
+def device_stress(table, devices):
+    """Largest drain-source and gate-source voltages over the run, as (volts, device, time) each.
+
+    The gate-source voltage is taken against the channel end that acts as the source at each
+    instant (the lower for NMOS, the higher for PMOS), so a device driven backwards counts too.
+    """
+    t = table["time"]
+
+    def net(name):
+        if name in ("vss", "0"):
+            return np.zeros_like(t)
+        column = PREAMP_PORTS.get(name, f"v(xdut.xpa.{name})")
+        if column not in table:
+            raise MeasureError(f"overload_preamp.txt has no voltage of the preamp's net {name}")
+        return table[column]
+
+    if not devices:
+        raise MeasureError("the preamp has no transistors to watch")
+    drain_source, gate_source = [], []
+    for device in devices:
+        drain, gate, source = net(device.drain), net(device.gate), net(device.source)
+        if device.kind == "n":
+            control = gate - np.minimum(drain, source)
+        else:
+            control = np.maximum(drain, source) - gate
+        for values, found in ((np.abs(drain - source), drain_source), (np.abs(control), gate_source)):
+            index = int(np.argmax(values))
+            found.append((float(values[index]), device.name, float(t[index])))
+    return max(drain_source), max(gate_source)
+
+
+def preamp_devices():
+    from medrik import netlist
+    cells = netlist.subcircuits(PREAMP_SCHEMATIC.read_text())
+    if "preamp" not in cells:
+        raise MeasureError(f"{PREAMP_SCHEMATIC} has no subcircuit preamp")
+    return netlist.transistors(cells["preamp"].lines)
+
+
 def overload(folder):
-    """COMP pulses after each large charge and after the 30 fC that follows it."""
+    """COMP pulses after each large charge and after the 30 fC that follows it; the preamp's device stress."""
     table = measure.read_table(folder / "overload.txt", ["time", "shaper", "comp", "logic", "current", "inj"])
     lone, follow, stop, events = overload_schedule(read_scalars(folder / "overload_times.txt"))
     t, shaper, comp = table["time"], table["shaper"], table["comp"]
@@ -422,6 +465,15 @@ def overload(folder):
     figure("max_single_fc", clean_up_to, "fC, largest charge of the ladder up to which each gives one pulse and a clean 30 fC")
     if ladder_clean:
         print("* every charge of the ladder was clean: max_single_fc is a lower bound")
+
+    stress = measure.read_table(folder / "overload_preamp.txt", ["time"])
+    if stress["time"][0] > t[0] or stress["time"][-1] < t[-1]:
+        raise MeasureError("overload_preamp.txt does not cover the run")
+    (ds, ds_device, ds_time), (gs, gs_device, gs_time) = device_stress(stress, preamp_devices())
+    figure("vds_max_v", ds, "V, largest drain-source voltage of the preamp's devices over the ladder")
+    figure("vgs_max_v", gs, "V, largest gate-source voltage of the preamp's devices over the ladder")
+    print(f"* drain-source {ds:.3f} V at {ds_device}, {ds_time * 1e6:.4f} us; "
+          f"gate-source {gs:.3f} V at {gs_device}, {gs_time * 1e6:.4f} us")
 
 
 BENCHES = {"pulse": pulse, "noise": noise, "recovery": recovery, "calib": calib,

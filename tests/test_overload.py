@@ -100,3 +100,59 @@ def test_an_empty_folder_fails(tmp_path):
     assert done.returncode != 0
     assert "no such" in done.stderr
     assert " = " not in done.stdout
+
+
+# ---------------------------------------------------------------- device stress in the preamp
+def test_the_clamp_carries_the_largest_stress_of_the_ladder():
+    done = run_post(CASES / "overload_clean")
+    assert done.returncode == 0, done.stderr
+    values = figures(done.stdout)
+    assert values["vds_max_v"] == pytest.approx(3.91, abs=1e-6)
+    assert values["vgs_max_v"] == pytest.approx(1.31, abs=1e-6)
+    assert "drain-source 3.910 V at Xclamp" in done.stdout
+
+
+def stress_table(**nets):
+    import numpy as np
+    t = np.linspace(0, 1e-6, 11)
+    table = {"time": t}
+    for name, value in nets.items():
+        table[name if name in ("in", "out", "vdda") else f"v(xdut.xpa.{name})"] = np.asarray(value, float) + 0 * t
+    return table
+
+
+def test_a_device_driven_backwards_counts_from_its_lower_end():
+    import numpy as np
+    from medrik.netlist import Mos
+    from medrik.post import device_stress
+    # NMOS whose schematic source rises above its drain; PMOS whose gate falls below its source
+    spike = np.where(np.arange(11) == 6, 3.0, 0.5)
+    table = stress_table(vdda=3.3, a=spike, b=0.4, g=2.0, p=3.3, q=1.0)
+    devices = [Mos("Xn", "b", "g", "a", "vss", "sg13_hv_nmos"), Mos("Xp", "q", "in", "p", "vdda", "sg13_hv_pmos")]
+    table["in"] = np.full(11, 0.2)
+    (ds, ds_device, ds_time), (gs, gs_device, _) = device_stress(table, devices)
+    assert (round(ds, 6), ds_device) == (2.6, "Xn")      # the NMOS's source spikes 2.6 V above its drain
+    assert ds_time == pytest.approx(0.6e-6)
+    assert (round(gs, 6), gs_device) == (3.1, "Xp")      # source 3.3 V, gate 0.2 V
+    (ds, _, at), (gs, _, _) = device_stress(table, devices[:1])
+    assert ds == pytest.approx(2.6) and at == pytest.approx(0.6e-6)
+    assert gs == pytest.approx(1.6)        # gate 2.0 against the lower end at 0.4 V
+
+
+def test_a_net_missing_from_the_run_or_no_device_fails():
+    from medrik.measure import MeasureError
+    from medrik.netlist import Mos
+    from medrik.post import device_stress
+    table = stress_table(vdda=3.3, a=1.0)
+    with pytest.raises(MeasureError, match="net b"):
+        device_stress(table, [Mos("Xn", "b", "a", "vss", "vss", "sg13_hv_nmos")])
+    with pytest.raises(MeasureError, match="no transistors"):
+        device_stress(table, [])
+
+
+def test_a_run_without_the_preamp_file_fails(tmp_path):
+    import shutil
+    for name in ("overload.txt", "overload_times.txt"):
+        shutil.copy(CASES / "overload_clean" / name, tmp_path / name)
+    done = run_post(tmp_path)
+    assert done.returncode != 0 and "overload_preamp.txt" in done.stderr

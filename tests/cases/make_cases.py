@@ -219,6 +219,23 @@ def overload_case(folder, charges):
     for index, (charge, _, _) in enumerate(charges, start=1):
         lines += [f"event{index} = {OVERLOAD_FIRST + (index - 1) * OVERLOAD_SPACING:.6e}", f"charge{index} = {charge:g}"]
     (folder / "overload_times.txt").write_text("\n".join(lines) + "\n")
+    preamp_stress(folder, t, OVERLOAD_FIRST + (len(charges) - 1) * OVERLOAD_SPACING)
+
+
+# preamp nets in the overload run: every inner net at 1.0 V, VDDA 3.6 V, OUT 1.8 V, IN at 0.9 V with a
+# 2 ns dip to -0.31 V at the largest charge. The clamp (VDDA to IN) then sees 3.91 V drain-source, and its
+# gate at 1.0 V sits 1.31 V above IN, its source in the dip: the largest of each.
+PREAMP_INNER = ("feedback", "drain", "pgate", "bleed_source", "ncascode", "boost_source", "load_source",
+                "load_middle", "pcascode", "pgate_reference", "pgate_source", "pcascode_source", "clamp_gate",
+                "limit_reference", "limit_source", "limit_middle", "limit_drain")
+
+
+def preamp_stress(folder, run, dip):
+    t = np.union1d(np.arange(0, run[-1], 50e-9), [dip, dip + 1e-9, run[-1]])
+    columns = {"time": t, "in": np.where((t >= dip) & (t < dip + 2e-9), -0.31, 0.9), "out": np.full_like(t, 1.8),
+               "ib": np.full_like(t, 1.0), "ibf": np.full_like(t, 1.0), "vdda": np.full_like(t, 3.6)}
+    columns.update({f"v(xdut.xpa.{name})": np.full_like(t, 1.0) for name in PREAMP_INNER})
+    write(folder / "overload_preamp.txt", columns)
 
 
 def overload_cases():
