@@ -14,7 +14,6 @@ measurements of the pulse and recovery benches.
 """
 import csv
 import math
-import os
 import re
 import subprocess
 import sys
@@ -43,12 +42,6 @@ ION_CHARGE = 80e-15                       # C in the first ION_WINDOW
 ION_WINDOW = 20e-9
 
 # ---------------------------------------------------------------- threshold scan
-# ENC in fC rms at each corner, estimates from .noise with the DA2-DA3 core
-# extracted. tt, ss_hot and ff_cold: datasheet, section 6, noise bench of the
-# sign-off run of 22 December 2026. ss_cold is not in that table; its value is
-# the noise bench run alone on this revision (signoff sim signoff/medrik.toml
-# noise --corner ss_cold, 22 December 2026).
-ENC_FC = {"tt": 0.79, "ss_hot": 0.94, "ss_cold": 0.756, "ff_cold": 0.68}
 SCAN_CHARGES_FC = (10, 30)
 SCAN_SIGMAS = 4.0                         # thresholds span charge +- this many ENC
 SCAN_STEP_SIGMA = 0.5
@@ -151,7 +144,7 @@ def scan_thresholds(charge_fc, enc_fc, sigmas=SCAN_SIGMAS, step=SCAN_STEP_SIGMA)
 
 # ================================================================ bench set-up
 def setup(tool, argv):
-    """(folder, header, model file, parameters, corner) of one command bench run."""
+    """(folder, header, cells, model file) of one command bench run."""
     folder, header, netlist = deck.environment(tool, argv)
     if not model.OSDI.is_file():
         raise MeasureError(f"{model.OSDI}: not built (make model)")
@@ -164,7 +157,7 @@ def setup(tool, argv):
         writer.writerow(["parameter", "value"])
         for name, value in parameters.items():
             writer.writerow([name, f"{value:.6g}"])
-    return folder, header, model_path, os.environ.get("SIGNOFF_CORNER", "")
+    return folder, header, netlist, model_path
 
 
 def run_model_deck(folder, header, model_path, name, body, control):
@@ -207,7 +200,7 @@ def charge_sweep(folder, header, model_path):
 
 
 def linearity(argv):
-    folder, header, model_path, _ = setup("medrik.sweeps linearity", argv)
+    folder, header, _, model_path = setup("medrik.sweeps linearity", argv)
     rows = charge_sweep(folder, header, model_path)
     nominal, charges, peaks, _ = (np.array(column) for column in zip(*rows))
     slope, intercept, nonlin_fit, deviation_fit = line_deviation(nominal, charges, peaks, *FIT_RANGE_FC)
@@ -224,7 +217,7 @@ def linearity(argv):
 
 
 def peaking(argv):
-    folder, header, model_path, _ = setup("medrik.sweeps peaking", argv)
+    folder, header, _, model_path = setup("medrik.sweeps peaking", argv)
     rows = charge_sweep(folder, header, model_path)
     write_csv(folder / "peaking.csv", ["charge_nominal_fc", "charge_fc", "tpeak_ns"],
               [(f"{n:g}", f"{q:.5f}", f"{t * 1e9:.5f}") for n, q, _, t in rows])
@@ -243,7 +236,7 @@ def recovery_body(folder, model_path, t0, current):
 
 
 def recovery_t0(argv):
-    folder, header, model_path, _ = setup("medrik.sweeps recovery_t0", argv)
+    folder, header, _, model_path = setup("medrik.sweeps recovery_t0", argv)
     rows = []
     for t0 in ION_T0:
         current = ion_current(t0)
@@ -326,11 +319,33 @@ def sensitivity_here(folder, header, model_path):
     return slope, float(per_volt)
 
 
+def enc_here(folder, header, netlist):
+    """ENC in fC rms of the transistor channel at this corner, from .noise and a 30 fC pulse of the noise bench."""
+    body = re.sub(r"(?ims)^\.control\b.*?^\.endc\b", "", deck.bench_body("noise"))
+    control = ["noise v(xdut.d3p, xdut.d3n) vthp dec 10 1k 10g",
+               "let onoise_shaper = onoise_total", "echo onoise_shaper = $&onoise_shaper > enc_values.txt",
+               "alter @vinj[pwl] = [ 0 0 100n 0 102n -0.6 ]", "tran 0.1n 500n 0 0.5n",
+               "let shaper = v(xdut.d3p) - v(xdut.d3n)", "let current = i(vqsense)", "let inj = v(inj)",
+               "set wr_vecnames", "set wr_singlescale", "wrdata enc_pulse.txt shaper current inj"]
+    path = folder / "enc.sp"
+    path.write_text(deck.compose("noise of the transistor channel", header, netlist, body, control))
+    deck.run_ngspice(folder, path, "enc")
+    values = post.read_scalars(folder / "enc_values.txt")
+    if "onoise_shaper" not in values:
+        raise MeasureError("enc_values.txt has no onoise_shaper")
+    noise = values["onoise_shaper"]
+    table = measure.read_table(folder / "enc_pulse.txt", ["time", "shaper", "current", "inj"])
+    charge, peak, _ = post.pulse_figures(table, 100e-9, 400e-9, (90e-9, 400e-9), (40e-9, 95e-9))
+    if noise <= 0:
+        raise MeasureError(f"the shaper's output noise is {noise:.4g} V rms")
+    enc = noise / (peak / charge)
+    print(f"* ENC {enc:.4f} fC rms: .noise of the transistor channel in this run over its 30 fC sensitivity, estimate")
+    return enc
+
+
 def threshold_scan(argv):
-    folder, header, model_path, corner = setup("medrik.sweeps threshold_scan", argv)
-    if corner not in ENC_FC:
-        raise MeasureError(f"no ENC for corner {corner!r} (known: {', '.join(ENC_FC)})")
-    enc = ENC_FC[corner]
+    folder, header, netlist, model_path = setup("medrik.sweeps threshold_scan", argv)
+    enc = enc_here(folder, header, netlist)
     slope, per_volt = sensitivity_here(folder, header, model_path)
     sigma = enc * slope
     logic = deck.parameter(header, "vddd")
@@ -371,7 +386,7 @@ def threshold_scan(argv):
         post.figure(f"width_{charge}_fc", width, f"fC, model, 16-84% width at {charge} fC")
         print(f"* {charge} fC: baseline before a pulse within {shift:.4f} fC; at most {most} COMP edges a pulse")
     print(f"* step of {1 / per_volt:.5f} V a fC from the measured charges of the sensitivity run")
-    print(f"* noise sampled at the peak: Gaussian threshold offset, sigma = ENC {enc:g} fC x "
+    print(f"* noise sampled at the peak: Gaussian threshold offset, sigma = ENC {enc:.4g} fC x "
           f"{slope * 1e3:.4f} mV/fC = {sigma * 1e3:.4f} mV, seed {SCAN_SEED} + charge")
 
 
@@ -418,9 +433,9 @@ ABOUT = {
                       "corner). This models noise sampled at the peak. The 50% point and the width (16-84%, two "
                       "sigma) come from a Gaussian fit of the s-curve. Thresholds are referred to the input by the "
                       "sensitivity measured in the same run, and the injection step is set so that the measured "
-                      "charge is 10 or 30 fC. ENC used (fC rms, estimates from .noise on the extracted core): "
-                      + ", ".join(f"{corner} {value:g}" for corner, value in ENC_FC.items())
-                      + ". The specification sets no limit on these figures.",
+                      "charge is 10 or 30 fC. The ENC is taken in the same run from .noise of the transistor "
+                      "channel at the corner (the noise bench's circuit, an estimate) over the sensitivity of a "
+                      "30 fC pulse of that deck. The specification sets no limit on these figures.",
 }
 
 FIGURE_LINE = re.compile(r"^(\w+) = (\S+)")

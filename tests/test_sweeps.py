@@ -253,3 +253,37 @@ def test_report_refuses_unknown_bench_and_run(tmp_path):
         sweeps.report("nothing", tmp_path)
     with pytest.raises(MeasureError):
         sweeps.report("linearity", tmp_path / "absent")
+
+
+# ---------------------------------------------------------------- ENC of the same run
+def fake_noise_run(noise_text, sensitivity=10e-3, charge=30.0):
+    """A stand-in for ngspice that writes the noise deck's two files."""
+    def run(folder, path, name):
+        assert "noise v(xdut.d3p, xdut.d3n)" in path.read_text()
+        (folder / "enc_values.txt").write_text(noise_text)
+        t = np.arange(0, 500e-9, 0.5e-9)
+        x = np.clip((t - 101e-9) / 15e-9, 0, None)
+        shaper = sensitivity * charge * x * np.exp(1 - x)
+        current = np.where((t >= 100e-9) & (t < 102e-9), -charge * 1e-15 / 2e-9, 0.0)
+        inj = -0.6 * np.clip((t - 100e-9) / 2e-9, 0, 1)
+        rows = ["time shaper current inj"] + [f"{a:.9e} {b:.9e} {c:.9e} {d:.9e}" for a, b, c, d in
+                                               zip(t, shaper, current, inj)]
+        (folder / "enc_pulse.txt").write_text("\n".join(rows) + "\n")
+        return ""
+    return run
+
+
+def test_the_scan_takes_its_enc_from_noise_in_the_same_run(tmp_path, monkeypatch):
+    monkeypatch.setattr(sweeps.deck, "run_ngspice", fake_noise_run("onoise_shaper = 8e-3\n"))
+    monkeypatch.setattr(sweeps.deck, "bench_body", lambda name: ".include x\n.control\nnoise\n.endc\n")
+    enc = sweeps.enc_here(tmp_path, tmp_path / "header.spice", "")
+    assert enc == pytest.approx(0.8, rel=0.01)          # 8 mV rms at 10 mV/fC
+    assert ".control\nnoise\n.endc" not in (tmp_path / "enc.sp").read_text()
+
+
+@pytest.mark.parametrize("text", ["onoise_shaper = -1e-3\n", "other = 1\n", "onoise_shaper 8e-3\n"])
+def test_a_missing_or_garbled_noise_figure_fails(tmp_path, monkeypatch, text):
+    monkeypatch.setattr(sweeps.deck, "run_ngspice", fake_noise_run(text))
+    monkeypatch.setattr(sweeps.deck, "bench_body", lambda name: "")
+    with pytest.raises(MeasureError):
+        sweeps.enc_here(tmp_path, tmp_path / "header.spice", "")
