@@ -1,11 +1,6 @@
 # ----------------------------------------------------------------------------
 # layout/plot.py   PNG of the drawn core
 # ----------------------------------------------------------------------------
-"""Renders a GDS with the kit's layer colours.
-
-    KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/plot.py \
-        -rd gds=build/layout/core.gds -rd png=doc/plots/core_layout.png
-"""
 import os
 import sys
 

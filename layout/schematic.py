@@ -1,10 +1,6 @@
 # ----------------------------------------------------------------------------
 # layout/schematic.py   flat device list of a SPICE subcircuit
 # ----------------------------------------------------------------------------
-"""Reads the hand-written SPICE of a cell and flattens one subcircuit.
-
-Net names follow the extracted netlist: an inner net n of instance x1 is x1_n.
-"""
 import re
 
 SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6,

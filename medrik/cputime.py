@@ -1,14 +1,6 @@
 # ----------------------------------------------------------------------------
 # medrik/cputime.py   CPU time of each bench of a sign-off run
 # ----------------------------------------------------------------------------
-"""CPU-minutes of each bench, from the analysis times that ngspice prints.
-
-Every deck ends with `rusage time`, which prints the run's total analysis
-time; this sums those lines over the logs of each bench's run folders under
-build/signoff/CONFIG/spec/BENCH/.
-
-    python3 -m medrik.cputime build/signoff/medrik [build/signoff/core ...]
-"""
 import re
 import sys
 from pathlib import Path

@@ -1,14 +1,6 @@
 # ----------------------------------------------------------------------------
 # medrik/deck.py   decks of the command benches, and their ngspice runs
 # ----------------------------------------------------------------------------
-"""Shared parts of the benches that run ngspice themselves (loops, trim, margins).
-
-signoff gives such a bench $SIGNOFF_DIR, $SIGNOFF_HEADER (corner: models,
-temperature, supplies) and $SIGNOFF_NETLIST (the leaf cells, schematic or
-extracted). The channel's top, cells/channel.sp, is not a leaf, so its
-subcircuit is pasted in without its include lines, as signoff does for the
-plain decks.
-"""
 import os
 import re
 import subprocess

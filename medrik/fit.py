@@ -1,19 +1,6 @@
 # ----------------------------------------------------------------------------
 # medrik/fit.py   rational fits of the block transfer functions
 # ----------------------------------------------------------------------------
-"""Fits of the channel model's parameters to block responses from ngspice AC runs.
-
-Each block is fitted on its own ports, as a ratio of polynomials in s whose
-coefficients enter linearly once the equation is multiplied out (Levy's
-method), refined by Sanathanan-Koerner iterations so that the residual is the
-relative error of the response. Frequencies are scaled by a reference before
-the solve, since the powers of s span many decades.
-
-    H(s) D(s) = N(s),   D(s) = 1 + d1 s + ... ,   N(s) = sum of n_j s^j
-
-A fit that gives a complex or negative time constant where the model needs a
-real one raises FitError: the block's response no longer has the model's form.
-"""
 import math
 
 import numpy as np

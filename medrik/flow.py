@@ -1,15 +1,6 @@
 # ----------------------------------------------------------------------------
 # medrik/flow.py   stock-flow bench of the trim logic
 # ----------------------------------------------------------------------------
-"""Routed trim logic: violations, slack at slow and fast, derate.
-
-Runs flow/run.sh into build/flow/orfs, then times the final database with
-OpenROAD at the slow and at the fast corner, one corner a session, with the
-SDC that the flow wrote and the extracted SPEF. The derate is read back from
-that SDC.
-
-    python3 -m medrik.flow [--no-run]
-"""
 import os
 import re
 import subprocess

@@ -1,11 +1,6 @@
 # ----------------------------------------------------------------------------
 # medrik/logic.py   run the trim logic benches under Icarus
 # ----------------------------------------------------------------------------
-"""Compile and run tb/sar_trim_tb.sv and tb/sar_trim_reset_tb.sv.
-
-Prints failures = N and reset_unknowns = N; exits non-zero when a compile or
-run fails or a count line is missing or garbled.
-"""
 import os
 import re
 import subprocess

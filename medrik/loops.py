@@ -1,24 +1,6 @@
 # ----------------------------------------------------------------------------
 # medrik/loops.py   phase margin of the preamp and CMFB loops
 # ----------------------------------------------------------------------------
-"""Loop gain of every feedback loop of the channel, one ngspice run a loop.
-
-Runs as a signoff command bench on the quiescent channel (benches/rest.sp):
-$SIGNOFF_HEADER and $SIGNOFF_NETLIST give the corner and the cells. Each
-loop is opened at the gates of the devices that its selectors name by their
-nets (so a drawn cell's extraction serves as well as its schematic; the core
-is flattened first). The opened gates move to a break node, held at the
-operating point by a 1 MH inductor from the original net (through a 0 V
-source, so the return has a name inside the cell) and driven through 1 F
-from one AC source, so the DC point does not move. The return ratio is
-T = -v(return) / v(drive), the mean over the opened nets; the phase margin is
-180 deg plus the phase of T where |T| falls through 1. The intact channel's
-operating point is solved first and set as .nodeset in each opened copy,
-whose own operating point does not always converge from scratch with the 1 F
-and 1 MH elements in it.
-
-    python3 -m medrik.loops [FOLDER]
-"""
 import sys
 
 import numpy as np
@@ -53,6 +35,10 @@ def flattened(text):
     return text
 
 
+# A loop is opened at the gates that its selectors name by their nets. The gates move to a
+# break node held at the operating point by 1 MH from the original net and driven through
+# 1 F from one AC source, so the DC point stays; T = -v(return)/v(drive). The intact run's
+# operating point is set as .nodeset, since the opened copy does not always converge alone.
 def opened(text, cell, selectors):
     """The netlist with the gates that selectors name moved onto break nodes. Returns (text, original nets)."""
     cells = netlist.subcircuits(text)

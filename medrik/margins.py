@@ -1,19 +1,6 @@
 # ----------------------------------------------------------------------------
 # medrik/margins.py   saturation margins of tails and common-mode devices
 # ----------------------------------------------------------------------------
-"""Smallest saturation margin of the gain stages' bias devices, at rest.
-
-Runs as a signoff command bench on the quiescent channel (benches/rest.sp).
-In the core (DA2, DA3 and their common-mode loops) and in DA4, every MOS
-but the signal pairs and the CAL switches is a bias device: tails, cascodes,
-common-mode sense and mirror devices. Each must sit in saturation with
-Vds - Vdsat >= 0.15 V, except the triode sense devices of the core's
-common-mode loops (between a sense or reference net and VSS), which must stay in
-triode with Vdsat - Vds >= 0.15 V. The devices are found by their nets, so
-the core may be its schematic or its extraction.
-
-    python3 -m medrik.margins [FOLDER]
-"""
 import re
 import sys
 

@@ -1,14 +1,6 @@
 # ----------------------------------------------------------------------------
 # medrik/measure.py   pulse, tail and trip measurements on waveforms
 # ----------------------------------------------------------------------------
-"""Measurements of the Medrik benches, on sampled waveforms.
-
-Definitions follow the readings of the architecture: a peak is taken from the
-pre-pulse baseline and keeps its sign; injected charge is the integral of the
-current through the injection capacitor; sensitivity is the least-squares slope
-of peak against charge; nonlinearity is the largest deviation from that line
-over the line's value at the largest charge.
-"""
 import math
 from pathlib import Path
 

@@ -1,37 +1,6 @@
 # ----------------------------------------------------------------------------
 # medrik/model.py   channel model against the transistor chain
 # ----------------------------------------------------------------------------
-"""Model bench: the Verilog-A channel, fitted to its blocks, against the transistor channel.
-
-Runs as a signoff command bench, at each corner:
-
-1. Block decks through $SIGNOFF_HEADER and $SIGNOFF_NETLIST. An AC run of the
-   transistor channel on the pulse bench's circuit, a current into the tube
-   node, reads each block's transfer at its own ports, so that each block is
-   driven by the one before it and loaded by the one after it: the preamp
-   (transimpedance and input impedance, its input current from the 470 pF
-   coupling), DA2 with the RC section (DA2's inputs to DA3's inputs), DA3
-   (DA3's inputs to the channel's D3 outputs) and DA4 (D3 to DA4's outputs).
-   Operating points of the same deck give the preamp's input level, the
-   shaper's common mode, the trim DAC's step (codes 16 and 48) and the
-   threshold pins' gain. A transient of the comparator alone, its inputs
-   ramped through a 1 kohm source around DA4's output level, gives the
-   hysteresis at 2 uA into IHYS.
-2. The fit (medrik.fit) gives the model's parameters; each block's largest
-   relative error over its fitted band is printed.
-3. Both channels get the pulse bench's stimulus
-(benches/pulse.sp: tube network, 10/30/55/80 fC through 50 fF) and are
-measured the same way, the least-squares slope of the signed DA3 differential
-peak against the injected charge (medrik.post.pulse_figures).
-
-Figures: sens_err_pct = |model / transistor - 1| * 100, sens_err_signed_pct,
-sens_mv_fc (model), sens_transistor_mv_fc, tpeak_ns and tpeak_transistor_ns
-(at 30 fC), fit_err_*_pct of each block, and the fitted parameters (param_*).
-The comparator's decision slope and time (gcomp, tcomp) and the pin loads are
-set in the model file and not fitted.
-
-    python3 -m medrik.model [FOLDER]
-"""
 import re
 import sys
 from pathlib import Path

@@ -1,15 +1,6 @@
 # ----------------------------------------------------------------------------
 # medrik/netlist.py   subcircuits of a SPICE netlist, flattened and searched
 # ----------------------------------------------------------------------------
-"""Enough of a SPICE reader to find a device by the nets it touches.
-
-A drawn cell's extracted netlist is flat and its devices are renumbered, so
-the benches that probe or open a device (margins, loops) name it by its
-terminals instead: the MOS whose gate is on net A and whose drain is on net B.
-A hierarchical schematic is flattened first, with inner nets and instances
-named as the extraction names them (path parts joined by '_'), so one rule
-finds the device in either view.
-"""
 import re
 from dataclasses import dataclass, field
 

@@ -1,16 +1,6 @@
 # ----------------------------------------------------------------------------
 # medrik/noise.py   per-device noise spectra from ngspice .noise
 # ----------------------------------------------------------------------------
-"""Per-device output noise from an ngspice noise1 plot written as an ASCII raw file.
-
-With a points-per-summary argument, `noise v(a,b) src dec 10 1k 10g 1` adds
-one output spectrum per device (onoise_<device>) and, for most devices, one
-per noise source of it (onoise_<device>_<source>). The per-source names are
-the device's name plus a suffix, so a name that extends another name by
-"_..." is a part of that device and is left out; the devices alone add up to
-onoise_spectrum, which is checked. Spectra are integrated here, segment by
-segment as power laws, the way ngspice integrates its own totals.
-"""
 import math
 import re
 from pathlib import Path

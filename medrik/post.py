@@ -1,14 +1,6 @@
 # ----------------------------------------------------------------------------
 # medrik/post.py   figures of each bench from its waveform files
 # ----------------------------------------------------------------------------
-"""Post scripts of the Medrik benches.
-
-    python3 -m medrik.post BENCH [FOLDER]
-
-reads the waveform files that the bench wrote into FOLDER (default
-$SIGNOFF_DIR) and prints its figures as "name = value". Any missing or bad
-file ends the run with a non-zero exit and a message, never with a figure.
-"""
 import os
 import re
 import sys

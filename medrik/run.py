@@ -1,13 +1,6 @@
 # ----------------------------------------------------------------------------
 # medrik/run.py   ngspice run of a block deck at one corner
 # ----------------------------------------------------------------------------
-"""Run a plain ngspice deck at one corner of signoff/medrik.limits.toml.
-
-Block benches (benches/blocks/) are not signoff benches, so they are run here
-with the same kit sections, temperature and supply as the locked corners.
-
-    python3 -m medrik.run benches/blocks/preamp_tb.sp --corner tt
-"""
 import argparse
 import os
 import re
@@ -89,7 +82,7 @@ def run(deck, corner_name="tt", out=None, mismatch=False, quiet=False):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    parser = argparse.ArgumentParser(description="Run a block deck at one locked corner (block benches are no signoff benches).")
     parser.add_argument("deck")
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--out")

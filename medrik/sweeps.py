@@ -1,17 +1,6 @@
 # ----------------------------------------------------------------------------
 # medrik/sweeps.py   long sweeps of the Verilog-A channel model
 # ----------------------------------------------------------------------------
-"""Sweeps too long for the transistor channel, run on the Verilog-A model.
-
-Each sweep is a signoff command bench of benches/sweeps.toml. At its corner
-it takes the model's parameters from medrik.model.fit_blocks, writes the
-model file and runs model-only decks through $SIGNOFF_HEADER, one ngspice
-run at a time. Figures follow the readings of the architecture and use the
-measurements of the pulse and recovery benches.
-
-    python3 -m medrik.sweeps {linearity|peaking|recovery_t0|threshold_scan} [FOLDER]
-    python3 -m medrik.sweeps report BENCH RUN
-"""
 import csv
 import math
 import re

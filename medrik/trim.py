@@ -1,26 +1,6 @@
 # ----------------------------------------------------------------------------
 # medrik/trim.py   trim DAC step and range, CAL shift, hysteresis
 # ----------------------------------------------------------------------------
-"""Trim bench: the DAC's step and range, the shift that CAL brings, and the hysteresis.
-
-Runs as a signoff command bench on benches/trim.sp, whose sources it sets
-for one transient in two parts:
-
-1. Held states, each sampled at its end: DA4's differential output at codes
-   31, 32 and 33, at code 32 with CAL high, and with CAL low and high while
-   a DC input current sets a DC difference at DA3's inputs.
-2. Threshold ramps through the comparator's trip at codes 0, 32 and 63 with
-   hysteresis off, then at code 32 with two IHYS currents, and a 30 fC pulse
-   at the end for the sensitivity.
-
-Figures (threshold trips over the sensitivity, in fC): lsb_fc, range_lo_fc
-(code 0 against 32), range_hi_fc (63 against 32), cal_shift_fc (the change
-of the offset between CAL high and low beyond the intended half LSB, at 60 mV
-of DC difference at DA3's inputs; magnitude, signed value beside it), hyst_fc
-at each IHYS, and hyst_ratio (the larger IHYS against the smaller).
-
-    python3 -m medrik.trim [FOLDER]
-"""
 import sys
 from dataclasses import dataclass
 

@@ -1,19 +1,6 @@
 # ----------------------------------------------------------------------------
 # tests/cases/make_cases.py   waveform files with known answers
 # ----------------------------------------------------------------------------
-"""Writes the waveform files under tests/cases/ that the measurement tests read.
-
-The noise case (noise_case) is written by tests/test_noise.py into a
-temporary folder instead.
-
-    python3 tests/cases/make_cases.py
-
-Every answer is set here in closed form: pulses of the form
-A (t/tp) exp(1 - t/tp) peak at A exactly tp after their start; a current
-pulse carries exactly the charge given; a comparator trips exactly at the
-offset given, late by a fixed delay on both ramps; noise spectra are power
-laws whose integrals are known.
-"""
 from pathlib import Path
 
 import numpy as np
