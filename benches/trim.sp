@@ -2,8 +2,7 @@ Medrik trim bench: DAC step and range, CAL shift, hysteresis
 * ----------------------------------------------------------------------------
 * benches/trim.sp   channel with the trim word, CAL and IHYS from sources
 * ----------------------------------------------------------------------------
-* medrik/trim.py sets the sources for one transient: held states against the
-* code, CAL and a DC input current, then threshold ramps through the trips.
+* medrik/trim.py sets every pwl source below.
 .include tube.inc
 .include ../cells/channel.sp
 
@@ -45,12 +44,9 @@ Ileak    IN    0  pwl(0 0 1 0)
 * 30 fC for the sensitivity
 Vinj     INJ   0  pwl(0 0 1 0)
 
-* Gear integration with the step held to 2 ns by medrik/trim.py. The
-* comparator's snap at a slow ramp's trip with 2 uA of hysteresis stops a run
-* on a time step too small where the step is longer (gear, 5 ns, tt), and
-* trapezoidal runs stopped the same way, at the tube's node, at the ss, -20 C,
-* 3.0 V crossing and at ff_cold (decks run by hand). Gear at 2 ns ran through
-* at both, and gave the trapezoidal rule's trips to 1 uV at tt.
+* Gear, with the step held to 2 ns by medrik/trim.py: longer steps and the
+* trapezoidal rule stop on a time step too small where the comparator snaps
+* at a slow ramp's trip with hysteresis (doc/failures.md).
 .options method=gear reltol=1e-4 itl1=400
 * comparator decided low, as the positive threshold holds it
 .nodeset v(xdut.xdisc.o3)={vdd} v(xdut.xdisc.o4)=0 v(xdut.xdisc.o5)={vddd} v(comp)=0
