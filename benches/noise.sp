@@ -3,6 +3,7 @@ Medrik noise bench: ENC from .noise, decision noise with CAL
 * benches/noise.sp   shaper noise, 30 fC pulse, DA4 noise in calibration
 * ----------------------------------------------------------------------------
 .include tube.inc
+.include op.inc
 .include ../cells/channel.sp
 
 * supplies

@@ -3,6 +3,7 @@ Medrik overload bench: large charges, each followed by 30 fC, 10 fC threshold
 * benches/overload.sp   COMP pulses after charges of 10 to 320 full scales
 * ----------------------------------------------------------------------------
 .include tube.inc
+.include op.inc
 .include ../cells/channel.sp
 
 * supplies

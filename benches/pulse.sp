@@ -3,6 +3,7 @@ Medrik pulse bench: 10, 30, 55 and 80 fC through the tube network
 * benches/pulse.sp   pulse response at the shaper output
 * ----------------------------------------------------------------------------
 .include tube.inc
+.include op.inc
 .include ../cells/channel.sp
 
 * supplies

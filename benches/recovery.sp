@@ -3,6 +3,7 @@ Medrik recovery bench: hyperbolic ion tail, baseline after 500 ns
 * benches/recovery.sp   ion-tail pulse out of the tube node
 * ----------------------------------------------------------------------------
 .include tube.inc
+.include op.inc
 .include ../cells/channel.sp
 
 * supplies

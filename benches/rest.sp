@@ -6,6 +6,7 @@ Medrik channel at rest: loop gains and saturation margins
 * at a gate by a large inductor and driven through a large capacitor;
 * medrik/margins.py reads its operating point.
 .include tube.inc
+.include op.inc
 .include ../cells/channel.sp
 
 * supplies

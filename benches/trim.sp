@@ -4,6 +4,7 @@ Medrik trim bench: DAC step and range, CAL shift, hysteresis
 * ----------------------------------------------------------------------------
 * medrik/trim.py sets every pwl source below.
 .include tube.inc
+.include op.inc
 .include ../cells/channel.sp
 
 * supplies

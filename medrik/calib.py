@@ -90,7 +90,8 @@ def body(folder, start, vdd, vddd):
     text = re.sub(r"(?im)^\.include\s+sar\.inc\s*$", lambda _: logic, text)
     if start == "op":
         # the comparator decided low, as the positive threshold holds it at the operating point
-        text += (f"\n.nodeset v(xdut.xdisc.o3)={vdd:g} v(xdut.xdisc.o4)=0 v(xdut.xdisc.o5)={vddd:g} v(comp)=0\n")
+        text += (f"\n.include {ROOT / 'benches' / 'op.inc'}\n"
+                 f".nodeset v(xdut.xdisc.o3)={vdd:g} v(xdut.xdisc.o4)=0 v(xdut.xdisc.o5)={vddd:g} v(comp)=0\n")
     return text
 
 

@@ -21,7 +21,8 @@ def channel_without_includes():
 def bench_body(name):
     """benches/NAME.sp without its title and .end, with the tube network and the channel resolved."""
     text = (ROOT / "benches" / f"{name}.sp").read_text().split("\n", 1)[1]
-    text = text.replace(".include tube.inc", f".include {ROOT / 'benches' / 'tube.inc'}")
+    for name in ("tube.inc", "op.inc"):
+        text = text.replace(f".include {name}", f".include {ROOT / 'benches' / name}")
     text = text.replace(".include ../cells/channel.sp", channel_without_includes())
     return re.sub(r"(?im)^\.end\s*$", "", text)
 

@@ -17,7 +17,7 @@ SENSE_NET = re.compile(r"(^|_)(sense|reference)$")
 
 
 def bias_devices(lines, inputs, outputs):
-    """(device, triode) of every MOS among lines that is neither a signal device nor a switch.
+    """(device, triode) of every MOS among lines that is neither a signal device, a switch nor a dummy.
 
     Drain and source are taken in either order, as an extraction may name
     them. The triode devices are the common-mode sense devices: between a
@@ -26,6 +26,8 @@ def bias_devices(lines, inputs, outputs):
     chosen = []
     for device in netlist.transistors(lines):
         ends = {device.drain, device.source}
+        if device.drain == device.gate == device.source:
+            continue                      # a dummy, every terminal on one net
         if device.gate in SWITCH_GATES:
             continue
         if device.gate in inputs and ends & outputs:

@@ -254,12 +254,13 @@ def model_body(folder, model_path, bench="pulse"):
     """A bench's circuit (without its control) around the model file model_path.
 
     The tube network comes without the node sets on transistor nodes, and the
-    bench's own node sets go too.
+    bench's own node sets and the operating point's start (benches/op.inc) go too.
     """
     tube_for_model(folder)
     body = deck.bench_body(bench).replace(deck.channel_without_includes(), f".include {model_path}")
     body = re.sub(r"(?is)^\.control.*?^\.endc\s*$", "", body, flags=re.M)
     body = body.replace(f".include {deck.ROOT / 'benches' / 'tube.inc'}", ".include tube_model.inc")
+    body = body.replace(f".include {deck.ROOT / 'benches' / 'op.inc'}", "")
     return "\n".join(line for line in body.split("\n") if not re.match(r"(?i)\s*\.nodeset", line))
 
 

@@ -19,6 +19,9 @@ xcal INP CAL INN VSS sg13_hv_nmos w=1u l=0.5u
 xtailp sp control VSS VSS sg13_hv_nmos w=4u l=2u
 xtailn sn control VSS VSS sg13_hv_nmos w=4u l=2u
 xload VDDA OUTP VSS rppd w=1u l=10u b=0
+xdummy VSS VSS VSS VSS sg13_hv_nmos w=8u l=0.5u
+xdummyp VDDA VDDA VDDA VDDA sg13_hv_pmos w=1u l=4u
+xdiode IB IB VSS VSS sg13_hv_nmos w=1u l=2u
 xcm OUTP OUTN VCM control IB VDDA VSS cmfb
 .ends core
 """
@@ -29,8 +32,9 @@ def test_signal_pairs_and_switches_are_left_out():
     lines = netlist.flatten(cells, "core")
     chosen = margins.bias_devices(lines, {"inp", "inn"}, {"outp", "outn"})
     names = {device.name: triode for device, triode in chosen}
+    # shorted dummies carry no current and are left out; a diode is a bias device
     assert names == {"xtailp": False, "xtailn": False, "xcm_xsensep": True, "xcm_xrefp": True,
-                     "xcm_xcass": False, "xcm_xmirra": False}
+                     "xcm_xcass": False, "xcm_xmirra": False, "xdiode": False}
 
 
 @pytest.mark.parametrize("vds, vdsat, triode, expected", [
