@@ -88,13 +88,44 @@ def read_scalars(path):
     return values
 
 
-# Devices that make the preamps' PMOS gate and cascode-gate lines: the whole
-# bias block, and each preamp's bias diode, its gate and cascode-gate
-# references and their filters.
-BIAS_LINES = (r"^xdut\.xbias\.", r"^xdut\.xp[ad]\.x(bias|pgate|pcascode)_")
+# The preamps' bias lines: the whole bias block, and each preamp's devices whose channel (or, for a
+# resistor, either end) is on the bias input, the PMOS gate and cascode-gate references and their
+# degenerations; the filter resistor from the gate reference to the filtered gate counts too. The
+# loads, whose gates sit on those lines, are the amplifier's own. Devices are picked by their nets,
+# since an extraction renumbers them.
+BIAS_BLOCK = r"^xdut\.xbias\."
+BIAS_NETS = {"ib", "pgate_reference", "pgate_source", "pcascode", "pcascode_source"}
 TERMINATION = (r"^rterm$",)
-INPUT_DEVICES = (r"^xdut\.xpa\.xinput\d+\.",)
+PREAMPS = r"^xdut\.xp[ad]\."
 SPECTRA_AGREEMENT = 0.02
+
+
+def preamp_noise_devices(folder):
+    """(bias-line devices, input devices) of the preamp, by instance name, from the run's cells."""
+    from medrik import netlist
+    path = folder / "cells.spice"
+    if not path.is_file():
+        raise MeasureError(f"{path}: no cells file, so the preamp's devices cannot be told apart")
+    cells = netlist.subcircuits(path.read_text(errors="replace"))
+    if "preamp" not in cells:
+        raise MeasureError(f"{path}: no subcircuit preamp")
+    bias, inputs = [], []
+    for line in cells["preamp"].lines:
+        if line[0] not in "xX":
+            continue
+        name, nets, model, _ = netlist.instance_parts(line)
+        nets = [net.lower() for net in nets]
+        if model in netlist.MOS_MODELS:
+            drain, gate, source = nets[:3]
+            if {drain, source} & BIAS_NETS:
+                bias.append(name.lower())
+            elif gate == "in" and source == "vss" and drain != "vss":
+                inputs.append(name.lower())
+        elif model == "rppd" and ({nets[0], nets[1]} & BIAS_NETS):
+            bias.append(name.lower())
+    if not bias or not inputs:
+        raise MeasureError(f"{path}: the preamp shows {len(bias)} bias-line and {len(inputs)} input devices")
+    return bias, inputs
 
 
 def noise(folder):
@@ -116,7 +147,10 @@ def noise(folder):
     if abs(rms / values["onoise_shaper"] - 1) > SPECTRA_AGREEMENT:
         raise MeasureError(f"integrated spectra give {rms:.4g} V rms against {values['onoise_shaper']:.4g} V from .noise")
 
-    shares = [noise_spectra.share(powers, patterns, power) for patterns in (BIAS_LINES, TERMINATION, INPUT_DEVICES)]
+    bias, inputs = preamp_noise_devices(folder)
+    bias_lines = (BIAS_BLOCK, *(PREAMPS + re.escape(name) + r"\." for name in bias))
+    input_devices = tuple(r"^xdut\.xpa\." + re.escape(name) + r"\." for name in inputs)
+    shares = [noise_spectra.share(powers, patterns, power) for patterns in (bias_lines, TERMINATION, input_devices)]
 
     figure("enc_fc", values["onoise_shaper"] / sensitivity, "fC rms, estimate from .noise")
     figure("cal_noise_fc", values["onoise_cal"] / values["gain_da4"] / sensitivity, "fC rms, estimate from .noise")

@@ -171,3 +171,29 @@ def test_noise_post_fails_without_the_spectra(tmp_path, noise_folder):
     assert done.returncode != 0
     assert "no such raw file" in done.stderr
     assert " = " not in done.stdout
+
+
+# the preamp's devices, told apart by their nets
+def test_the_preamp_schematic_gives_its_bias_lines_and_inputs(tmp_path):
+    from medrik import post
+    (tmp_path / "cells.spice").write_text((ROOT / "cells" / "preamp.sp").read_text())
+    bias, inputs = post.preamp_noise_devices(tmp_path)
+    assert set(bias) == {"xbias_diode", "xpgate_sink", "xpgate_diode", "xpgate_degeneration", "xpgate_filter",
+                         "xpcascode_sink", "xpcascode_diode", "xpcascode_resistor"}
+    assert sorted(inputs) == sorted(f"xinput{index}" for index in range(1, 11))
+
+
+def test_a_bias_device_without_a_spectrum_fails(tmp_path, noise_folder):
+    for name in ("noise_values.txt", "noise_pulse.txt", "noise_shaper.raw"):
+        (tmp_path / name).write_text((noise_folder / name).read_text())
+    cells = make_cases.NOISE_CELLS.replace(".ends preamp", "X7 pcascode pcascode pcascode_source VDDA sg13_hv_pmos w=2u l=1u\n.ends preamp")
+    (tmp_path / "cells.spice").write_text(cells)
+    done = run_post(tmp_path)
+    assert done.returncode != 0 and "x7" in done.stderr
+
+
+def test_a_run_without_its_cells_fails(tmp_path, noise_folder):
+    for name in ("noise_values.txt", "noise_pulse.txt", "noise_shaper.raw"):
+        (tmp_path / name).write_text((noise_folder / name).read_text())
+    done = run_post(tmp_path)
+    assert done.returncode != 0 and "cells" in done.stderr

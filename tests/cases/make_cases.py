@@ -160,6 +160,17 @@ def noise_case(folder):
     pulse = injection(30.0)
     pulse["shaper"] = shaped(pulse["time"], EDGE_START + EDGE / 2, 30 * NOISE_SENSITIVITY, PEAKING)
     write(folder / "noise_pulse.txt", pulse)
+    (folder / "cells.spice").write_text(NOISE_CELLS)
+
+
+# the run's cells as far as the noise post reads them: the preamp's filter resistor (a bias line), its
+# input units, and a load whose gate is on the filtered line (not a bias line); numbered as an
+# extraction numbers its devices
+NOISE_CELLS = "* The cells of bench noise\n* preamp, extracted by Magic\n.subckt preamp IN OUT IB IBF VDDA VSS\n" + \
+    "Xpgate_filter pgate_reference pgate VSS rppd w=1u l=50u b=0\n" + \
+    "Xload load_middle pgate load_source VDDA sg13_hv_pmos w=240u l=1u\n" + \
+    "".join(f"Xinput{index} drain IN VSS VSS sg13_hv_nmos w=480u l=0.45u\n" for index in range(1, NOISE_INPUTS + 1)) + \
+    ".ends preamp\n"
 
 
 
