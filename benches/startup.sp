@@ -3,6 +3,7 @@ Medrik start-up bench: supply ramp to every operating point
 * benches/startup.sp   settling to the operating point after power-up
 * ----------------------------------------------------------------------------
 .include tube.inc
+.include op.inc
 .include ../cells/channel.sp
 
 * supplies ramp from zero in 1 us, bias present
@@ -28,6 +29,15 @@ Vcal     CAL   0  0
 Vinj     INJ   0  0
 
 .options method=gear reltol=1e-4 itl1=400
+* The node sets guide the operating point, the comparator decided low as the
+* threshold holds it. ngspice would start the transient from them too, so
+* every node that has one starts from zero instead.
+.nodeset v(xdut.xdisc.o3)={vdd} v(xdut.xdisc.o4)=0 v(xdut.xdisc.o5)={vddd} v(comp)=0
+.ic v(in)=0 v(inb)=0 v(xdut.pa)=0 v(xdut.pd)=0 v(xdut.xdisc.o3)=0 v(xdut.xdisc.o4)=0 v(xdut.xdisc.o5)=0 v(comp)=0
+.ic v(xdut.t5a)=0 v(xdut.t5b)=0 v(xdut.t4a)=0 v(xdut.t4b)=0 v(xdut.t3a)=0 v(xdut.t3b)=0
+.ic v(xdut.t2a)=0 v(xdut.t2b)=0 v(xdut.t1a)=0 v(xdut.t1b)=0 v(xdut.t0a)=0 v(xdut.t0b)=0
+.ic v(xdut.cala)=0 v(xdut.calb)=0 v(xdut.xdac.g5)=0 v(xdut.xdac.g4)=0 v(xdut.xdac.g3)=0 v(xdut.xdac.g2)=0
+.ic v(xdut.xdac.g1)=0 v(xdut.xdac.g0)=0 v(xdut.xdac.gf)=0 v(xdut.xdac.gc)=0
 .save v(xdut.ibdac) v(in) v(inb) v(xdut.pa) v(xdut.pd) v(xdut.xcore.d2p) v(xdut.xcore.d2n) v(xdut.d3p) v(xdut.d3n) v(xdut.d4p) v(xdut.d4n) i(vdda)
 
 .control

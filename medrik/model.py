@@ -68,14 +68,14 @@ def blocks_control(vdd, vddd):
     lines += [f"echo {name} = $&v({probe}) >> blocks_op.txt" for name, probe in
               (("vin0", "in"), ("d3p", "xdut.d3p"), ("d3n", "xdut.d3n"), ("d4p", "xdut.d4p"), ("d4n", "xdut.d4n"))]
     lines += ["ac dec 20 10k 1g", "set wr_vecnames", "set wr_singlescale", f"wrdata blocks_ac.txt {names}"]
-    # At zero threshold the comparator would sit at its trip point, where the
-    # operating point converges by chance (it failed at ff_cold): those
-    # points take code 40, eight steps away from it.
+    # At zero threshold and code 32 the comparator would sit at its trip point,
+    # where the operating point converges by chance: the threshold points take
+    # code 24, eight steps below it, where COMP is low as the deck's nodeset has it.
     for label, t5, t4, t3, cal, threshold in (("code48", vddd, vddd, 0, 0, THRESHOLD),
                                               ("code16", 0, vddd, 0, 0, THRESHOLD),
-                                              ("thr", vddd, 0, vddd, 0, THRESHOLD),
-                                              ("zero", vddd, 0, vddd, 0, 0),
-                                              ("cal", vddd, 0, vddd, vddd, 0)):
+                                              ("thr", 0, vddd, vddd, 0, THRESHOLD),
+                                              ("zero", 0, vddd, vddd, 0, 0),
+                                              ("cal", 0, vddd, vddd, vddd, 0)):
         lines += [f"alter vt5 dc = {t5}", f"alter vt4 dc = {t4}", f"alter vt3 dc = {t3}", f"alter vcal dc = {cal}",
                   f"alter vthp dc = {vdd / 2 + threshold / 2}", f"alter vthn dc = {vdd / 2 - threshold / 2}", "op",
                   "let d4 = v(xdut.d4p) - v(xdut.d4n)", f"echo {label}_d4 = $&d4 >> blocks_op.txt"]
@@ -210,8 +210,8 @@ def block_fit(frequency, v, ops, width, vdd, terms):
     p["vin0"] = ops["vin0"]
     p["vcm"] = 0.5 * (ops["d3p"] + ops["d3n"])
     p["vlim3"] = 2 * (vdd - p["vcm"])
-    for label, word in (("code48", (1, 1, 0, 0)), ("code16", (0, 1, 0, 0)), ("thr", (1, 0, 1, 0)),
-                        ("zero", (1, 0, 1, 0)), ("cal", (1, 0, 1, 1))):
+    for label, word in (("code48", (1, 1, 0, 0)), ("code16", (0, 1, 0, 0)), ("thr", (0, 1, 1, 0)),
+                        ("zero", (0, 1, 1, 0)), ("cal", (0, 1, 1, 1))):
         held = tuple(int(ops[f"{label}_{node}"] > vdd / 2) for node in WORD_NODES)
         if held != word:
             raise MeasureError(f"the level shifters hold {held}, not {word}, at the {label} operating point")

@@ -340,6 +340,11 @@ def startup(folder):
     table = measure.read_table(folder / "startup.txt", ["time", *STARTUP_BANDS, "idda"])
     times = read_scalars(folder / "startup_times.txt")
     reference = read_scalars(folder / "startup_op.txt")
+    log = folder / "run.log"
+    if not log.is_file():
+        raise MeasureError(f"{log}: no simulator log, so the operating point cannot be checked")
+    if "Transient op started" in log.read_text(errors="replace"):
+        raise MeasureError("the operating point fell back on a transient start, so it is no reference")
     for name in ("ramp", "end"):
         if name not in times:
             raise MeasureError(f"startup_times.txt has no {name}")

@@ -97,8 +97,8 @@ def synthetic_blocks():
         v[name + "p"], v[name + "n"] = diff / 2, -diff / 2
     g4, lsb, lcal, gth = DA4["g4"], 2.5e-3, 2.4e-3, 0.96
     zero = g4 * 8 * lsb
-    word = {"code48": (1, 1, 0, 0), "code16": (0, 1, 0, 0), "thr": (1, 0, 1, 0), "zero": (1, 0, 1, 0),
-            "cal": (1, 0, 1, 1)}
+    word = {"code48": (1, 1, 0, 0), "code16": (0, 1, 0, 0), "thr": (0, 1, 1, 0), "zero": (0, 1, 1, 0),
+            "cal": (0, 1, 1, 1)}
     ops = {"vin0": 0.6, "d3p": 1.63, "d3n": 1.63, "d4p": 1.4, "d4n": 1.9,
            "code48_d4": g4 * (16 * lsb - gth * 0.11), "code16_d4": g4 * (-16 * lsb - gth * 0.11),
            "thr_d4": zero - g4 * gth * 0.11, "zero_d4": zero, "cal_d4": zero + g4 * lcal}

@@ -34,6 +34,7 @@ def write_run(folder, settle=4e-6, drift=None, reference=None, end=END):
     (folder / "startup_times.txt").write_text(f"ramp = 0\nend = {END}\n")
     op = dict(OPERATING, **(reference or {}))
     (folder / "startup_op.txt").write_text("".join(f"{name} = {value}\n" for name, value in op.items()))
+    (folder / "run.log").write_text("Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n")
 
 
 def run(folder):
@@ -83,3 +84,15 @@ def test_a_run_cut_short_or_a_missing_reference_fails(tmp_path):
     (tmp_path / "startup_op.txt").write_text("in 0.9\n")
     done, _ = run(tmp_path)
     assert done.returncode != 0 and "not a 'name = value' line" in done.stderr
+
+
+def test_an_operating_point_from_a_transient_start_is_no_reference(tmp_path):
+    # a failed op falls back on the transient's time-zero sources: supplies at zero, everything off
+    write_run(tmp_path, reference={name: 0.0 for name in OPERATING})
+    (tmp_path / "run.log").write_text("Warning: source stepping failed\nNote: Transient op started\n"
+                                      "Note: Transient op finished successfully\n")
+    done, settle = run(tmp_path)
+    assert done.returncode != 0 and "transient start" in done.stderr
+    (tmp_path / "run.log").unlink()
+    done, settle = run(tmp_path)
+    assert done.returncode != 0 and "no simulator log" in done.stderr
