@@ -8,10 +8,11 @@ power-up a small successive-approximation search (sar_trim) nulls the discrimina
 input quiet. The analog blocks use sg13_hv devices at VDDA 3.0-3.6 V; the trim logic runs at VDDD
 1.08-1.32 V; the temperature range is -20 to 85 C.
 
-Every analog block is transistors, resistors and capacitors of the kit. The DA2-DA3 core is drawn
-(`layout/core.py`) and the channel's configuration simulates it from its extracted netlist; the
-other blocks are simulated from their schematic netlists with junction areas and estimated wire
-loads. A Verilog-A model of the channel, its parameters fitted at each corner from block simulations
+Every analog block is transistors, resistors and capacitors of the kit. The DA2-DA3 core
+(`layout/core.py`) and the preamplifier, one cell for the preamp and its dummy (`layout/preamp.py`),
+are drawn by hand-written placement scripts, and the channel's configuration simulates both from
+their extracted netlists; the other blocks are simulated from their schematic netlists with junction
+areas and estimated wire loads. A Verilog-A model of the channel, its parameters fitted at each corner from block simulations
 of the transistors, carries the long sweeps; the trim logic has a self-checking bench, a reset test
 and a pass through the kit's stock OpenROAD flow. `doc/datasheet.md` describes the IP as a user
 reads it; `signoff/pending` lists what is not met.
@@ -38,9 +39,13 @@ The blocks are SPICE subcircuits in `cells/`, wired by `cells/channel.sp`.
 | bias | cells/bias.sp | degenerated mirrors from the 20 uA at IBIAS, VCM = VDDA/2, rppd-referenced DAC current |
 | sar_trim | rtl/sar_trim.sv | reset code 100000, 8 settle cycles, 6 bits of 2 cycles, DONE after 23 cycles |
 
-The core's layout is drawn by a script that reads `cells/core.sp`: devices in rows by stage,
-resistor and capacitor sections beside their stage, a channel router for the wiring. Its plot is
-`doc/plots/core_layout.png` (`make layout-plot`).
+Each drawn cell is a short klayout.db script with the kit's PCells: a placement table typed in, wires
+as explicit paths between named points, and a check of its devices against the schematic. The core
+is mirrored about its vertical axis, with both input pairs in two-dimensional common centroid (ABBA
+over BAAB) with dummies, interdigitated resistors with dummy rows and the pole-zero and shaper
+capacitors in common-centroid arrays. The preamp interdigitates the ten units of its input device in
+one row, with the feedback network and the clamp beside the input. Their plots are
+`doc/plots/core_layout.png` and `doc/plots/preamp_layout.png` (`make layout-plot`).
 
 ## 2. Results
 
@@ -94,6 +99,7 @@ list, and anything else is a failure.
 |---|---|
 | signoff/medrik.toml | the channel's rows at tt, ss_hot, ss_cold and ff_cold (locked in signoff/medrik.limits.toml) and the project's own rows; the core from its extraction |
 | signoff/core.toml | the drawn core: DRC, LVS, extraction and its sensitivity (locked in signoff/core.limits.toml) |
+| signoff/preamp.toml | the drawn preamp: DRC, LVS, extraction and the sensitivity with it alone drawn (locked in signoff/preamp.limits.toml) |
 
 ## 4. Use
 
@@ -104,7 +110,7 @@ IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, and `signoff`. The plots (`doc/plot
 
 | Command | What it does |
 |---|---|
-| `make layout` | draws the core into build/layout/core.gds; needed after any change of cells/core.sp |
+| `make layout` | draws the core and the preamp into build/layout/; needed after any change of their schematics |
 | `make sim` | builds the trim logic and the core and runs the pulse and channel benches at tt |
 | `make test` | what CI runs: the measurement tests (pytest), then `signoff run` on each configuration in `signoff/` |
 | `make model` | compiles the Verilog-A channel model (model/medrik_channel.va) into build/model/ with OpenVAF |

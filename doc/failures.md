@@ -328,3 +328,47 @@ the supply and temperature ends (doc/datasheet.md, section 7).
     run on the model would have decided with hysteresis the channel does not have. The model's
     hysteresis is now multiplied by (1 - CAL). No bench of this project runs the model with CAL high
     and IHYS on, so no recorded figure moves.
+
+## Drawn views and the measurements that must see their failure
+
+65. **The channel bench passed a COMP latched high.** It counted COMP's rising edges only, so a COMP
+    that rose on the 30 fC pulse and never fell gave no stray edge (synthetic run, works = 1). COMP
+    must now fall within 200 ns of the injection and stay low through every quiet window
+    (tests/test_channel.py, among them the latched case).
+66. **The startup bench read a slow drift as settled.** Its target was the mean of the run's last
+    0.5 us, so a node drifting with a 170 us time constant read as settled 112 mV short (synthetic
+    run). The target is now each node's value at the deck's own operating point, solved at the final
+    supplies before the power-up, and a node still outside its band at the end fails the run
+    (tests/test_startup.py).
+67. **The startup deck's operating point fell back on a transient start** (startup bench, tt, preamp
+    and core extracted). The fallback solves at the transient's time-zero sources, with the supplies
+    at zero, and gave a reference with 18 uA of supply current. Node sets at the preamps' one-VGS
+    levels (benches/op.inc) make it converge. A node set is also the transient's initial value under
+    `uic` (a 1 kohm-1 nF deck run by hand: the node started at the node set's 0.7 V), and the
+    comparator's node sets stopped the first try on a time step too small at 10 ps (startup bench,
+    tt). Every node with a node set now starts the power-up at zero through `.ic`, which takes
+    precedence (same hand deck), and the post refuses a reference that came from a transient start.
+68. **Command benches accepted an operating point from a transient start** (ngspice's "Transient op
+    started" matched no error pattern). It is an error now (tests/test_deck.py). With the core drawn by
+    hand, the channel's operating point at tt failed gmin and source stepping and fell back (pulse
+    and margins decks); node sets on IN, INB, PA and PD near their solved values (0.60 and 1.38 V at
+    tt) let gmin stepping converge (op deck run by hand, tt), and every deck that solves an operating
+    point includes them (benches/op.inc).
+69. **The model's threshold points fell back on a transient start** (model bench, tt, preamp
+    extracted). At code 40 and zero threshold the comparator is decided high, against the deck's
+    node set; at code 24 it is decided low, as the node set has it, and the points converge.
+70. **The saturation-margin bench counted the drawn core's dummies** (-0.109 V at a dummy, margins
+    bench, tt, core extracted). A device whose drain, gate and source share one net is left out;
+    0.189 V without them.
+71. **The threshold scan's noise was a constant.** The sweep typed in each corner's ENC from an
+    earlier run. It now runs the noise bench's .noise and 30 fC pulse on the transistors at the corner
+    in the same run (0.795 fC at tt against the constant's 0.79; threshold_scan at tt).
+72. **The noise bench's shares named the preamp's devices.** Magic numbers an extracted cell's devices
+    (X0, X1, ...), so the patterns of the schematic's names matched nothing and the bench stopped
+    (noise bench, tt, preamp extracted). The bias-line and input devices are now found by their nets
+    in the run's own cells.
+73. **Calibration's power-up dominated CI.** The 40 mismatch seeds now start from the operating point
+    with RSTN low, 5 us earlier than from the supply ramp; the four nominal runs keep the ramp. At the
+    nominal seed at tt the two starts gave offsets before trim of 0.02174 and 0.02173 fC and residuals
+    of 0.00264 and 0.00264 fC (calib bench, tt, core extracted, preamp schematic, both starts; 135 s
+    and 77 s of analysis).
