@@ -17,8 +17,9 @@ Rthp     THPS  THP  1k
 Rthn     THNS  THN  1k
 
 * hysteresis off
-* At 2 uA the comparator's rising trip sits half its hysteresis, 0.2-0.3 fC,
-* above the threshold: half of the 5% step at 10 fC. Off, the bench judges
+* At 2 uA the comparator's rising trip sits half its hysteresis, 0.23-0.26 fC
+* (trim bench, tt and ss_cold), above the threshold: half of the 5% step at
+* 10 fC. Off, the bench judges
 * the threshold path alone.
 Iihys    VDDD  IHYS 0
 
