@@ -149,7 +149,7 @@ end
 alter @vthp[pwl] = pwlp
 alter @vthn[pwl] = pwln
 alter @vinj[pwl] = points
-tran 0.1n $&tend 0 1n
+tran 0.1n $&tend 0 2n
 let threshold = v(thp) - v(thn)
 let da4 = v(xdut.d4p) - v(xdut.d4n)
 let cm4 = (v(xdut.d4p) + v(xdut.d4n)) / 2

@@ -2,7 +2,7 @@
 * cells/da4.sp   pre-discriminator gain stage with threshold pair
 * ----------------------------------------------------------------------------
 * Gain is RL / (1/gm + RS/2). The trim DAC sinks its units from OUTP and OUTN,
-* so its LSB at the input is 2 Iunit (1/gm + RS/2), about 2.6 mV.
+* so its LSB at the input is 2 Iunit (1/gm + RS/2), 2.57 mV (trim bench, tt).
 * A 0.45 V threshold puts -Av 0.45 V across the outputs at rest, so the gain
 * is near 2.7, where both ends of that swing keep the devices saturated at
 * VDDA = 3.0 V; PMOS sources carry the pair current that the loads cannot.
@@ -45,8 +45,9 @@ XMK4    OUTN    VC      DN2     VSS     sg13_hv_nmos w=120u l=0.5u ng=12 ad=22.8
 
 * clamp of OUTN's fall
 * A large pulse would pull OUTN down until the INP side left saturation and
-* its gate capacitance grew; the clamp holds OUTN 0.45-0.5 V below the
-* common mode. A positive threshold moves OUTN up, so the clamp stays off.
+* its gate capacitance grew; the clamp, a follower from VCL, stops OUTN a few
+* tenths of a volt below the common mode. A positive threshold moves OUTN
+* up, so the clamp stays off while the comparator decides.
 XMCL    VDDA    VCL     OUTN    VSS     sg13_hv_nmos w=48u  l=0.5u ng=4 ad=9.12p as=12.72p pd=49.52u ps=74.12u
 
 * split tails, 345 uA each from the bias diode
