@@ -3,6 +3,7 @@ Medrik threshold bench: pulses 5% either side of thresholds of 0.1, 0.2 and 0.45
 * benches/threshold.sp   threshold accuracy and linearity through DA4
 * ----------------------------------------------------------------------------
 .include tube.inc
+.include op.inc
 .include ../cells/channel.sp
 
 * supplies
@@ -17,10 +18,9 @@ Rthp     THPS  THP  1k
 Rthn     THNS  THN  1k
 
 * hysteresis off
-* At 2 uA the comparator's rising trip sits half its hysteresis, 0.23-0.26 fC
-* (trim bench, tt and ss_cold), above the threshold: half of the 5% step at
-* 10 fC. Off, the bench judges
-* the threshold path alone.
+* At 2 uA the comparator's rising trip sits half its hysteresis, 0.23-0.26 fC,
+* above the threshold (trim bench, tt and ss_cold): half of the 5% step at
+* 10 fC. Off, the bench judges the threshold path alone.
 Iihys    VDDD  IHYS 0
 
 * trim at mid code, not calibrating

@@ -10,7 +10,7 @@ from medrik.measure import MeasureError
 # cell, its instance in the channel, gates of its signal devices, drains of those
 STAGES = [
     ("core", "xcore", {"inp", "inn", "d3inp", "d3inn"}, {"d2p", "d2n", "outp", "outn"}),
-    ("da4", "xda4", {"inp", "inn", "thpg", "thng"}, {"outp", "outn"}),
+    ("da4", "xda4", {"inp", "inn", "thpg", "thng"}, {"dn1", "dp1", "dn2", "dp2"}),
 ]
 SWITCH_GATES = {"cal", "calb"}
 SENSE_NET = re.compile(r"(^|_)(sense|reference)$")
