@@ -62,12 +62,13 @@ def test_report_fails_on_a_missing_value():
 def test_prepare_names_the_devices_inside_the_channel():
     text = CORE.replace("core", "core") + CORE.split(".subckt core")[0].replace("cmfb", "da4x") \
         + ".subckt da4 INP INN OUTP OUTN CMC VSS\nxmt1 sp1 CMC VSS VSS sg13_hv_nmos w=1u l=1u\n" \
-        + "xm1 OUTN INP sp1 VSS sg13_hv_nmos w=1u l=1u\n.ends da4\n"
+        + "xm1 DN1 INP sp1 VSS sg13_hv_nmos w=1u l=1u\nxmk1 OUTN VC DN1 VSS sg13_hv_nmos w=1u l=1u\n.ends da4\n"
     flat, probes = margins.prepare(text)
     paths = {label: path for label, path, _ in probes}
     assert paths["core.xcm_xsensep"] == "n.xdut.xcore.xcm_xsensep.nsg13_hv_nmos"
     assert paths["da4.xmt1"] == "n.xdut.xda4.xmt1.nsg13_hv_nmos"
-    assert "da4.xm1" not in paths
+    assert "da4.xm1" not in paths          # the signal device drains its cascode
+    assert paths["da4.xmk1"] == "n.xdut.xda4.xmk1.nsg13_hv_nmos"
     assert "xcm_xsensep sense OUTP VSS VSS" not in flat
     assert "xcm_xsensep xcm_sense OUTP VSS VSS sg13_hv_nmos w=1u l=5u" in flat
 
