@@ -1,16 +1,6 @@
 # ----------------------------------------------------------------------------
 # medrik/threshold.py   threshold accuracy and DA4's threshold gain
 # ----------------------------------------------------------------------------
-"""Post script of the threshold bench (benches/threshold.sp).
-
-    python3 -m medrik.threshold [FOLDER]
-
-reads threshold_sens.txt, threshold.txt and threshold_plan.txt from FOLDER
-(default $SIGNOFF_DIR) and prints threshold_ok, and for each threshold the
-overdrive at DA4's output and DA4's gain from the threshold pins. A missing
-or bad file, or a deck whose pulses are not the ones planned, ends the run
-with a non-zero exit and a message, never with a figure.
-"""
 import os
 import sys
 from pathlib import Path
@@ -123,6 +113,15 @@ def resolved(pulse):
     return len(pulse["rises"]) == (1 if pulse["kind"] == "high" else 0)
 
 
+def firing_ratio(low, high, sens, threshold):
+    """Charge at which DA4's peak crosses zero, between the two pulses, over Vth/S; None unless they straddle it."""
+    if not low["overdrive"] < 0 < high["overdrive"]:
+        return None
+    share = -low["overdrive"] / (high["overdrive"] - low["overdrive"])
+    charge = low["charge"] + share * (high["charge"] - low["charge"])
+    return charge * sens / threshold
+
+
 # ---------------------------------------------------------------- bench
 def threshold(folder):
     """threshold_ok and, for each threshold, DA4's overdrive and threshold gain."""
@@ -168,6 +167,11 @@ def threshold(folder):
         post.figure("threshold_gain", result["gain"], f"DA4 output per THP - THN at {name}, "
                     f"{100 * result['gain'] / first['gain']:.1f}% of the first")
         post.figure("cm_shift_mv", (result["cm"] - first["cm"]) * 1e3, f"mV, DA4's common mode at {name} against the first")
+        ratio = firing_ratio(low, high, sens, result["threshold"])
+        if ratio is None:
+            print(f"* {name}: the two pulses do not straddle DA4's zero, so no firing charge is interpolated")
+        else:
+            post.figure("firing_ratio", ratio, f"charge at DA4's zero over Vth/S at {name}, interpolated")
         for pulse in (low, high):
             print(f"* {name}: {pulse['charge'] * 1e15:.3f} fC, DA3 peak {pulse['peak'] / result['threshold']:.4f} Vth, "
                   f"COMP rises {len(pulse['rises'])}")

@@ -192,3 +192,18 @@ def test_no_folder_fails(tmp_path):
     done = run_post(tmp_path / "absent")
     assert done.returncode != 0
     assert "no run folder" in done.stderr
+
+
+def test_the_firing_charge_is_interpolated_between_the_pulses(tmp_path):
+    done = run_post(make_case(tmp_path, scale=(1.0, 1.02, 0.98)))
+    assert done.returncode == 0, done.stderr
+    values = figures(done.stdout)
+    assert values["threshold_ok"] == [1]
+    assert values["firing_ratio"] == pytest.approx([1.0, 1.02, 0.98], abs=2e-3)
+
+
+def test_no_firing_charge_where_the_pulses_do_not_straddle_the_threshold(tmp_path):
+    done = run_post(make_case(tmp_path, scale=(1.0, 1.0, 0.9)))
+    values = figures(done.stdout)
+    assert len(values["firing_ratio"]) == 2
+    assert "450 mV: the two pulses do not straddle" in done.stdout
