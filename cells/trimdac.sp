@@ -10,16 +10,16 @@
 
 .subckt trimdac T5 T4 T3 T2 T1 T0 TB5 TB4 TB3 TB2 TB1 TB0 CAL OUTP OUTN IB VDDA VSS
 
-* bias input, 8 units in diode, each 9.5% wider: Iunit = IB / 8.76 = 1.14 uA
-* The wider diodes set the LSB near 0.256 fC at tt for 10.1 mV/fC (trim bench at tt).
-XD0      IB    IB    VSS   VSS   sg13_hv_nmos w=2.19u l=10u ng=1 ad=0.74p as=0.74p pd=5.06u ps=5.06u
-XD1      IB    IB    VSS   VSS   sg13_hv_nmos w=2.19u l=10u ng=1 ad=0.74p as=0.74p pd=5.06u ps=5.06u
-XD2      IB    IB    VSS   VSS   sg13_hv_nmos w=2.19u l=10u ng=1 ad=0.74p as=0.74p pd=5.06u ps=5.06u
-XD3      IB    IB    VSS   VSS   sg13_hv_nmos w=2.19u l=10u ng=1 ad=0.74p as=0.74p pd=5.06u ps=5.06u
-XD4      IB    IB    VSS   VSS   sg13_hv_nmos w=2.19u l=10u ng=1 ad=0.74p as=0.74p pd=5.06u ps=5.06u
-XD5      IB    IB    VSS   VSS   sg13_hv_nmos w=2.19u l=10u ng=1 ad=0.74p as=0.74p pd=5.06u ps=5.06u
-XD6      IB    IB    VSS   VSS   sg13_hv_nmos w=2.19u l=10u ng=1 ad=0.74p as=0.74p pd=5.06u ps=5.06u
-XD7      IB    IB    VSS   VSS   sg13_hv_nmos w=2.19u l=10u ng=1 ad=0.74p as=0.74p pd=5.06u ps=5.06u
+* bias input, 8 units in diode, each 6.75% wider: Iunit = IB / 8.54 = 1.17 uA
+* The wider diodes set the LSB near 0.25 fC at tt for 10.4 mV/fC (trim bench at tt).
+XD0      IB    IB    VSS   VSS   sg13_hv_nmos w=2.135u l=10u ng=1 ad=0.726p as=0.726p pd=4.95u ps=4.95u
+XD1      IB    IB    VSS   VSS   sg13_hv_nmos w=2.135u l=10u ng=1 ad=0.726p as=0.726p pd=4.95u ps=4.95u
+XD2      IB    IB    VSS   VSS   sg13_hv_nmos w=2.135u l=10u ng=1 ad=0.726p as=0.726p pd=4.95u ps=4.95u
+XD3      IB    IB    VSS   VSS   sg13_hv_nmos w=2.135u l=10u ng=1 ad=0.726p as=0.726p pd=4.95u ps=4.95u
+XD4      IB    IB    VSS   VSS   sg13_hv_nmos w=2.135u l=10u ng=1 ad=0.726p as=0.726p pd=4.95u ps=4.95u
+XD5      IB    IB    VSS   VSS   sg13_hv_nmos w=2.135u l=10u ng=1 ad=0.726p as=0.726p pd=4.95u ps=4.95u
+XD6      IB    IB    VSS   VSS   sg13_hv_nmos w=2.135u l=10u ng=1 ad=0.726p as=0.726p pd=4.95u ps=4.95u
+XD7      IB    IB    VSS   VSS   sg13_hv_nmos w=2.135u l=10u ng=1 ad=0.726p as=0.726p pd=4.95u ps=4.95u
 
 * steering switches, T to OUTN, TB to OUTP
 XSN5     OUTN  T5    G5    VSS   sg13_hv_nmos w=4u  l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u

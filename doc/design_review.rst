@@ -1,12 +1,12 @@
 Medrik design review
 ====================
 
-The plan was reviewed before design, the first build after its first whole run, and the revised plan
-again. Each fault found is listed below with its failing case, its severity, the fix or the reason for
-none, and the test or run that covers it. Severity is *high* where a row of the specification would be
-missed or the channel would fail in use, *medium* where a margin or a budget would be lost, and *low*
-for a fault of a bench or a figure. Figures come from the schematic unless marked *extracted*; each
-names the bench and corner that gave it.
+The plan was reviewed before design, the first build after its first whole run, the revised plan again,
+and the built specification. Each fault found is listed below with its failing case, its severity, the
+fix or the reason for none, and the test or run that covers it. Severity is *high* where a row of the
+specification would be missed or the channel would fail in use, *medium* where a margin or a budget
+would be lost, and *low* for a fault of a bench or a figure. Figures come from the schematic unless
+marked *extracted*; each names the bench and corner that gave it.
 
 1. Planning review
 ------------------
@@ -272,7 +272,78 @@ doc/failures.md.
        two seeds); the two configurations run side by side
      - .ci/run prints the elapsed time and each bench's CPU-minutes
 
-5. Figures
+5. Review of the built specification
+------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 30 30
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R28
+     - The threshold pins compress above about 30 fC: at a 40 fC threshold a 32 fC pulse comes within
+       15 mV of firing; DA4's gain from the threshold falls to 1.4 at 0.25-0.3 V and its common mode
+       rises 0.2 V at ss_cold
+     - high
+     - DA4 redrawn as R39 gives it; a threshold bench with a row of the project's own
+     - threshold bench at every corner (row threshold_ok), pulses at 0.95 and 1.05 of thresholds of
+       0.1, 0.2 and 0.45 V; the former DA4 gives threshold_ok = 0 on it at tt and ss_cold
+   * - R29
+     - The drawn core came from a general placer and channel router; DA2's pole-zero nodes carried 249
+       and 175 fF
+     - medium
+     - layout/core.py redrawn by hand: a placement table, mirrored wiring, ABBA over BAAB input pairs
+       with dummies, interdigitated resistors, common-centroid capacitor arrays; the preamp drawn the
+       same way; a symmetry bench
+     - core and preamp configurations (DRC, LVS, extraction); symmetry bench (rows symmetry_core,
+       symmetry_preamp); planted fault crossed_input_drains
+   * - R30
+     - The channel bench passes a COMP latched high; the startup bench reads a node drifting with a
+       170 us time constant as settled
+     - high
+     - COMP must fall within 200 ns of the 30 fC pulse and stay low through every quiet window; each
+       watched node is judged against the deck's own operating point
+     - tests/test_channel.py, tests/test_startup.py, tests/test_supply.py (known answers, among them
+       a latched COMP and a 170 us drift); channel and startup benches at every corner
+   * - R31
+     - A command bench accepts an operating point that fell back on a transient start
+     - medium
+     - ngspice's "Transient op started" fails a command bench's run as an error does; the startup
+       bench refuses such a reference too
+     - tests/test_deck.py, tests/test_startup.py
+   * - R32
+     - The threshold scan takes its noise from constants typed into the code
+     - low
+     - The scan runs .noise on the transistors at its corner in the same run
+     - tests/test_sweeps.py (ENC from the same run's noise files); threshold_scan at tt
+   * - R33
+     - The datasheet cites a run that predates its code
+     - low
+     - Every figure of the datasheet and the README names the CI run of the commit it describes
+     - datasheet section 6
+   * - R34
+     - An overload drives the preamp's clamp to 3.91 V drain-source at ff, bcs, -20 C, 3.6 V; nothing
+       shows it
+     - medium
+     - The overload bench prints the largest drain-source and gate-source voltage of the preamp's
+       devices, with rows below the breakdown with margin
+     - overload bench at every corner (rows preamp_drain_source, at most 4.5 V, and
+       preamp_gate_source, at most 3.6 V); tests/test_overload.py
+   * - R39
+     - With matched pairs on shared rppd loads a pair switches fully near 0.34 V, so DA4 cannot be linear
+       to 0.45 V
+     - high
+     - PMOS sources beside 3 kohm loads carry most of the pair current, set by the common-mode loop;
+       cascoded pairs on 345 uA tails switch fully near 0.9 V; the pins keep a scale of 1. DA4's gain
+       falls to about 2.7 and its output common mode sits at 0.6 VDDA, so that both ends of a
+       0.45 V threshold's swing stay in saturation at 3.0 V
+     - threshold bench; trim, calib, margins and loops benches at every corner
+
+6. Figures
 ----------
 
 The figures of the runs named above, at the four corners of the sign-off and at the crossings, are in
