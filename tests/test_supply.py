@@ -10,13 +10,13 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 VDDD = 1.2
-TIMES = {"release": 11.0e-6, "quiet": 13.7e-6}
+TIMES = {"release": 0.3e-6, "quiet": 3.0e-6}
 
 
-def write_run(folder, analog=4.2e-3, digital=0.2e-3, done_at=13.3e-6, sign=1.0):
+def write_run(folder, analog=4.2e-3, digital=0.2e-3, done_at=2.6e-6, sign=1.0):
     """Currents with a start-up surge and calibration activity before the quiet window, idle values in it."""
-    t = np.arange(0, 14.8e-6, 1e-9)
-    surge = 5e-3 * np.exp(-t / 0.5e-6)
+    t = np.arange(0, 4.1e-6, 0.5e-9)
+    surge = 5e-3 * np.exp(-t / 0.1e-6)
     busy = np.where((t > TIMES["release"]) & (t < done_at), 1e-3 * (np.sin(t / 37e-9) > 0), 0.0)
     idda = sign * (analog + surge + busy)
     iddd = digital + 0.5 * busy
@@ -44,7 +44,7 @@ def test_the_idle_current_is_the_sum_over_the_quiet_window(tmp_path, analog, dig
 
 
 def test_a_calibration_still_running_in_the_window_fails(tmp_path):
-    write_run(tmp_path, done_at=14.0e-6)
+    write_run(tmp_path, done_at=3.3e-6)
     done, idd = run(tmp_path)
     assert done.returncode != 0 and idd is None
 

@@ -368,7 +368,14 @@ the supply and temperature ends (doc/datasheet.md, section 7).
     (noise bench, tt, preamp extracted). The bias-line and input devices are now found by their nets
     in the run's own cells.
 73. **Calibration's power-up dominated CI.** The 40 mismatch seeds now start from the operating point
-    with RSTN low, 5 us earlier than from the supply ramp; the four nominal runs keep the ramp. At the
-    nominal seed at tt the two starts gave offsets before trim of 0.02174 and 0.02173 fC and residuals
-    of 0.00264 and 0.00264 fC (calib bench, tt, core extracted, preamp schematic, both starts; 135 s
-    and 77 s of analysis).
+    with RSTN low, 8.7 us earlier than from the supply ramp, and the threshold ramps before the
+    search take 0.8 us each way instead of 2 us; the four nominal runs keep the supply ramp and the
+    10 us reset hold. Both starts run the same ramps. At the nominal seed at tt the two starts gave
+    offsets before trim of 0.05432 (ramp) and 0.05428 fC (operating point) and residuals of 0.00138
+    and 0.00138 fC; at seeds 1 and 2 the offsets before trim agreed within 0.0002 fC (calib bench,
+    tt, core and preamp extracted; 227-231 s of analysis from the ramp, 105-118 s from the operating
+    point).
+74. **The supply bench spent 321 s of analysis on 1 us of quiet current** (supply bench, tt). With the
+    threshold at zero the trimmed comparator sat at its trip point after calibration, and the run
+    took its steps through the power-up. It now starts from the operating point with RSTN low, with
+    the channel's 10 fC threshold on the pins: 5.360 mA against 5.365 mA from the ramp, in 115 s.
