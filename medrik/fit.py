@@ -183,15 +183,23 @@ def shaper(f, h):
     """DA3: g3 (r3 + s t3)/((1 + s t3)(1 + s t3o)) x (1 + s t3z)/(1 + s t3p).
 
     The CR high-pass t3 with its small DC leak r3, the output pole t3o, and a
-    lead-lag at the output; t3 > t3o > t3p, the three real poles in order.
+    lead-lag at the output; t3 > t3o > t3p, the three real poles in order. Where
+    the response holds no lead-lag, the fit finds a zero and a pole that cancel
+    off the left half-plane, and the form without it is fitted (t3z = t3p = 0).
     """
     s = 2j * math.pi * np.asarray(f)
     n, d = rational(s, h, (0, 1, 2), 3)
-    t3, t3o, t3p = time_constants(d)
-    zeros = np.roots([n[2], n[1], n[0]])
-    fast = zeros[int(np.argmax(np.abs(zeros)))]
-    if abs(fast.imag) > 1e-6 * abs(fast) or fast.real >= 0:
-        raise FitError(f"DA3's fast zero {fast} is not real and in the left half-plane")
+    try:
+        t3, t3o, t3p = time_constants(d)
+        zeros = np.roots([n[2], n[1], n[0]])
+        fast = zeros[int(np.argmax(np.abs(zeros)))]
+        if abs(fast.imag) > 1e-6 * abs(fast) or fast.real >= 0:
+            raise FitError(f"DA3's fast zero {fast} is not real and in the left half-plane")
+    except FitError:
+        n, d = rational(s, h, (0, 1), 2)
+        t3, t3o = time_constants(d)
+        g3 = n[1] / t3
+        return {"g3": g3, "r3": n[0] / g3, "t3": t3, "t3o": t3o, "t3z": 0.0, "t3p": 0.0}
     t3z = -1 / fast.real
     g3 = n[2] / (t3 * t3z)
     return {"g3": g3, "r3": n[0] / g3, "t3": t3, "t3o": t3o, "t3z": t3z, "t3p": t3p}

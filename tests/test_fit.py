@@ -70,6 +70,12 @@ def test_shaper_known_answer():
     close(fit.shaper(F, h), DA3)
 
 
+def test_shaper_without_a_lead_lag_is_fitted_without_one():
+    plain = dict(DA3, t3z=0.0, t3p=0.0)
+    found = fit.shaper(F, fit.shaper_response(S, plain))
+    close(found, plain)
+
+
 def test_single_pole_known_answer():
     close(fit.single_pole(F, fit.single_pole_response(S, DA4)), DA4)
 
