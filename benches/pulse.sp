@@ -48,7 +48,7 @@ op
 while run < 4
   let amplitude = -steps[run]
   alter @vinj[pwl] = [ 0 0 100n 0 102n $&amplitude ]
-  tran 0.1n 600n 0 0.5n
+  tran 0.1n 420n 0 0.5n
   let shaper = v(xdut.d3p) - v(xdut.d3n)
   let current = i(vqsense)
   let inj = v(inj)

@@ -14,15 +14,18 @@ COSIM = ROOT / "build" / "rtl" / "sar_cosim.inc"
 
 # schedule of a run from a supply ramp, s; RSTN is released exactly 10 us after the
 # supplies are valid (end of the ramp at 1 us), and the trip in reset is taken before
-SCHEDULE = {"pre_up": 9.0e-6, "pre_down": 9.8e-6, "pre_end": 10.6e-6, "pre_zero": 10.7e-6, "release": 11.0e-6,
-            "post_up": 13.6e-6, "post_down": 14.4e-6, "post_end": 15.2e-6, "post_zero": 15.3e-6,
-            "pulse": 15.4e-6, "end": 15.75e-6}
+SCHEDULE = {"pre_up": 9.6e-6, "pre_down": 10.1e-6, "pre_end": 10.6e-6, "pre_zero": 10.7e-6, "release": 11.0e-6,
+            "post_up": 13.5e-6, "post_down": 14.3e-6, "post_end": 15.1e-6, "post_zero": 15.2e-6,
+            "pulse": 15.3e-6, "end": 15.65e-6}
 RAMP = 1e-6                   # s, supplies from zero
 # A run from the operating point has no power-up to wait for: the same schedule, this much earlier.
-EARLIER = 8.7e-6
+EARLIER = 9.3e-6
 PRE_SPAN = 0.15               # V, the threshold ramps over +-PRE_SPAN in reset
 POST_SPAN = 0.0125            # V, and over +-POST_SPAN after DONE
-START_THRESHOLD = 0.2         # V at the operating point, beyond any offset, so the comparator is decided
+# At the operating point the threshold sits below the ramps' start, so the comparator is decided
+# high there and the approach to the first ramp crosses no trip: a fast crossing straight after
+# the start stopped a run on a time step too small (ss_hot, one mismatch seed).
+START_THRESHOLD = -0.2        # V
 EDGE = 1e-9
 STEP = 0.6                    # V on the 50 fF injection capacitor: 30 fC
 MAX_STEP = 10e-9              # s, largest step that still resolves the clock's edges and the pulse's peak
@@ -89,9 +92,9 @@ def body(folder, start, vdd, vddd):
     logic = re.sub(r"(?im)^\.include\s+\S*sar_cosim\.inc\s*$", lambda _: logic_model(folder), logic)
     text = re.sub(r"(?im)^\.include\s+sar\.inc\s*$", lambda _: logic, text)
     if start == "op":
-        # the comparator decided low, as the positive threshold holds it at the operating point
+        # the comparator decided high, as the negative threshold holds it at the operating point
         text += (f"\n.include {ROOT / 'benches' / 'op.inc'}\n"
-                 f".nodeset v(xdut.xdisc.o3)={vdd:g} v(xdut.xdisc.o4)=0 v(xdut.xdisc.o5)={vddd:g} v(comp)=0\n")
+                 f".nodeset v(xdut.xdisc.o3)=0 v(xdut.xdisc.o4)={vdd:g} v(xdut.xdisc.o5)=0 v(comp)={vddd:g}\n")
     return text
 
 

@@ -44,7 +44,7 @@ def test_an_operating_point_start_runs_the_same_schedule_earlier_from_a_decided_
     threshold = evaluate(vectors["vthp"], [0, op["pre_up"], op["pre_down"]]) \
         - evaluate(vectors["vthn"], [0, op["pre_up"], op["pre_down"]])
     assert threshold == pytest.approx([calib.START_THRESHOLD, -calib.PRE_SPAN, calib.PRE_SPAN])
-    assert calib.START_THRESHOLD > calib.PRE_SPAN
+    assert calib.START_THRESHOLD < -calib.PRE_SPAN     # below the first ramp's start: no crossing on the way
     assert evaluate(vectors["vinj"], [op["pulse"], op["pulse"] + 5e-9]) == pytest.approx([0, -0.6])
 
 
