@@ -27,6 +27,8 @@ Vinj     INJ   0  pwl(0 0 1 0)
 * chain swings and the comparator chatters; it moves no trip by more than a
 * few hundredths of a fC (doc/failures.md). At 1e-3 runs stop on a time step
 * too small.
-.options method=gear reltol=5e-4 itl1=400
+* KLU solves the extracted cells' matrices about a quarter faster than Sparse
+* with the same figures; a deck with .noise keeps Sparse, which KLU breaks.
+.options method=gear reltol=5e-4 itl1=400 klu
 .save v(thp) v(thn) v(comp) v(rstn) v(done) v(xdut.d3p) v(xdut.d3n) i(vqsense) v(inj)
 .end

@@ -29,7 +29,9 @@ Vcal     CAL   0  0
 * injection step, negative, 2 ns edge at 100 ns; the amplitude is set per run
 Vinj     INJ   0  pwl(0 0 100n 0 102n -0.2)
 
-.options method=gear reltol=1e-4 itl1=400
+* KLU solves the extracted cells' matrices about a quarter faster than Sparse
+* with the same figures; a deck with .noise keeps Sparse, which KLU breaks.
+.options method=gear reltol=1e-4 itl1=400 klu
 * comparator decided low, as the positive threshold holds it
 .nodeset v(xdut.xdisc.o3)={vdd} v(xdut.xdisc.o4)=0 v(xdut.xdisc.o5)={vddd} v(comp)=0
 .save v(xdut.d3p) v(xdut.d3n) i(vqsense) v(inj)

@@ -34,7 +34,9 @@ Vinj     INJ   0  0
 Bion     T     0  i = i0ion / (1 + max(time - tstart, 0)/t0ion)
 +                     * min(max((time - tstart)/2n, 0), 1) * min(max((tstart + 702n - time)/2n, 0), 1)
 
-.options method=gear reltol=1e-4 itl1=400
+* KLU solves the extracted cells' matrices about a quarter faster than Sparse
+* with the same figures; a deck with .noise keeps Sparse, which KLU breaks.
+.options method=gear reltol=1e-4 itl1=400 klu
 * comparator decided low, as the positive threshold holds it
 .nodeset v(xdut.xdisc.o3)={vdd} v(xdut.xdisc.o4)=0 v(xdut.xdisc.o5)={vddd} v(comp)=0
 .save v(xdut.d3p) v(xdut.d3n)

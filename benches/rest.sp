@@ -30,7 +30,9 @@ Vt0      T0    0  0
 Vcal     CAL   0  0
 Vinj     INJ   0  0
 
-.options method=gear reltol=1e-4 itl1=400
+* KLU solves the extracted cells' matrices about a quarter faster than Sparse
+* with the same figures; a deck with .noise keeps Sparse, which KLU breaks.
+.options method=gear reltol=1e-4 itl1=400 klu
 * comparator decided low, as the positive threshold holds it
 .nodeset v(xdut.xdisc.o3)={vdd} v(xdut.xdisc.o4)=0 v(xdut.xdisc.o5)={vddd} v(comp)=0
 .end

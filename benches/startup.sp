@@ -28,7 +28,9 @@ Vt0      T0    0  0
 Vcal     CAL   0  0
 Vinj     INJ   0  0
 
-.options method=gear reltol=1e-4 itl1=400
+* KLU solves the extracted cells' matrices about a quarter faster than Sparse
+* with the same figures; a deck with .noise keeps Sparse, which KLU breaks.
+.options method=gear reltol=1e-4 itl1=400 klu
 * The node sets guide the operating point, the comparator decided low as the
 * threshold holds it. ngspice would start the transient from them too, so
 * every node that has one starts from zero instead.

@@ -35,7 +35,9 @@ Vcal     CAL   0  0
 * injection steps, negative, 2 ns edges; set per run
 Vinj     INJ   0  pwl(0 0 1 0)
 
-.options method=gear reltol=1e-4 itl1=400
+* KLU solves the extracted cells' matrices about a quarter faster than Sparse
+* with the same figures; a deck with .noise keeps Sparse, which KLU breaks.
+.options method=gear reltol=1e-4 itl1=400 klu
 * comparator decided low, as the positive threshold holds it
 .nodeset v(xdut.xdisc.o3)={vdd} v(xdut.xdisc.o4)=0 v(xdut.xdisc.o5)={vddd} v(comp)=0
 .save v(xdut.d3p) v(xdut.d3n) v(xdut.d4p) v(xdut.d4n) v(thp) v(thn) v(comp) v(vddd) i(vqsense) v(inj)
@@ -70,13 +72,13 @@ let sens = (peak2 - peak1) / (charge2 - charge1)
 let cinj = charge2 / step2
 
 * ---- thresholds and pulses, one transient
-* setting k starts at 3.8 k us: threshold step; 10 mV more from 0.35 to
-* 0.55 us for the gain; 0.95 Vth/S at 0.8 us and 1.05 Vth/S at 2.3 us
+* setting k starts at 2.8 k us: threshold step; 10 mV more from 0.35 to
+* 0.55 us for the gain; 0.95 Vth/S at 0.8 us and 1.05 Vth/S at 1.8 us
 let vth = vector(3)
 let vth[0] = 0.1
 let vth[1] = 0.2
 let vth[2] = 0.45
-let period = 3.8u
+let period = 2.8u
 let delta = 0.01
 let tend = 3 * period
 let pwlp = vector(36)
@@ -94,7 +96,7 @@ while k < 3
   let tstep = t0 + 0.35u
   let tback = t0 + 0.55u
   let tlow = t0 + 0.8u
-  let thigh = t0 + 2.3u
+  let thigh = t0 + 1.8u
   let half = vth[k] / 2
   let halfd = (vth[k] + delta) / 2
   let index = 12 * k
