@@ -14,12 +14,12 @@ COSIM = ROOT / "build" / "rtl" / "sar_cosim.inc"
 
 # schedule of a run from a supply ramp, s; RSTN is released exactly 10 us after the
 # supplies are valid (end of the ramp at 1 us), and the trip in reset is taken before
-SCHEDULE = {"pre_up": 9.6e-6, "pre_down": 10.1e-6, "pre_end": 10.6e-6, "pre_zero": 10.7e-6, "release": 11.0e-6,
+SCHEDULE = {"pre_up": 9.0e-6, "pre_down": 9.8e-6, "pre_end": 10.6e-6, "pre_zero": 10.7e-6, "release": 11.0e-6,
             "post_up": 13.5e-6, "post_down": 14.3e-6, "post_end": 15.1e-6, "post_zero": 15.2e-6,
             "pulse": 15.3e-6, "end": 15.65e-6}
 RAMP = 1e-6                   # s, supplies from zero
 # A run from the operating point has no power-up to wait for: the same schedule, this much earlier.
-EARLIER = 9.3e-6
+EARLIER = 8.7e-6
 PRE_SPAN = 0.15               # V, the threshold ramps over +-PRE_SPAN in reset
 POST_SPAN = 0.0125            # V, and over +-POST_SPAN after DONE
 # At the operating point the threshold sits below the ramps' start, so the comparator is decided

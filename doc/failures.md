@@ -379,3 +379,15 @@ the supply and temperature ends (doc/datasheet.md, section 7).
     threshold at zero the trimmed comparator sat at its trip point after calibration, and the run
     took its steps through the power-up. It now starts from the operating point with RSTN low, with
     the channel's 10 fC threshold on the pins: 5.360 mA against 5.365 mA from the ramp, in 115 s.
+75. **A mismatch seed stopped on a time step too small 0.17 us after its operating point** (calib
+    bench, ss_hot, seed 1, first whole CI run of this revision). The threshold moved from +0.2 V at
+    the operating point to the first ramp's start at -0.15 V within 0.3 us and crossed the trip on
+    the way. The operating point now holds the threshold at -0.2 V, below the first ramp's start,
+    with the comparator decided high; the seed runs through (calib bench, ss_hot, seeds 1 and 2).
+76. **Whole CI took 32 min 11 s on 8 cores** (217.5 CPU-minutes; limit 30 min), with both cells
+    extracted. ngspice's KLU solver took 24% off a calibration run against Sparse with the same trips
+    to 0.0001 fC (calib deck, ss_hot, seed 1, run by hand), and is now set in every deck that runs no
+    .noise, which KLU breaks; the pulse runs end at 420 ns, past every window they are measured in;
+    the threshold bench's settings lie 2.8 us apart instead of 3.8 us; the channel bench's pulses
+    follow the end of calibration closer. The figures of pulse, trim and threshold at tt stayed
+    within their last digit (benches run at tt before and after).
