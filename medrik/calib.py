@@ -14,18 +14,19 @@ COSIM = ROOT / "build" / "rtl" / "sar_cosim.inc"
 
 # schedule of a run from a supply ramp, s; RSTN is released exactly 10 us after the
 # supplies are valid (end of the ramp at 1 us), and the trip in reset is taken before
-SCHEDULE = {"pre_up": 9.0e-6, "pre_down": 9.8e-6, "pre_end": 10.6e-6, "pre_zero": 10.7e-6, "release": 11.0e-6,
+SCHEDULE = {"pre_start": 9.0e-6, "pre_turn": 9.8e-6, "pre_end": 10.6e-6, "pre_zero": 10.7e-6, "release": 11.0e-6,
             "post_up": 13.5e-6, "post_down": 14.3e-6, "post_end": 15.1e-6, "post_zero": 15.2e-6,
             "pulse": 15.3e-6, "end": 15.65e-6}
 RAMP = 1e-6                   # s, supplies from zero
 # A run from the operating point has no power-up to wait for: the same schedule, this much earlier.
 EARLIER = 8.7e-6
-PRE_SPAN = 0.15               # V, the threshold ramps over +-PRE_SPAN in reset
-POST_SPAN = 0.0125            # V, and over +-POST_SPAN after DONE
-# At the operating point the threshold sits below the ramps' start, so the comparator is decided
-# high there and the approach to the first ramp crosses no trip: a fast crossing straight after
-# the start stopped a run on a time step too small (ss_hot, one mismatch seed).
-START_THRESHOLD = -0.2        # V
+PRE_SPAN = 0.15               # V, the threshold ramps down from +PRE_SPAN and back in reset
+POST_SPAN = 0.0125            # V, and up from -POST_SPAN and back after DONE
+# At the operating point the threshold sits above the first ramp's start, so the comparator is
+# decided low, as the node set has it, and the approach to that start crosses no trip: a fast
+# crossing straight after the start stopped a run on a time step too small (ss_hot, one seed),
+# and a start decided high failed the operating point at ff_cold.
+START_THRESHOLD = 0.2         # V
 EDGE = 1e-9
 STEP = 0.6                    # V on the 50 fF injection capacitor: 30 fC
 MAX_STEP = 10e-9              # s, largest step that still resolves the clock's edges and the pulse's peak
@@ -57,8 +58,8 @@ def sources(start, times, vdd, vddd):
     else:
         supplies = {"vdda": [(0, vdd), (1, vdd)], "vddd": [(0, vddd), (1, vddd)], "vthmid": [(0, vdd / 2), (1, vdd / 2)]}
         first = START_THRESHOLD
-    threshold = [(0, first), (times["pre_up"], -PRE_SPAN), (times["pre_down"], PRE_SPAN),
-                 (times["pre_end"], -PRE_SPAN), (times["pre_zero"], 0), (times["post_up"], -POST_SPAN),
+    threshold = [(0, first), (times["pre_start"], PRE_SPAN), (times["pre_turn"], -PRE_SPAN),
+                 (times["pre_end"], PRE_SPAN), (times["pre_zero"], 0), (times["post_up"], -POST_SPAN),
                  (times["post_down"], POST_SPAN), (times["post_end"], -POST_SPAN), (times["post_zero"], 0)]
     result = {name: vector(points) for name, points in supplies.items()}
     result["vthp"] = vector([(time, value / 2) for time, value in threshold])
@@ -92,9 +93,9 @@ def body(folder, start, vdd, vddd):
     logic = re.sub(r"(?im)^\.include\s+\S*sar_cosim\.inc\s*$", lambda _: logic_model(folder), logic)
     text = re.sub(r"(?im)^\.include\s+sar\.inc\s*$", lambda _: logic, text)
     if start == "op":
-        # the comparator decided high, as the negative threshold holds it at the operating point
+        # the comparator decided low, as the positive threshold holds it at the operating point
         text += (f"\n.include {ROOT / 'benches' / 'op.inc'}\n"
-                 f".nodeset v(xdut.xdisc.o3)=0 v(xdut.xdisc.o4)={vdd:g} v(xdut.xdisc.o5)=0 v(comp)={vddd:g}\n")
+                 f".nodeset v(xdut.xdisc.o3)={vdd:g} v(xdut.xdisc.o4)=0 v(xdut.xdisc.o5)={vddd:g} v(comp)=0\n")
     return text
 
 
@@ -119,7 +120,7 @@ def main(argv=None):
         path.write_text(deck.compose(f"calibration bench, {start} start", header, netlist,
                                      body(folder, start, vdd, vddd), control(start, times, vdd, vddd)))
         deck.run_ngspice(folder, path, "calib")
-        names = ("pre_up", "pre_down", "pre_end", "release", "post_up", "post_down", "post_end", "pulse", "end")
+        names = ("pre_start", "pre_turn", "pre_end", "release", "post_up", "post_down", "post_end", "pulse", "end")
         (folder / "calib_times.txt").write_text("".join(f"{name} = {times[name]:.9g}\n" for name in names))
         print(f"* start: {'operating point with RSTN low' if start == 'op' else 'supply ramp from zero'}")
         post.calib(folder)

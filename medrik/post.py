@@ -212,8 +212,9 @@ def calib(folder):
         {"time": t, "shaper": table["shaper"], "current": table["current"], "inj": table["inj"]},
         times["pulse"], times["pulse"] + 300e-9, (times["pulse"] - 10e-9, times["end"]), (times["pulse"] - 60e-9, times["pulse"] - 5e-9))
     sensitivity = peak / charge
+    # in reset the threshold ramps down first, then up; after DONE up first, then down
     pre, _, _ = measure.trip_point(t, table["threshold"], table["comp"], LOGIC_LEVEL_FRACTION * vddd,
-                                   (times["pre_up"], times["pre_down"]), (times["pre_down"], times["pre_end"]))
+                                   (times["pre_turn"], times["pre_end"]), (times["pre_start"], times["pre_turn"]))
     post, _, _ = measure.trip_point(t, table["threshold"], table["comp"], LOGIC_LEVEL_FRACTION * vddd,
                                     (times["post_up"], times["post_down"]), (times["post_down"], times["post_end"]))
     release = reset_release(t, table["rstn"], vddd, times)

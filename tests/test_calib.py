@@ -11,12 +11,12 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 VDDD = 1.2
 SENSITIVITY = 11e-3
-TIMES = {"pre_up": 5.5e-6, "pre_down": 7.5e-6, "pre_end": 9.5e-6, "release": 11.0e-6, "post_up": 13.6e-6,
+TIMES = {"pre_start": 5.5e-6, "pre_turn": 7.5e-6, "pre_end": 9.5e-6, "release": 11.0e-6, "post_up": 13.6e-6,
          "post_down": 14.4e-6, "post_end": 15.2e-6, "pulse": 15.4e-6, "end": 15.75e-6}
 
 
 def ramps(t, start, top, end, span):
-    """Threshold ramp from -span/2 up to +span/2 and back, zero elsewhere."""
+    """Threshold ramp from -span/2 to +span/2 and back (down first for a negative span), zero elsewhere."""
     up = np.interp(t, [start, top], [-span / 2, span / 2])
     down = np.interp(t, [top, end], [span / 2, -span / 2])
     return np.where((t >= start) & (t <= top), up, np.where((t > top) & (t <= end), down, 0.0))
@@ -25,7 +25,7 @@ def ramps(t, start, top, end, span):
 def write_run(folder, pre, post, release=11.0e-6, cycles=22.5):
     """A calibration run whose trips lie exactly at pre and post volts of threshold."""
     t = np.arange(0, TIMES["end"] + 0.25e-9, 0.5e-9)
-    threshold = ramps(t, TIMES["pre_up"], TIMES["pre_down"], TIMES["pre_end"], 0.15)
+    threshold = ramps(t, TIMES["pre_start"], TIMES["pre_turn"], TIMES["pre_end"], -0.15)
     threshold += ramps(t, TIMES["post_up"], TIMES["post_down"], TIMES["post_end"], 0.0125)
     trip = np.where(t < release, pre, post)
     comp = np.where(threshold < trip, VDDD, 0.0)

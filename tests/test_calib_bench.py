@@ -41,10 +41,10 @@ def test_an_operating_point_start_runs_the_same_schedule_earlier_from_a_decided_
     assert {name: ramp[name] - op[name] for name in ramp} == pytest.approx({name: calib.EARLIER for name in ramp})
     vectors = calib.sources("op", op, 3.3, 1.2)
     assert evaluate(vectors["vdda"], [0, 1e-6, op["end"]]) == pytest.approx([3.3, 3.3, 3.3])
-    threshold = evaluate(vectors["vthp"], [0, op["pre_up"], op["pre_down"]]) \
-        - evaluate(vectors["vthn"], [0, op["pre_up"], op["pre_down"]])
-    assert threshold == pytest.approx([calib.START_THRESHOLD, -calib.PRE_SPAN, calib.PRE_SPAN])
-    assert calib.START_THRESHOLD < -calib.PRE_SPAN     # below the first ramp's start: no crossing on the way
+    times = [0, op["pre_start"], op["pre_turn"], op["pre_end"]]
+    threshold = evaluate(vectors["vthp"], times) - evaluate(vectors["vthn"], times)
+    assert threshold == pytest.approx([calib.START_THRESHOLD, calib.PRE_SPAN, -calib.PRE_SPAN, calib.PRE_SPAN])
+    assert calib.START_THRESHOLD > calib.PRE_SPAN      # above the first ramp's start: no crossing on the way
     assert evaluate(vectors["vinj"], [op["pulse"], op["pulse"] + 5e-9]) == pytest.approx([0, -0.6])
 
 
