@@ -48,9 +48,9 @@ Vinj     INJ   0  pwl(0 0 1 0)
 * Gear, with the step held to 2 ns by medrik/trim.py: longer steps and the
 * trapezoidal rule stop on a time step too small where the comparator snaps
 * at a slow ramp's trip with hysteresis (doc/failures.md).
-* KLU solves the extracted cells' matrices about a quarter faster than Sparse
-* with the same figures; a deck with .noise keeps Sparse, which KLU breaks.
-.options method=gear reltol=1e-4 itl1=400 klu
+* Sparse, not KLU: with KLU this deck stopped on a time step too small at
+* ff_cold where Sparse runs through (doc/failures.md).
+.options method=gear reltol=1e-4 itl1=400
 * comparator decided low, as the positive threshold holds it
 .nodeset v(xdut.xdisc.o3)={vdd} v(xdut.xdisc.o4)=0 v(xdut.xdisc.o5)={vddd} v(comp)=0
 .end

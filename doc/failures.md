@@ -391,3 +391,12 @@ the supply and temperature ends (doc/datasheet.md, section 7).
     the threshold bench's settings lie 2.8 us apart instead of 3.8 us; the channel bench's pulses
     follow the end of calibration closer. The figures of pulse, trim and threshold at tt stayed
     within their last digit (benches run at tt before and after).
+77. **With KLU the trim deck stopped on a time step too small at ff_cold** (at the tube's node, 12.4 us;
+    second whole CI run of this revision), where the same deck with Sparse runs through (trim deck
+    run by hand). The trim deck keeps Sparse.
+78. **Seven of 40 mismatch seeds failed their operating point** (ff_cold seeds 3, 5, 7-10, ss_cold seed
+    8; second whole CI run). The operating point held the threshold at -0.2 V with the comparator
+    decided high; with that start both solvers fell back on a transient start at ff_cold seed 3, and
+    with the threshold at +0.2 V and the comparator decided low both converged by gmin stepping (op
+    decks run by hand). In reset the threshold now ramps down first, from above its start, so the
+    operating point sits at +0.2 V, decided low, and no trip is crossed before the first ramp.
