@@ -371,10 +371,10 @@ the supply and temperature ends (doc/datasheet.md, section 7).
     with RSTN low, 8.7 us earlier than from the supply ramp, and the threshold ramps before the
     search take 0.8 us each way instead of 2 us; the four nominal runs keep the supply ramp and the
     10 us reset hold. Both starts run the same ramps. At the nominal seed at tt the two starts gave
-    offsets before trim of 0.05432 (ramp) and 0.05428 fC (operating point) and residuals of 0.00138
-    and 0.00138 fC; at seeds 1 and 2 the offsets before trim agreed within 0.0002 fC (calib bench,
-    tt, core and preamp extracted; 227-231 s of analysis from the ramp, 105-118 s from the operating
-    point).
+    offsets before trim of 0.05418 fC (ramp) and 0.05413 fC (operating point) and residuals of
+    0.00138 and 0.00139 fC, 0.00005 fC apart at most (calib bench at tt, both starts, at the
+    commit that adds entry 78; core and preamp extracted). At seeds 1 and 2 the offsets before trim
+    of the two starts agreed within 0.0002 fC (calib bench, tt, before the ramps were reversed).
 74. **The supply bench spent 321 s of analysis on 1 us of quiet current** (supply bench, tt). With the
     threshold at zero the trimmed comparator sat at its trip point after calibration, and the run
     took its steps through the power-up. It now starts from the operating point with RSTN low, with
