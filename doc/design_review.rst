@@ -342,6 +342,12 @@ doc/failures.md.
        falls to about 2.7 and its output common mode sits at 0.6 VDDA, so that both ends of a
        0.45 V threshold's swing stay in saturation at 3.0 V
      - threshold bench; trim, calib, margins and loops benches at every corner
+   * - R40
+     - The datasheet held DA4's old current and hysteresis, no temperature bound on the calibrated
+       residual, no threshold for the largest single-pulse charge
+     - low
+     - Figures retaken from one CI run; residual and overload conditions stated
+     - datasheet sections 5 and 6
 
 6. Figures
 ----------

@@ -50,39 +50,44 @@ one row, with the feedback network and the clamp beside the input. Their plots a
 ## 2. Results
 
 The table gives each row of the specification with its worst value over the four corners (tt,
-ss_hot, ss_cold, ff_cold), from one CI run (`bash .ci/run` on a clean clone, 22 December 2026: both
-configurations SIGNOFF PASS, nothing pending, 26 min on 8 cores). In
-every figure the DA2-DA3 core is its extracted layout and the other blocks are their schematic
-netlists. ENC is an estimate from .noise. `doc/datasheet.md` gives minimum, typical and maximum of
-these and of the project's own rows (section 6), the trim logic (section 6.1), the main curves (section 7) and the crossings run (section 8).
+ss_hot, ss_cold, ff_cold), from one CI run of this revision (`bash .ci/run` on a clean clone, 23
+December 2026: the three configurations SIGNOFF PASS, nothing pending, 22 min on 8 cores). In every
+figure the DA2-DA3 core and the preamp with its dummy are their extracted layouts and the other
+blocks are their schematic netlists. ENC is an estimate from .noise. `doc/datasheet.md` gives
+minimum, typical and maximum of these and of the project's own rows (section 6), the trim logic
+(section 6.1), the main curves (section 7) and the crossings run (section 8).
 
 | Figure | Limit | Worst value (corner) | Typical | Source, run | Status |
 |---|---|---|---|---|---|
-| Sensitivity | 8.8-13.2 mV/fC | 9.09 (ss_hot), 11.06 (ff_cold) | 10.12 | extracted core, pulse bench | met |
-| Nonlinearity, 10-80 fC | 2% FS (stretch 1%) | 0.38% (ff_cold) | 0.28% | extracted core, pulse bench | met |
-| Peaking time | 12-22 ns | 12.88 (ff_cold), 17.05 ns (ss_hot) | 14.7-15.0 ns | extracted core, pulse bench | met |
-| ENC, estimate from .noise | 1.2 fC (stretch 0.8) | 0.94 fC (ss_hot) | 0.79 fC | extracted core, noise bench | met (stretch missed at ss_hot) |
-| Residual offset after calibration | 0.3 fC | 0.0040 fC (ss_cold) | 0.0026 fC | extracted core, calib bench | met |
-| Residual offset, 10 seeds a corner | 0.3 fC | 0.128 fC (ss_cold) | | extracted core, calib bench | met |
-| Calibration cycles | 64 | 22.52 | 22.51 | extracted core, calib bench | met |
-| Offset before trim, 10 seeds a corner | reported | -3.23 to 2.15 fC | | extracted core, calib bench | reported |
-| Recovery after the ion tail, from 500 ns | 2% of peak | 1.95% (ff_cold) | 1.86% | extracted core, recovery bench | met |
-| Supply current, VDDA plus VDDD | 7 mA at tt | | 4.43 mA | extracted core, supply bench | met |
-| Whole channel works | 1 | 1 at all four | 1 | extracted core, channel bench | met |
-| Preamp loops' phase margin | 45 deg | 55.2 deg (ss_cold) | 62.1 deg | schematic (preamp), loops bench | met |
-| Common-mode loops' phase margin | 45 deg | 53.5 deg (ss_cold) | 61.2 deg | extracted core, loops bench | met |
-| Start-up settling | 10 us | 4.56 us (ss_hot) | 4.00 us | extracted core, startup bench | met |
-| Channel model's sensitivity against the transistors | 5% | 0.59% (ff_cold) | 0.13% | model, fitted at the corner, against extracted core, model bench | met |
+| Sensitivity | 8.8-13.2 mV/fC | 9.30 (ss_hot), 11.33 (ff_cold) | 10.37 | extracted cells, pulse bench | met |
+| Nonlinearity, 10-80 fC | 2% FS (stretch 1%) | 0.22% (ff_cold) | 0.13% | extracted cells, pulse bench | met |
+| Peaking time | 12-22 ns | 12.53 (ff_cold), 16.40 ns (ss_hot) | 14.3 ns | extracted cells, pulse bench | met |
+| ENC, estimate from .noise | 1.2 fC (stretch 0.8) | 0.92 fC (ss_hot) | 0.78 fC | extracted cells, noise bench | met (stretch missed at ss_hot) |
+| Residual offset after calibration | 0.3 fC | 0.0024 fC (ss_cold) | 0.0014 fC | extracted cells, calib bench | met |
+| Residual offset, 10 seeds a corner | 0.3 fC | 0.127 fC (ff_cold) | | extracted cells, calib bench | met |
+| Calibration cycles | 64 | 22.52 | 22.51 | extracted cells, calib bench | met |
+| Offset before trim, 10 seeds a corner | reported | -2.52 to 1.69 fC | | extracted cells, calib bench | reported |
+| Recovery after the ion tail, from 500 ns | 2% of peak | 1.98% (ff_cold) | 1.90% | extracted cells, recovery bench | met |
+| Supply current, VDDA plus VDDD | 7 mA at tt | | 5.36 mA | extracted cells, supply bench | met |
+| Whole channel works | 1 | 1 at all four | 1 | extracted cells, channel bench | met |
+| Preamp loops' phase margin | 45 deg | 51.2 deg (ss_cold) | 57.7 deg | extracted cells, loops bench | met |
+| Common-mode loops' phase margin | 45 deg | 55.4 deg (ss_cold) | 62.5 deg | extracted cells, loops bench | met |
+| Start-up settling | 10 us | 4.56 us (ss_hot) | 3.98 us | extracted cells, startup bench | met |
+| Channel model's sensitivity against the transistors | 5% | 0.43% (ss_hot) | 0.23% | model, fitted at the corner, against extracted cells, model bench | met |
 | Logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | RTL under Icarus, logic bench | met |
 | Flow: violations, setup and hold slack, derate | 0, 0 ns, 0 ns, 5% | 0, 77.88 ns (slow), 0.107 ns (fast), 5% | | routed trim logic, flow bench | met |
 
-The drawn core alone: DRC clean, LVS match, 67683 um2, sensitivity at the four corners on its
-extraction (`signoff run signoff/core.toml`, SIGNOFF PASS in the same CI run). The shaper's pulses
-at tt and the recovery at the four corners are drawn in `doc/plots/` by `doc/plots/make_plots.py`
-from that run's waveforms; `doc/plots/core_layout.png` is drawn by `make layout-plot`. The model
-sweeps (`make sweeps`: linearity from 2 to 100 fC, peaking time against charge, recovery against the
-ion tail's t0, threshold scan) write their tables into `doc/sweeps/` and their plots into
-`doc/plots/model_*.png`; the datasheet's section 7.1 sums them up.
+"Extracted cells" is the core and the preamp from their layouts, the rest from schematics. The drawn
+cells alone, each DRC clean and LVS matched, with the sensitivity at the four corners on its
+extraction (SIGNOFF PASS in the same CI run): the core, 129.7 x 369.9 um, 47976 um2
+(`signoff run signoff/core.toml`), and the preamp with its dummy, 175.2 x 251.2 um, 44023 um2
+(`signoff run signoff/preamp.toml`). The shaper's pulses at tt, the recovery and the noise at the
+four corners are drawn in `doc/plots/` by `doc/plots/make_plots.py` from that run's waveforms;
+`doc/plots/core_layout.png` and `doc/plots/preamp_layout.png` are drawn by `make layout-plot`. The
+model sweeps (`make sweeps`: linearity from 2 to 100 fC, peaking time against charge, recovery
+against the ion tail's t0, threshold scan) write their tables into `doc/sweeps/` and their plots
+into `doc/plots/model_*.png`; the datasheet's section 7.1 sums them up, from the revision before
+DA4, the preamp and the trim DAC were changed.
 
 `doc/design_review.rst` answers each fault found in review with the test or run that covers it, and
 `doc/failures.md` records each design failure with its cause and fix. Rows not met and parts not

@@ -67,7 +67,9 @@ and its threshold inputs are held at VCM, DA3's inputs are shorted, the comparat
 and a half-LSB unit of the DAC is switched in, so the kept code rounds rather than truncates. After 8
 cycles of settling the search tries the six bits from the MSB down, two cycles a bit, and keeps a bit
 while COMP stays low with it set. DONE rises and CAL falls 23 cycles (2.3 us) after the release, and
-TRIM stays frozen until the next reset.
+TRIM stays frozen until the next reset. The residual offset of section 6 holds at the temperature of
+calibration. A later change of temperature moves the offset, by more than 0.3 fC for some mismatch
+samples across the full range, so a reset recalibrates the channel after the temperature has changed.
 
 The threshold is applied as a differential voltage on THP and THN about VDDA/2, about 10 mV for each fC at
 the typical sensitivity. It may stay on the pins through calibration. The hysteresis grows with the
@@ -77,55 +79,65 @@ current into IHYS (figures in section 6); hysteresis is off while CAL is high wh
 
 Each row of the specification and each row of the project's own configuration is given with its
 limit and its smallest, typical (tt) and largest value over the four corners of section 8.1. All
-figures come from one CI run (`bash .ci/run` on a clean clone of commit 987e4db,
-`signoff run signoff/medrik.toml`, 22 December 2026, SIGNOFF PASS for both configurations, 26 min),
-with the DA2-DA3 core from its extracted layout and every other block from its
-schematic netlist; the bench that gives each figure is named. ENC and the decision noise are
-estimates from .noise: ngspice has no periodic noise analysis.
+figures come from one CI run of this revision (`bash .ci/run` on a clean clone, 23 December 2026,
+`signoff run` of signoff/medrik.toml, core.toml and preamp.toml, SIGNOFF PASS for all three, nothing
+pending, 22 min on 8 cores), with the DA2-DA3 core and the preamp with its dummy from their extracted
+layouts and every other block from its schematic netlist; the bench that gives each figure is named.
+ENC and the decision noise are estimates from .noise: ngspice has no periodic noise analysis.
 
 | Parameter | Limit | Min | Typ | Max | Bench |
 |---|---|---|---|---|---|
-| Sensitivity, differential peak at DA3 | 8.8-13.2 mV/fC | 9.09 (ss_hot) | 10.12 | 11.06 (ff_cold) | pulse |
-| Nonlinearity, 10 to 80 fC | 2% FS (stretch 1%) | 0.23% | 0.28% | 0.38% (ff_cold) | pulse |
-| Peaking time | 12-22 ns | 12.88 ns (ff_cold) | 14.71-14.96 ns | 17.05 ns (ss_hot) | pulse |
-| ENC, estimate from .noise | 1.2 fC (stretch 0.8) | 0.68 fC (ff_cold) | 0.79 fC | 0.94 fC (ss_hot) | noise |
-| Bias lines' share of the output noise | 10% at ss_hot | 3.5% | 4.4% | 5.0% (ss_hot) | noise |
-| Decision noise with CAL high, estimate from .noise | reported | 0.046 fC | 0.053 fC | 0.064 fC (ss_hot) | noise |
-| Recovery after the ion tail, from 500 ns | 2% of peak | 1.86% | 1.86% | 1.95% (ff_cold) | recovery |
-| Residual offset after calibration | 0.3 fC | 0.0023 fC (ff_cold) | 0.0026 fC | 0.0040 fC (ss_cold) | calib |
-| Residual offset, 10 mismatch seeds a corner | 0.3 fC | 0.0033 fC | | 0.128 fC (ss_cold, seed 10) | calib |
-| Calibration cycles from the release of RSTN to DONE | 64 | 22.51 | 22.51 | 22.52 | calib |
-| Offset before trim, nominal | reported | 0.018 fC (ff_cold) | 0.022 fC | 0.029 fC (ss_cold) | calib |
-| Offset before trim, 10 mismatch seeds a corner | reported | -3.23 fC | | 2.15 fC | calib |
-| Trim step | 0.2375-0.2625 fC at tt, 0.20-0.30 fC | 0.232 fC (ss_cold) | 0.254 fC | 0.280 fC (ss_hot) | trim |
-| Trim range, code 0 against code 32 | -8 fC at tt, -6.4 fC | -8.97 fC (ss_hot) | -8.13 fC | -7.42 fC (ss_cold) | trim |
-| Trim range, code 63 against code 32 | 7.75 fC at tt, 6.4 fC | 7.19 fC (ss_cold) | 7.88 fC | 8.70 fC (ss_hot) | trim |
-| Shift of the offset between CAL high and low, at 60 mV at DA3's inputs | 0.05 fC | 0.006 fC | 0.021 fC | 0.031 fC (ff_cold) | trim |
-| Hysteresis at IHYS 1 uA | at least 0.05 fC | 0.078 fC (ff_cold) | 0.118 fC | 0.191 fC | trim |
-| Hysteresis at IHYS 2 uA | | 0.203 fC (ff_cold) | 0.302 fC | 0.474 fC | trim |
-| Hysteresis growth, 2 uA against 1 uA | at least 1.5 | 2.48 | 2.56 | 2.60 | trim |
+| Sensitivity, differential peak at DA3 | 8.8-13.2 mV/fC | 9.30 (ss_hot) | 10.37 | 11.33 (ff_cold) | pulse |
+| Nonlinearity, 10 to 80 fC | 2% FS (stretch 1%) | 0.13% | 0.13% | 0.22% (ff_cold) | pulse |
+| Peaking time | 12-22 ns | 12.53 ns (ff_cold) | 14.34-14.35 ns | 16.40 ns (ss_hot) | pulse |
+| ENC, estimate from .noise | 1.2 fC (stretch 0.8) | 0.67 fC (ff_cold) | 0.78 fC | 0.92 fC (ss_hot) | noise |
+| Bias lines' share of the output noise | 10% at ss_hot | 3.4% (ss_cold) | 4.2% | 4.8% (ss_hot) | noise |
+| Decision noise with CAL high, estimate from .noise | reported | 0.049 fC (ff_cold) | 0.057 fC | 0.070 fC (ss_hot) | noise |
+| Recovery after the ion tail, from 500 ns | 2% of peak | 1.90% | 1.90% | 1.98% (ff_cold) | recovery |
+| Residual offset after calibration | 0.3 fC | 0.0010 fC (ff_cold) | 0.0014 fC | 0.0024 fC (ss_cold) | calib |
+| Residual offset, 10 mismatch seeds a corner | 0.3 fC | 0.0002 fC | | 0.127 fC (ff_cold, seed 8) | calib |
+| Calibration cycles from the release of RSTN to DONE | 64 | 22.51 | 22.51 | 22.52 (ff_cold) | calib |
+| Offset before trim, nominal | reported | 0.043 fC (ff_cold) | 0.054 fC | 0.071 fC (ss_cold) | calib |
+| Offset before trim, 10 mismatch seeds a corner | reported | -2.52 fC (ff_cold) | | 1.69 fC (ss_cold) | calib |
+| Trim step | 0.2375-0.2625 fC at tt, 0.20-0.30 fC | 0.231 fC (ss_cold) | 0.253 fC | 0.258 fC (ss_hot) | trim |
+| Trim range, code 0 against code 32 | -8 fC at tt, -6.4 fC | -8.26 fC (ss_hot) | -8.09 fC | -7.40 fC (ss_cold) | trim |
+| Trim range, code 63 against code 32 | 7.75 fC at tt, 6.4 fC | 7.18 fC (ss_cold) | 7.84 fC | 8.01 fC (ss_hot) | trim |
+| Shift of the offset between CAL high and low, at 60 mV at DA3's inputs | 0.05 fC | 0.006 fC (ss_hot) | 0.020 fC | 0.029 fC (ff_cold) | trim |
+| Hysteresis at IHYS 1 uA | at least 0.05 fC | 0.135 fC (ff_cold) | 0.188 fC | 0.271 fC (ss_hot) | trim |
+| Hysteresis at IHYS 2 uA | | 0.325 fC (ff_cold) | 0.451 fC | 0.653 fC (ss_hot) | trim |
+| Hysteresis growth, 2 uA against 1 uA | at least 1.5 | 2.40 | 2.40 | 2.42 (ss_cold) | trim |
+| Threshold pins: pulses of 0.95 and 1.05 times THP - THN over the sensitivity stay quiet and fire once, at 0.1, 0.2 and 0.45 V | 1 | 1 | 1 | 1 | threshold |
 | COMP pulses for -800 fC, and for 30 fC 1 us later | 1 and 1 | 1 and 1 | 1 and 1 | 1 and 1 | overload |
-| Largest charge with one COMP pulse and a clean follower | 800 fC | 6400 fC (ff_cold) | 12800 fC | 12800 fC | overload |
+| Largest charge with one COMP pulse and a clean follower, at a 10 fC threshold (110 mV) and IHYS 2 uA | 800 fC | 12800 fC | 12800 fC | 12800 fC | overload |
+| Largest drain-source voltage of the preamp's devices over the overload ladder | 4.5 V | 3.41 V (ss_cold) | 3.71 V | 3.96 V (ff_cold) | overload |
+| Largest gate-source voltage of the preamp's devices over the overload ladder | 3.6 V | 2.92 V (ss_hot) | 3.21 V | 3.46 V (ff_cold) | overload |
 | Smallest saturation margin, tails and CMFB devices | 0.15 V | 0.173 V (ss_hot) | 0.189 V | 0.189 V | margins |
-| Preamp loops' phase margin (loop, booster, both preamps) | 45 deg | 55.2 deg (ss_cold) | 62.1 deg | | loops |
-| Common-mode loops' phase margin (DA2, DA3, DA4) | 45 deg | 53.5 deg (ss_cold) | 61.2 deg | | loops |
-| DAC-current loop's phase margin | 45 deg | 72.0 deg (ss_cold) | 73.4 deg | 74.4 deg | loops |
-| Start-up settling from the supply ramp | 10 us | 3.57 us (ff_cold) | 4.00 us | 4.56 us (ss_hot) | startup |
-| Supply current, VDDA plus VDDD | 7 mA at tt | | 4.43 mA | | supply |
+| Preamp loops' phase margin (loop, booster, both preamps) | 45 deg | 51.2 deg (ss_cold) | 57.7 deg | | loops |
+| Common-mode loops' phase margin (DA2, DA3, DA4) | 45 deg | 55.4 deg (ss_cold) | 62.5 deg | | loops |
+| DAC-current loop's phase margin | 45 deg | 71.9 deg (ss_cold) | 73.4 deg | 74.3 deg (ff_cold) | loops |
+| Start-up settling from the supply ramp | 10 us | 3.56 us (ff_cold) | 3.98 us | 4.56 us (ss_hot) | startup |
+| Supply current, VDDA plus VDDD, at rest after calibration | 7 mA at tt | | 5.36 mA | | supply |
 | Whole channel works: calibration, then one COMP pulse at 30 fC and none at 3 fC or quiet | 1 | 1 | 1 | 1 | channel |
-| Drawn core's area | | | 67683 um2 | | core.toml |
-| Model sensitivity against the transistors, magnitude | 5% | 0.13% (tt) | 0.13% | 0.59% (ff_cold) | model |
-| Model's fitted preamp feedback resistance (project row, tt) | 0.39-0.47 Mohm | | 0.430 Mohm | | model |
+| Capacitance difference of the core's partner nets, over the larger of 2 fF and 2% | at most 1 | | 0.20 (0.40 fF) | | symmetry |
+| Capacitance difference of the preamp's and the dummy's nets, over the larger of 2 fF and 2% | at most 1 | | 0.062 (0.14 fF) | | symmetry |
+| Drawn core's size and area | | | 129.7 x 369.9 um, 47976 um2 | | core.toml |
+| Drawn preamp's size and area, the preamp and its dummy | | | 175.2 x 251.2 um, 44023 um2 | | preamp.toml |
+| Model sensitivity against the transistors, magnitude | 5% | 0.08% (ff_cold) | 0.23% | 0.43% (ss_hot) | model |
+| Model's fitted preamp feedback resistance (project row, tt) | 0.39-0.47 Mohm | | 0.427 Mohm | | model |
 
-The residual offset is a magnitude; its signed value spans -0.110 to +0.128 fC over the 40 seeds.
-The typical peaking time is the range over the four charges. The loops print one phase margin for
-each loop; the table gives the smallest over the loops of a row. In the overload bench the ladder
-of charges runs to 25.6 pC; at 12.8 pC ff_cold gives three COMP pulses, so its largest clean charge
-is 6.4 pC. The model rows compare the Verilog-A channel (model/medrik_channel.va), with its
-parameters fitted at the same corner from block simulations, against the transistors on the pulse
-stimulus (section 6.2), in the same CI run; the model is always slightly below the transistors
-(signed -0.13% at tt to -0.59% at ff_cold). The drawn core is signed off on its own by `signoff run signoff/core.toml` (DRC, LVS,
-extraction and its sensitivity at the four corners, same CI run).
+The residual offset is a magnitude; its signed value spans -0.127 to +0.106 fC over the 40 seeds. The
+typical peaking time is the range over the four charges. The loops print one phase margin for each
+loop; the table gives the smallest over the loops of a row. In the overload bench the ladder of
+charges runs to 25.6 pC, which gives one COMP pulse at every corner but no pulse for the 30 fC that
+follows it. At a 5 fC threshold, 12.8 pC gives a second COMP pulse (about 330 ns after the first at
+tt; the overload deck with a 5 fC threshold, run by hand at tt, ss_hot and ff_cold), while 800 fC and
+3.2 pC give one at tt. The model rows compare the Verilog-A channel (model/medrik_channel.va), with
+its parameters fitted at the same corner from block simulations, against the transistors on the pulse
+stimulus (section 6.2), in the same CI run; the model is always slightly above the transistors (signed
++0.08% at ff_cold to +0.43% at ss_hot). The drawn core and the drawn preamp are each signed off on
+their own by `signoff run signoff/core.toml` and `signoff/preamp.toml` (DRC, LVS, extraction and the
+sensitivity at the four corners with that cell alone drawn: 9.28-11.31 and 9.53-11.60 mV/fC; same CI
+run).
 
 ### 6.1 Trim logic
 
@@ -173,53 +185,53 @@ the pins of cells/channel.sp, so a bench takes either. Its parts, from the input
   DA3's output, off while CAL is high, as the comparator's own switch turns it off.
 
 The `model` bench fits every parameter at the corner of its run, from block simulations of the
-transistor channel through the corner's models and netlist (core extracted), and then compares the
-model with the transistors on the pulse stimulus. An AC run of the channel with a current into the
-tube node reads each block at its own ports, driven by the block before it and loaded by the one
-after: the preamp on its transimpedance and input impedance together (0.1-60 MHz, Levenberg-Marquardt
-from linear first estimates), DA2 from its inputs to DA3's inputs and DA3 from its inputs to its
-outputs (rational fits, 10 kHz-60 MHz and 10 kHz-100 MHz), DA4 to 100 MHz. Operating points of the
-same deck give the preamp's input level, the shaper's common mode, the trim step (codes 16 and 48),
-CAL's offset and the threshold pins' gain; a 10 fC and an 80 fC current pulse give each block's gain
-against amplitude; a ramp through the comparator alone gives the hysteresis at 2 uA. A block whose
-fit leaves more than 5% anywhere in its band stops the bench. gcomp, tcomp and the pins' loads are
-set in the file and not fitted, and the output limit is an operating-point estimate, not a
+transistor channel through the corner's models and netlist (core and preamp extracted), and then
+compares the model with the transistors on the pulse stimulus. An AC run of the channel with a current
+into the tube node reads each block at its own ports, driven by the block before it and loaded by the
+one after: the preamp on its transimpedance and input impedance together (0.1-60 MHz,
+Levenberg-Marquardt from linear first estimates), DA2 from its inputs to DA3's inputs and DA3 from its
+inputs to its outputs (rational fits, 10 kHz-60 MHz and 10 kHz-100 MHz), DA4 to 100 MHz. Operating
+points of the same deck give the preamp's input level, the shaper's common mode, the trim step (codes
+16 and 48), CAL's offset and the threshold pins' gain; a 10 fC and an 80 fC current pulse give each
+block's gain against amplitude; a ramp through the comparator alone gives the hysteresis at 2 uA. A
+block whose fit leaves more than 5% anywhere in its band stops the bench. gcomp, tcomp and the pins'
+loads are set in the file and not fitted, and the output limit is an operating-point estimate, not a
 large-signal fit: the model is not meant for overload.
 
-The fitted parameters and the agreement at the four corners, from `signoff sim signoff/medrik.toml
-model` at each corner with the model and circuits of the CI run (the CI run gave the same agreement
-to the last digit); the agreement's nonlinearity is measured on that run's four model and transistor
-pulses the way the pulse bench measures it:
+The fitted parameters and the agreement at the four corners, from the model bench of the CI run of
+section 6; the agreement's nonlinearity is measured on that run's four model and transistor pulses
+the way the pulse bench measures it:
 
 | Quantity | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| Preamp a0, fa, fb | 1.39e5, 68 kHz, 236 MHz | 1.11e5, 70 kHz, 216 MHz | 1.49e5, 69 kHz, 253 MHz | 1.44e5, 75 kHz, 256 MHz |
-| Preamp rf, cf, cin | 430 k, 371 fF, 9.1 pF | 485 k, 404 fF, 7.3 pF | 469 k, 408 fF, 8.0 pF | 380 k, 338 fF, 11.1 pF |
-| Preamp crf, ccl, tcl | 68 fF, 72 fF, 116 ns | 68 fF, 66 fF, 137 ns | 60 fF, 68 fF, 138 ns | 69 fF, 76 fF, 95 ns |
-| DA2 g2, tz, tp | 1.52, 432 ns, 267 ns | 1.45, 539 ns, 333 ns | 1.51, 527 ns, 325 ns | 1.58, 348 ns, 218 ns |
-| DA2 fast: b1, b2, tx | 15.8 ns, 150 ns^2, 2.37 ns | 18.4 ns, 200 ns^2, 2.73 ns | 17.9 ns, 192 ns^2, 2.57 ns | 13.6 ns, 114 ns^2, 2.04 ns |
-| DA3 g3, t3, t3o | 6.22, 7.80 ns, 3.05 ns | 6.22, 9.36 ns, 3.59 ns | 6.44, 8.97 ns, 3.38 ns | 6.06, 6.56 ns, 2.56 ns |
-| DA4 g4, t4 | 4.17, 1.37 ns | 3.89, 1.57 ns | 4.25, 1.46 ns | 4.33, 1.19 ns |
-| Trim step lsb, CAL offset lcal (at DA3's output) | 2.50 mV, -1.25 mV | 2.50 mV, -1.25 mV | 2.23 mV, -1.12 mV | 2.56 mV, -1.29 mV |
-| Hysteresis rhys (at DA3's output an ampere of IHYS) | 847 V/A | 1132 V/A | 955 V/A | 662 V/A |
-| Gain against amplitude kpa, k2, k3 (1/V) | -0.033, 0.026, 0.026 | -0.060, 0.039, 0.024 | -0.071, 0.049, 0.028 | -0.027, 0.020, 0.028 |
-| Largest fit error: preamp, DA2, DA3, DA4 | 2.1, 0.7, 0.07, 1.1% | 1.5, 1.3, 0.19, 2.9% | 1.4, 1.1, 0.03, 1.5% | 2.5, 0.5, 0.03, 0.7% |
-| Sensitivity, model and transistors (mV/fC) | 10.10, 10.12 | 9.06, 9.09 | 9.82, 9.85 | 11.00, 11.06 |
-| Peaking time at 30 fC, model and transistors (ns) | 14.94, 14.93 | 17.01, 17.00 | 16.42, 16.31 | 13.09, 13.11 |
-| Nonlinearity over the four charges, model and transistors | 0.21, 0.29% | 0.19, 0.23% | 0.24, 0.24% | 0.21, 0.38% |
+| Preamp a0, fa, fb | 1.40e5, 68 kHz, 208 MHz | 1.12e5, 71 kHz, 188 MHz | 1.50e5, 70 kHz, 222 MHz | 1.46e5, 76 kHz, 226 MHz |
+| Preamp rf, cf, cin | 427 k, 371 fF, 8.5 pF | 482 k, 403 fF, 6.9 pF | 466 k, 408 fF, 7.4 pF | 379 k, 337 fF, 10.2 pF |
+| Preamp crf, ccl, tcl | 58 fF, 68 fF, 122 ns | 56 fF, 64 fF, 148 ns | 51 fF, 66 fF, 148 ns | 61 fF, 72 fF, 98 ns |
+| DA2 g2, tz, tp | 1.53, 434 ns, 270 ns | 1.47, 515 ns, 320 ns | 1.52, 516 ns, 319 ns | 1.59, 347 ns, 217 ns |
+| DA2 fast: b1, b2, tx | 14.6 ns, 141 ns^2, 1.59 ns | 17.1 ns, 184 ns^2, 1.92 ns | 16.5 ns, 177 ns^2, 1.76 ns | 12.4 ns, 105 ns^2, 1.35 ns |
+| DA3 g3, t3, t3o (t3z, t3p: none fitted) | 6.72, 7.13 ns, 2.26 ns | 6.65, 8.66 ns, 2.70 ns | 6.87, 8.30 ns, 2.51 ns | 6.67, 5.86 ns, 1.90 ns |
+| DA4 g4, t4 | 2.71, 1.22 ns | 2.66, 1.32 ns | 2.77, 1.27 ns | 2.73, 1.12 ns |
+| Trim step lsb, CAL offset lcal (at DA3's output) | 2.64 mV, -1.32 mV | 2.43 mV, -1.22 mV | 2.34 mV, -1.17 mV | 2.87 mV, -1.43 mV |
+| Hysteresis rhys (at DA3's output an ampere of IHYS) | 1290 V/A | 1632 V/A | 1450 V/A | 1040 V/A |
+| Gain against amplitude kpa, k2, k3 (1/V) | -0.024, -0.004, -0.004 | -0.051, 0.010, -0.004 | -0.051, 0.011, -0.003 | -0.026, -0.006, -0.004 |
+| Largest fit error: preamp, DA2, DA3, DA4 | 1.7, 0.5, 0.35, 1.2% | 1.1, 0.7, 0.7, 1.0% | 0.9, 0.7, 0.14, 0.9% | 2.0, 0.3, 0.21, 1.4% |
+| Sensitivity, model and transistors (mV/fC) | 10.40, 10.37 | 9.35, 9.30 | 10.06, 10.04 | 11.34, 11.33 |
+| Peaking time at 30 fC, model and transistors (ns) | 14.26, 14.35 | 16.26, 16.37 | 15.71, 15.74 | 12.49, 12.56 |
+| Nonlinearity over the four charges, model and transistors | 0.06, 0.13% | 0.09, 0.17% | 0.16, 0.21% | 0.09, 0.22% |
 
-The fitted trim step and CAL offset agree with the trim bench's (0.254 fC a code at tt is 2.57 mV at
-10.12 mV/fC), and CAL's unit is half a step against the code's direction, as the trim logic's bench
-models it. The model's hysteresis is fitted on the comparator alone, its inputs driven through
-1 kohm; its full width at 2 uA, 2 rhys I over the sensitivity, is 0.335 fC at tt, against 0.302 fC
-that the trim bench measures through the whole channel (section 6): the model's comparator holds
-about 11% more hysteresis than the channel.
+The fitted trim step agrees with the trim bench's within 1.2% at every corner (0.253 fC a code at tt
+is 2.62 mV at 10.37 mV/fC, against 2.64 mV), and CAL's unit is half a step against the code's
+direction, as the trim logic's bench models it. The model's hysteresis is fitted on the comparator
+alone, its inputs driven through 1 kohm; its full width at 2 uA, 2 rhys I over the sensitivity, is
+0.498 fC at tt, against 0.451 fC that the trim bench measures through the whole channel (section 6):
+the model's comparator holds about 10% more hysteresis than the channel (8-13% over the corners).
 
 ## 7. Main curves
 
 The plots below are drawn by committed scripts from runs named in each title: doc/plots/make_plots.py
-(pulse, recovery and noise benches of a sign-off run, core extracted), `make layout-plot` (the core's
-GDS), `make flow-plot` (the routed trim logic) and `make sweeps` (the model sweeps of section 7.1).
+(pulse, recovery and noise benches of the CI run of section 6, core and preamp extracted), `make
+layout-plot` (the core's GDS), `make flow-plot` (the routed trim logic) and `make sweeps` (the model
+sweeps of section 7.1).
 
 The shaper's differential output for the four charges of the pulse bench at tt:
 
@@ -233,7 +245,7 @@ The output noise density at DA3 from .noise at the four corners (an estimate, as
 
 ![Noise spectrum at DA3](plots/noise_da3.png)
 
-The drawn DA2-DA3 core, 356 x 190 um:
+The drawn DA2-DA3 core, 129.7 x 369.9 um:
 
 ![Core layout](plots/core_layout.png)
 
@@ -248,7 +260,9 @@ records too long for the transistors. Each sweep is a make target (`make lineari
 `make recovery_t0`, `make threshold_scan`, or `make sweeps` for all) that runs its command bench of
 benches/sweeps.toml at the four corners and writes a generated table in doc/sweeps/ and a plot in
 doc/plots/. The figures below come from the model, from the runs of 22 December 2026 that
-doc/sweeps/*.md name (the model and fit of the CI run); none was missed.
+doc/sweeps/*.md name, none missed; they and their plots come from the revision before DA4, the
+preamp and the trim DAC were changed (model fitted with the core extracted and the preamp from its
+schematic).
 
 | Sweep | Figure | tt | ss_hot | ss_cold | ff_cold | Limit |
 |---|---|---|---|---|---|---|
@@ -264,16 +278,16 @@ doc/sweeps/*.md name (the model and fit of the CI run); none was missed.
 | | 50% point at 30 fC (fC) | 29.73 | 29.96 | 29.71 | 29.41 | none |
 | | width 16-84% at 30 fC (fC) | 1.77 | 2.10 | 1.67 | 1.58 | none |
 
-The model's nonlinearity over 10-80 fC (0.26-0.33%) is close to the transistors' on the pulse bench
-(0.23-0.38%), since each block's gain against amplitude is fitted; beyond 80 fC the deviation grows
-to about 1% FS at 100 fC. The model's recovery at t0 = 10 ns, 1.83-1.94%, lies within 0.05% of the
-recovery bench's on transistors (1.86-1.95%). An ion tail of t0 = 20 ns with the same 80 fC in its
-first 20 ns carries more charge after 20 ns, and leaves 3.2-3.4% of the peak after 500 ns; the
-specification's limit is set at t0 = 10 ns only. The threshold scan's noise is the ENC of the noise
-bench at each corner (an estimate from .noise), applied as a Gaussian offset of the threshold at each
-pulse, that is noise sampled at the peak; its widths, about twice the ENC, follow from it, and its
-50% points, 0.1-0.6 fC below the charge, from the line's intercept (the sensitivity is the slope over
-10-80 fC, and the gain at 10 and 30 fC is slightly below it).
+The model's nonlinearity over 10-80 fC (0.26-0.33%) is close to that revision's transistors on the
+pulse bench (0.23-0.38%), since each block's gain against amplitude is fitted; beyond 80 fC the
+deviation grows to about 1% FS at 100 fC. The model's recovery at t0 = 10 ns, 1.83-1.94%, lies within
+0.05% of that revision's recovery bench on transistors (1.86-1.95%). An ion tail of t0 = 20 ns with
+the same 80 fC in its first 20 ns carries more charge after 20 ns, and leaves 3.2-3.4% of the peak
+after 500 ns; the specification's limit is set at t0 = 10 ns only. The threshold scan's noise is the
+ENC of the noise bench at each corner (an estimate from .noise), applied as a Gaussian offset of the
+threshold at each pulse, that is noise sampled at the peak; its widths, about twice the ENC, follow
+from it, and its 50% points, 0.1-0.6 fC below the charge, from the line's intercept (the sensitivity
+is the slope over 10-80 fC, and the gain at 10 and 30 fC is slightly below it).
 
 The deviation from the 10-80 fC line against the injected charge (the charge is measured, so the
 cap corners' 50 fF moves the range):
@@ -297,7 +311,8 @@ Efficiency against threshold at 10 and 30 fC:
 ### 8.1 Corners
 
 Every row of section 6 is judged by `signoff run signoff/medrik.toml` at the four corners below,
-which are locked in signoff/medrik.limits.toml. Passives are the kit's resistor and capacitor corners.
+which are locked in signoff/medrik.limits.toml; the drawn cells' rows by signoff/core.toml and
+signoff/preamp.toml at the same corners. Passives are the kit's resistor and capacitor corners.
 
 | Corner | MOS | VDDA | VDDD | Temperature | Passives |
 |---|---|---|---|---|---|
@@ -306,8 +321,9 @@ which are locked in signoff/medrik.limits.toml. Passives are the kit's resistor 
 | ss_cold | slow | 3.0 V | 1.08 V | -20 C | wcs |
 | ff_cold | fast | 3.6 V | 1.32 V | -20 C | bcs |
 
-The DA2-DA3 core is simulated from its extracted layout (capacitance, `parasitics = "c"`); the other
-blocks from their schematic netlists with junction areas and estimated wire loads. Mismatch is
+The DA2-DA3 core (129.7 x 369.9 um, 47976 um2) and, like it, the preamp with its dummy (175.2 x
+251.2 um, 44023 um2) are simulated from their extracted layouts (capacitance, `parasitics = "c"`);
+the other blocks from their schematic netlists with junction areas and estimated wire loads. Mismatch is
 simulated in the calib bench only, with 10 fixed seeds at each of the four corners (rows
 residual_offset_mismatch and offset_before_trim_mismatch).
 
@@ -315,12 +331,14 @@ residual_offset_mismatch and offset_before_trim_mismatch).
 
 The crossings of process, supply, temperature and passives that the operating ranges allow, outside
 the four corners, were run with `make crossings` (benches/crossings.toml: the pulse, recovery,
-margins, loops and trim benches, core extracted, the configuration of the CI run, 22 December 2026).
-No row of the configuration holds them, since a row's `at` can move supply and temperature but not
-the MOS or passive corner; the run is repeated by hand after a change of the shaping or the bias.
-Every row that these benches measure is met at all six, except the three rows held at tt alone
-(trim_lsb_typical, trim_range_low_typical, trim_range_high_typical), which `signoff sim` also judges
-at the crossings, where they do not apply, and for which `make crossings` exits non-zero.
+margins, loops and trim benches, core extracted, the configuration of that day's CI run, 22 December
+2026). The table comes from the revision before DA4, the preamp and the trim DAC were changed, with
+the preamp from its schematic. No row of the configuration holds them, since a row's `at` can move
+supply and temperature but not the MOS or passive corner; the run is repeated by hand after a change
+of the shaping or the bias. Every row that these benches measure was met at all six, except the three
+rows held at tt alone (trim_lsb_typical, trim_range_low_typical, trim_range_high_typical), which
+`signoff sim` also judges at the crossings, where they do not apply, and for which `make crossings`
+exits non-zero.
 
 | Crossing | MOS | VDDA | Temp. | Passives | Sensitivity (mV/fC) | Nonlin. (% FS) | Peaking (ns) | Recovery (%) | Smallest margin (V) | Phase margins preamp / CMFB / DAC (deg) | LSB (fC) | Range (fC) | CAL shift (fC) | Hysteresis 1 / 2 uA (fC) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -336,7 +354,8 @@ recovery 2% of peak, margin 0.15 V, phase margins 45 deg, LSB 0.20-0.30 fC, rang
 shift 0.05 fC, hysteresis at least 0.05 fC and growing 1.5 times from 1 to 2 uA. The first crossings
 run failed at fs (operating point) and stopped in the trim bench at ss_cold_typ; both were mended in
 the simulation, not in the circuit: the DC path for the extraction's floating nets and gear
-integration in the trim bench (doc/failures.md, entries 21 and 42). Recovery at ff_hot_wcs, 1.98%, is the closest of all runs to its limit.
+integration in the trim bench (doc/failures.md, entries 21 and 42). Recovery at ff_hot_wcs, 1.98%, was
+the closest of those runs to its limit.
 
 ### 8.3 Planted faults
 
@@ -345,17 +364,17 @@ fail. Each is entered as `[[fault]]` in its configuration.
 
 | Fault | Patch | Configuration | Must fail |
 |---|---|---|---|
-| The trim DAC's reference resistor drawn twice its length: half the unit current, 0.125 fC a code | tests/faults/dac_resistor_length.patch | signoff/medrik.toml | row trim_lsb_typical |
+| The trim DAC's reference resistor drawn twice its length: half the unit current, 0.127 fC a code | tests/faults/dac_resistor_length.patch | signoff/medrik.toml | row trim_lsb_typical |
 | The drain connections of two units in the DA2 input pair's common-centroid swapped in the layout | tests/faults/crossed_input_drains.patch | signoff/core.toml | LVS |
 | The trim search's keep rule inverted (a trial bit kept while COMP is high) | tests/faults/keep_rule_inverted.patch | signoff/medrik.toml | row logic_bench (269 of 272 cases fail, logic bench on a patched copy) |
-| The preamp's feedback resistor drawn at half its length | tests/faults/feedback_resistor_length.patch | signoff/medrik.toml | row model_preamp_rf: the model's fitted Rf falls from 0.430 to 0.217 Mohm at tt (model bench on a patched copy), while the channel's sensitivity moves by only 3.9%, to 9.72 mV/fC, inside its limits |
+| The preamp's feedback resistor drawn at half its length | tests/faults/feedback_resistor_length.patch | signoff/medrik.toml | row model_preamp_rf: the model's fitted Rf falls from 0.427 to 0.216 Mohm at tt (model bench on a patched copy), while the channel's sensitivity moves by only 3.7%, to 9.99 mV/fC, inside its limits |
 
 ### 8.4 Not yet verified
 
 signoff/pending lists what is not met or not built. The noise figures are estimates from .noise
 (ngspice has no periodic noise analysis, and its devices are silent in transient); the model has no
 noise, and the threshold scan adds the noise bench's ENC as an offset at the peak. The model is not
-fitted for overload (its output limit is an operating-point estimate) and holds about 11% more
-hysteresis than the channel (section 6.2). Antenna rules are not run on the core. The flow's timing
-is the bench's own OpenSTA sessions on the routed block; signoff's own timing of a digital block is
-not run, since the logic has no configuration of kind block.
+fitted for overload (its output limit is an operating-point estimate) and holds about 10% more
+hysteresis than the channel (section 6.2). Antenna rules are not run on the core or the preamp. The
+flow's timing is the bench's own OpenSTA sessions on the routed block; signoff's own timing of a
+digital block is not run, since the logic has no configuration of kind block.
