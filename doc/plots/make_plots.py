@@ -9,6 +9,8 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
+plt.rcParams["axes.titlesize"] = 10  # the titles name their run and must fit a 6-inch figure
+
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 from medrik import measure, noise  # noqa: E402
 
@@ -26,7 +28,7 @@ def pulses(spec):
     axis.set_xlim(-20, 300)
     axis.set_xlabel("time from injection (ns)")
     axis.set_ylabel("DA3 OUTP - OUTN (mV)")
-    axis.set_title("Shaper output at tt, core and preamp extracted (pulse bench)", fontsize=10)
+    axis.set_title("Shaper output at tt, core and preamp extracted (pulse bench)")
     axis.grid(alpha=0.3)
     axis.legend()
     figure.tight_layout()
@@ -46,7 +48,7 @@ def recovery(spec):
     axis.set_ylim(-10, 10)
     axis.set_xlabel("time from the start of the ion tail (ns)")
     axis.set_ylabel("DA3 output (% of peak)")
-    axis.set_title("Recovery after the ion tail, core and preamp extracted (recovery bench)", fontsize=10)
+    axis.set_title("Recovery after the ion tail, core and preamp extracted (recovery bench)")
     axis.grid(alpha=0.3)
     axis.legend(ncol=5, fontsize=8)
     figure.tight_layout()
@@ -63,7 +65,7 @@ def spectrum(spec):
     axis.set_xlim(1e3, 1e10)
     axis.set_xlabel("frequency (Hz)")
     axis.set_ylabel("DA3 OUTP - OUTN (nV/rtHz)")
-    axis.set_title("Output noise at DA3, core and preamp extracted (noise bench, .noise)", fontsize=10)
+    axis.set_title("Output noise at DA3, core and preamp extracted (noise bench, .noise)")
     axis.grid(alpha=0.3, which="both")
     axis.legend(fontsize=8)
     figure.tight_layout()

@@ -77,8 +77,7 @@ minimum, typical and maximum of these and of the project's own rows (section 6),
 | Logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | RTL under Icarus, logic bench | met |
 | Flow: violations, setup and hold slack, derate | 0, 0 ns, 0 ns, 5% | 0, 77.88 ns (slow), 0.107 ns (fast), 5% | | routed trim logic, flow bench | met |
 
-"Extracted cells" is the core and the preamp from their layouts, the rest from schematics. The drawn
-cells alone, each DRC clean and LVS matched, with the sensitivity at the four corners on its
+The drawn cells alone, each DRC clean and LVS matched, with the sensitivity at the four corners on its
 extraction (SIGNOFF PASS in the same CI run): the core, 129.7 x 369.9 um, 47976 um2
 (`signoff run signoff/core.toml`), and the preamp with its dummy, 175.2 x 251.2 um, 44023 um2
 (`signoff run signoff/preamp.toml`). The shaper's pulses at tt, the recovery and the noise at the

@@ -209,7 +209,7 @@ the way the pulse bench measures it:
 | Preamp crf, ccl, tcl | 58 fF, 68 fF, 122 ns | 56 fF, 64 fF, 148 ns | 51 fF, 66 fF, 148 ns | 61 fF, 72 fF, 98 ns |
 | DA2 g2, tz, tp | 1.53, 434 ns, 270 ns | 1.47, 515 ns, 320 ns | 1.52, 516 ns, 319 ns | 1.59, 347 ns, 217 ns |
 | DA2 fast: b1, b2, tx | 14.6 ns, 141 ns^2, 1.59 ns | 17.1 ns, 184 ns^2, 1.92 ns | 16.5 ns, 177 ns^2, 1.76 ns | 12.4 ns, 105 ns^2, 1.35 ns |
-| DA3 g3, t3, t3o (t3z, t3p: none fitted) | 6.72, 7.13 ns, 2.26 ns | 6.65, 8.66 ns, 2.70 ns | 6.87, 8.30 ns, 2.51 ns | 6.67, 5.86 ns, 1.90 ns |
+| DA3 g3, t3, t3o (no lead-lag: t3z = t3p = 0) | 6.72, 7.13 ns, 2.26 ns | 6.65, 8.66 ns, 2.70 ns | 6.87, 8.30 ns, 2.51 ns | 6.67, 5.86 ns, 1.90 ns |
 | DA4 g4, t4 | 2.71, 1.22 ns | 2.66, 1.32 ns | 2.77, 1.27 ns | 2.73, 1.12 ns |
 | Trim step lsb, CAL offset lcal (at DA3's output) | 2.64 mV, -1.32 mV | 2.43 mV, -1.22 mV | 2.34 mV, -1.17 mV | 2.87 mV, -1.43 mV |
 | Hysteresis rhys (at DA3's output an ampere of IHYS) | 1290 V/A | 1632 V/A | 1450 V/A | 1040 V/A |
@@ -245,7 +245,7 @@ The output noise density at DA3 from .noise at the four corners (an estimate, as
 
 ![Noise spectrum at DA3](plots/noise_da3.png)
 
-The drawn DA2-DA3 core, 129.7 x 369.9 um:
+The drawn DA2-DA3 core (size and area in section 6):
 
 ![Core layout](plots/core_layout.png)
 
@@ -259,10 +259,9 @@ The channel model (section 6.2), its parameters fitted at each corner in the sam
 records too long for the transistors. Each sweep is a make target (`make linearity`, `make peaking`,
 `make recovery_t0`, `make threshold_scan`, or `make sweeps` for all) that runs its command bench of
 benches/sweeps.toml at the four corners and writes a generated table in doc/sweeps/ and a plot in
-doc/plots/. The figures below come from the model, from the runs of 22 December 2026 that
-doc/sweeps/*.md name, none missed; they and their plots come from the revision before DA4, the
-preamp and the trim DAC were changed (model fitted with the core extracted and the preamp from its
-schematic).
+doc/plots/. The figures below and the plots come from the model, from the runs of 22 December 2026
+that doc/sweeps/*.md name (none missed), on the revision before DA4, the preamp and the trim DAC were
+changed (model fitted with the core extracted and the preamp from its schematic).
 
 | Sweep | Figure | tt | ss_hot | ss_cold | ff_cold | Limit |
 |---|---|---|---|---|---|---|
@@ -321,11 +320,11 @@ signoff/preamp.toml at the same corners. Passives are the kit's resistor and cap
 | ss_cold | slow | 3.0 V | 1.08 V | -20 C | wcs |
 | ff_cold | fast | 3.6 V | 1.32 V | -20 C | bcs |
 
-The DA2-DA3 core (129.7 x 369.9 um, 47976 um2) and, like it, the preamp with its dummy (175.2 x
-251.2 um, 44023 um2) are simulated from their extracted layouts (capacitance, `parasitics = "c"`);
-the other blocks from their schematic netlists with junction areas and estimated wire loads. Mismatch is
-simulated in the calib bench only, with 10 fixed seeds at each of the four corners (rows
-residual_offset_mismatch and offset_before_trim_mismatch).
+The DA2-DA3 core and, like it, the preamp with its dummy (sizes in section 6) are simulated from their
+extracted layouts (capacitance, `parasitics = "c"`); the other blocks from their schematic netlists
+with junction areas and estimated wire loads. Mismatch is simulated in the calib bench only, with 10
+fixed seeds at each of the four corners (rows residual_offset_mismatch and
+offset_before_trim_mismatch).
 
 ### 8.2 Crossings
 
