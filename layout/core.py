@@ -185,6 +185,9 @@ for name, (kind, a, b, pitch, gap, yc, pads) in QUADS.items():
             edge = unit.box[0] if side < 0 else unit.box[2]
             d.box("m1", edge, unit.box[1] + 1.0, side * (reach + 0.3), unit.box[3] - 1.0)
     d.box("thickox", -reach - 0.9, yc - gap / 2 - finger - 0.6, reach + 0.9, yc + gap / 2 + finger + 0.6)
+    # and a tie along the row gap from end tap to end tap, clear of the sources' bars: the
+    # middle units of DA3's centroid, 49 um wide, lie over 20 um (LU.b) from the end taps
+    tap(-reach, yc - 0.2, reach, yc + 0.2)
 
 for name, (kind, p, n, x, y, orient, pads) in UNITS.items():
     units[name + "p"] = Unit(kind, x, y, orient, *pads, device=p)

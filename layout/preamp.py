@@ -25,10 +25,17 @@ RING = (-43.0, -9.0, 128.0, 239.0)
 # Transistors: instance, kind, w, l, ng, x, y of the active's lower left, gate
 # bar (top, bottom or both ends), terminal in the upper band.
 # Input device: ten units of two halves in one row, the second halves in the
-# reverse order of the first, so that every unit is centred on the row.
+# reverse order of the first, so that every unit is centred on the row. Its
+# fingers are 60 um tall, so ties along its edges alone leave its middle over
+# 20 um (LU.b) from a tie: substrate ties stand in the row, at its left end and
+# in two wider gaps placed alike about its centre, so that with the tie beside
+# the cascode no part of the row lies more than 17.1 um from a tie.
 PITCH_INPUT = 4.12
 ORDER = [1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 10, 9, 8, 7, 6, 5, 4, 3, 2, 1]
-MOS = [(f"xinput{unit}.{'ab'[i // 10]}", "n", 240, 0.45, 4, i * PITCH_INPUT, 0.0, "both", "d")
+TIE_GAPS = (7, 13)              # units left of each tie in the row
+TIE_GAP = 1.0                   # added to the 0.5 um gap there: a 0.5 um tie, 0.5 um each side
+INPUT_X = [i * PITCH_INPUT + TIE_GAP * sum(i >= after for after in TIE_GAPS) for i in range(len(ORDER))]
+MOS = [(f"xinput{unit}.{'ab'[i // 10]}", "n", 240, 0.45, 4, INPUT_X[i], 0.0, "both", "d")
        for i, unit in enumerate(ORDER)] + [
     # output stage right of the row: cascode on the drain plate's end
     ("xcascode",         "n", 120,  0.45, 3,  85.0,   20.0,  "top",    "d"),
@@ -218,7 +225,8 @@ def port(level, x, y, net):
 # ============================================================================
 # thick oxide, wells, ties
 # ============================================================================
-for box in ((-0.9, -1.2, 82.8, 61.2),                      # input row
+ROW_END = INPUT_X[-1] + 3.62                               # right edge of the input row's active
+for box in ((-1.6, -1.2, ROW_END + 0.9, 61.2),             # input row and its ties
             (84.1, 7.1, 88.7, 61.7),                        # cascode, boost
             (92.1, 23.1, 114.6, 50.7),                      # follower, sink, diode
             (-28.9, 19.1, -19.8, 61.7),                     # clamp
@@ -230,6 +238,10 @@ for box in ((-0.9, -1.2, 82.8, 61.2),                      # input row
 D.box("nwell", -0.5, 66.5, 72.3, 108.3)                     # PMOS row on VDDA
 D.box("nwell", 97.3, 70.0, 104.1, 85.5)                     # limiter PMOS on OUT
 tie(-1.0, -3.6, 91.0, -2.6)                                 # under the input row
+tie(-1.0, 0.3, -0.5, 59.7)                                  # in the row, clear of its gate bars
+for after in TIE_GAPS:
+    tie(INPUT_X[after] - 1.0, 0.3, INPUT_X[after] - 0.5, 59.7)
+tie(-30.0, 20.0, -29.5, 60.0)                               # beside the clamp, whose source is IN
 tie(89.2, 8.0, 90.0, 60.0)                                  # beside the cascode
 tie(74.0, 69.5, 95.0, 70.5)                                 # bias sinks, beside the PMOS references they feed
 tie(105.0, 69.5, 126.0, 70.5)                               # replica
@@ -263,9 +275,9 @@ wire(3, 0.8, (-33.0, 21.5), (-33.0, 30.0))
 port(3, WEST + 0.3, 30.0, "IN")
 
 # ---------------------------------------------------------------- drain, VSS of the row
-D.box("m3", -0.2, 30.3, 82.1, 59.7)                           # drains
-D.box("m3", 81.5, 30.3, 87.3, 39.7)                           # on to the cascode's source
-D.box("m3", -0.2, 0.3, 82.1, 29.7)                            # sources, and fingers down to the tie
+D.box("m3", -0.2, 30.3, ROW_END + 0.2, 59.7)                  # drains
+D.box("m3", ROW_END - 0.4, 30.3, 87.3, 39.7)                  # on to the cascode's source
+D.box("m3", -0.2, 0.3, ROW_END + 0.2, 29.7)                   # sources, and fingers down to the tie
 for x in range(0, 82, 8):
     D.box("m3", x, -3.6, x + 2.0, 0.3)
 D.box("m2", -1.0, -3.6, 91.0, -2.6)
@@ -409,6 +421,13 @@ D.box("m2", P["xlimit_input.d"][0], P["xlimit_input.d"][1], P["xlimit_input.d"][
 # ---------------------------------------------------------------- VSS
 for x in (10.0, 45.0, 80.0):                                 # the row's tie to the ring
     wire(2, 1.0, (x, -3.1), (x, RING[1] - 0.6))
+D.box("m1", -0.95, -3.0, -0.55, 0.5)                          # ties in the row: at its end to the one under it,
+for after in TIE_GAPS:                                       # in its gaps up to the sources' plate
+    x = INPUT_X[after] - 0.75
+    D.box("m2", x - 0.2, 0.5, x + 0.2, 29.5)
+    array("via1", x - 0.2, 0.5, x + 0.2, 29.5, pitch=0.6)
+    array("via2", x - 0.2, 0.5, x + 0.2, 29.5)
+wire(1, 0.6, (-29.75, 40.0), (RING[0] - 0.6, 40.0))           # the clamp's tie to the ring
 wire(3, 0.5, (86.0, cy("xboost.s")), (86.0, -3.1))          # boost source
 stack(86.0, cy("xboost.s"), 2, 3)
 stack(86.0, -3.1, 2, 3)

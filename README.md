@@ -80,8 +80,10 @@ minimum, typical and maximum of these and of the project's own rows (section 6),
 The drawn cells alone, each DRC clean and LVS matched, with the sensitivity at the four corners on its
 extraction (SIGNOFF PASS in the same CI run): the core, 129.7 x 369.9 um, 47976 um2
 (`signoff run signoff/core.toml`), and the preamp with its dummy, 175.2 x 251.2 um, 44023 um2
-(`signoff run signoff/preamp.toml`). The shaper's pulses at tt, the recovery and the noise at the
-four corners are drawn in `doc/plots/` by `doc/plots/make_plots.py` from that run's waveforms;
+(`signoff run signoff/preamp.toml`). Every part of their N+Activ lies within 20 um of a substrate tie
+(LU.b; farthest 19.00 um in the core and 18.83 um in the preamp, `make layout`). The shaper's pulses
+at tt, the recovery and the noise at the four corners are drawn in `doc/plots/` by
+`doc/plots/make_plots.py` from that run's waveforms;
 `doc/plots/core_layout.png` and `doc/plots/preamp_layout.png` are drawn by `make layout-plot`. The
 model sweeps (`make sweeps`: linearity from 2 to 100 fC, peaking time against charge, recovery
 against the ion tail's t0, threshold scan) write their tables into `doc/sweeps/` and their plots
@@ -114,7 +116,7 @@ IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, and `signoff`. The plots (`doc/plot
 
 | Command | What it does |
 |---|---|
-| `make layout` | draws the core and the preamp into build/layout/; needed after any change of their schematics |
+| `make layout` | draws the core and the preamp into build/layout/ and fails where a part of their N+Activ lies over 20 um from a substrate tie (the kit's LU.b, which signoff's DRC judges only region by region); needed after any change of their schematics |
 | `make sim` | builds the trim logic and the core and runs the pulse and channel benches at tt |
 | `make test` | what CI runs: the measurement tests (pytest), then `signoff run` on each configuration in `signoff/` |
 | `make model` | compiles the Verilog-A channel model (model/medrik_channel.va) into build/model/ with OpenVAF |
@@ -140,4 +142,5 @@ the `logic` bench runs tb/ under Icarus; the `flow` bench runs flow/run.sh and t
 block at the slow and fast corners.
 
 Planted faults (`tests/faults/`) are patches that the sign-off applies to a copy; each must make its
-named row or check fail.
+named row or check fail. One, no_gap_tie.patch, is applied by tests/test_latchup.py, since the check
+it must fail, the substrate ties' reach (`medrik/latchup.py`), is the layout build's own.

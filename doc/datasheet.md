@@ -79,7 +79,7 @@ current into IHYS (figures in section 6); hysteresis is off while CAL is high wh
 
 Each row of the specification and each row of the project's own configuration is given with its
 limit and its smallest, typical (tt) and largest value over the four corners of section 8.1. All
-figures come from one CI run of this revision (`bash .ci/run` on a clean clone, 23 December 2026,
+figures come from one CI run of this revision (`bash .ci/run` on a clean clone, 24 December 2026,
 `signoff run` of signoff/medrik.toml, core.toml and preamp.toml, SIGNOFF PASS for all three, nothing
 pending, 22 min on 8 cores), with the DA2-DA3 core and the preamp with its dummy from their extracted
 layouts and every other block from its schematic netlist; the bench that gives each figure is named.
@@ -122,6 +122,8 @@ ENC and the decision noise are estimates from .noise: ngspice has no periodic no
 | Capacitance difference of the preamp's and the dummy's nets, over the larger of 2 fF and 2% | at most 1 | | 0.062 (0.14 fF) | | symmetry |
 | Drawn core's size and area | | | 129.7 x 369.9 um, 47976 um2 | | core.toml |
 | Drawn preamp's size and area, the preamp and its dummy | | | 175.2 x 251.2 um, 44023 um2 | | preamp.toml |
+| Farthest N+Activ from a substrate tie, drawn core | 20 um (LU.b) | | 19.00 um | | make layout |
+| Farthest N+Activ from a substrate tie, drawn preamp | 20 um (LU.b) | | 18.83 um | | make layout |
 | Model sensitivity against the transistors, magnitude | 5% | 0.08% (ff_cold) | 0.23% | 0.43% (ss_hot) | model |
 | Model's fitted preamp feedback resistance (project row, tt) | 0.39-0.47 Mohm | | 0.427 Mohm | | model |
 
@@ -137,7 +139,11 @@ stimulus (section 6.2), in the same CI run; the model is always slightly above t
 +0.08% at ff_cold to +0.43% at ss_hot). The drawn core and the drawn preamp are each signed off on
 their own by `signoff run signoff/core.toml` and `signoff/preamp.toml` (DRC, LVS, extraction and the
 sensitivity at the four corners with that cell alone drawn: 9.28-11.31 and 9.53-11.60 mV/fC; same CI
-run).
+run). signoff's DRC runs the kit's KLayout deck, whose LU.b flags an N+Activ region only when no part
+of it lies within 20 um of a substrate tie; `make layout` judges each part (medrik/latchup.py, by
+Euclidean distance, to 0.01 um and erring high) and fails beyond 20 um. The core has a tie along
+the row gap of each input centroid; the preamp has ties in its input row, at its left end and in two
+wider gaps placed alike about its centre, and one beside the power-up clamp.
 
 ### 6.1 Trim logic
 
@@ -367,6 +373,10 @@ fail. Each is entered as `[[fault]]` in its configuration.
 | The drain connections of two units in the DA2 input pair's common-centroid swapped in the layout | tests/faults/crossed_input_drains.patch | signoff/core.toml | LVS |
 | The trim search's keep rule inverted (a trial bit kept while COMP is high) | tests/faults/keep_rule_inverted.patch | signoff/medrik.toml | row logic_bench (269 of 272 cases fail, logic bench on a patched copy) |
 | The preamp's feedback resistor drawn at half its length | tests/faults/feedback_resistor_length.patch | signoff/medrik.toml | row model_preamp_rf: the model's fitted Rf falls from 0.427 to 0.216 Mohm at tt (model bench on a patched copy), while the channel's sensitivity moves by only 3.7%, to 9.99 mV/fC, inside its limits |
+| The substrate tie along the row gap of the core's input centroids left out | tests/faults/no_gap_tie.patch | tests/test_latchup.py | the layout build's LU.b check: 4 parts of DA3's centroid beyond 20 um |
+
+The last patch is applied by its test, not by `signoff run`: the check it must fail is the layout
+build's own.
 
 ### 8.4 Not yet verified
 

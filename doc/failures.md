@@ -400,3 +400,13 @@ the supply and temperature ends (doc/datasheet.md, section 7).
     with the threshold at +0.2 V and the comparator decided low both converged by gmin stepping (op
     decks run by hand). In reset the threshold now ramps down first, from above its start, so the
     operating point sits at +0.2 V, decided low, and no trip is crossed before the first ramp.
+79. **The drawn core and preamp broke the kit's LU.b** (KLayout, each part of N+Activ judged, on a
+    clean checkout of bfc13de: 4 parts in the core, the middle units of DA3's input centroid, and 18
+    in the preamp, in its input row and the clamp). signoff's DRC passed both, since the
+    kit's deck flags an N+Activ region only when no part of it comes within 20 um of a tie. DA3's
+    centroid is 49 um wide with ties at its ends alone; the preamp's input fingers are 60 um tall
+    with a tie under the row alone, and the clamp's far side lay 22 um from the guard ring. A tie now
+    runs along each centroid's row gap, ties stand in the preamp's input row and beside the clamp,
+    and `make layout` judges each part (medrik/latchup.py): farthest 19.00 um in the core and 18.83
+    um in the preamp; DRC, LVS and the drawn cells' pulse benches at tt pass, the sensitivity within
+    0.02% of before (10.345 and 10.606 mV/fC).
