@@ -66,8 +66,9 @@ echo cm4 = $&cm4_op >> startup_op.txt
 echo dacgate = $&dacgate_op >> startup_op.txt
 echo idda = $&idda_op >> startup_op.txt
 
-* power-up from zero
-tran 1n $&tend 0 10n uic
+* power-up from zero, at most 5 ns a step as in the channel and supply decks
+* (doc/failures.md, entry 80)
+tran 1n $&tend 0 5n uic
 
 let in = v(in)
 let inb = v(inb)

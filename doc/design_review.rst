@@ -348,6 +348,15 @@ doc/failures.md.
      - low
      - Figures retaken from one CI run; residual and overload conditions stated
      - datasheet sections 5 and 6
+   * - R41
+     - Parts of the drawn core's DA3 input centroid and of the preamp's input row and clamp lie over
+       20 um from a substrate tie (the kit's LU.b); signoff's DRC, with the kit's deck, judges LU.b
+       only region by region and passes them
+     - medium
+     - A tie along each input centroid's row gap; ties in the preamp's input row and beside its
+       clamp; `make layout` judges each part of N+Activ and fails beyond 20 um
+     - make layout (farthest 19.00 um in the core, 18.83 um in the preamp); tests/test_latchup.py,
+       with the planted tests/faults/no_gap_tie.patch
 
 6. Figures
 ----------

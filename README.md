@@ -50,30 +50,30 @@ one row, with the feedback network and the clamp beside the input. Their plots a
 ## 2. Results
 
 The table gives each row of the specification with its worst value over the four corners (tt,
-ss_hot, ss_cold, ff_cold), from one CI run of this revision (`bash .ci/run` on a clean clone, 23
-December 2026: the three configurations SIGNOFF PASS, nothing pending, 22 min on 8 cores). In every
-figure the DA2-DA3 core and the preamp with its dummy are their extracted layouts and the other
-blocks are their schematic netlists. ENC is an estimate from .noise. `doc/datasheet.md` gives
+ss_hot, ss_cold, ff_cold), from one CI run of this revision (`bash .ci/run` on a clean clone, 24
+December 2026: the three configurations SIGNOFF PASS, nothing pending). In every figure the DA2-DA3
+core and the preamp with its dummy are their extracted layouts and the other blocks are their
+schematic netlists. ENC is an estimate from .noise. `doc/datasheet.md` gives
 minimum, typical and maximum of these and of the project's own rows (section 6), the trim logic
 (section 6.1), the main curves (section 7) and the crossings run (section 8).
 
 | Figure | Limit | Worst value (corner) | Typical | Source, run | Status |
 |---|---|---|---|---|---|
 | Sensitivity | 8.8-13.2 mV/fC | 9.30 (ss_hot), 11.33 (ff_cold) | 10.37 | extracted cells, pulse bench | met |
-| Nonlinearity, 10-80 fC | 2% FS (stretch 1%) | 0.22% (ff_cold) | 0.13% | extracted cells, pulse bench | met |
+| Nonlinearity, 10-80 fC | 2% FS (stretch 1%) | 0.23% (ff_cold) | 0.13% | extracted cells, pulse bench | met |
 | Peaking time | 12-22 ns | 12.53 (ff_cold), 16.40 ns (ss_hot) | 14.3 ns | extracted cells, pulse bench | met |
 | ENC, estimate from .noise | 1.2 fC (stretch 0.8) | 0.92 fC (ss_hot) | 0.78 fC | extracted cells, noise bench | met (stretch missed at ss_hot) |
 | Residual offset after calibration | 0.3 fC | 0.0024 fC (ss_cold) | 0.0014 fC | extracted cells, calib bench | met |
 | Residual offset, 10 seeds a corner | 0.3 fC | 0.127 fC (ff_cold) | | extracted cells, calib bench | met |
-| Calibration cycles | 64 | 22.52 | 22.51 | extracted cells, calib bench | met |
-| Offset before trim, 10 seeds a corner | reported | -2.52 to 1.69 fC | | extracted cells, calib bench | reported |
+| Calibration cycles | 64 | 22.51 | 22.51 | extracted cells, calib bench | met |
+| Offset before trim, 10 seeds a corner | reported | -2.50 to 1.69 fC | | extracted cells, calib bench | reported |
 | Recovery after the ion tail, from 500 ns | 2% of peak | 1.98% (ff_cold) | 1.90% | extracted cells, recovery bench | met |
 | Supply current, VDDA plus VDDD | 7 mA at tt | | 5.36 mA | extracted cells, supply bench | met |
 | Whole channel works | 1 | 1 at all four | 1 | extracted cells, channel bench | met |
 | Preamp loops' phase margin | 45 deg | 51.2 deg (ss_cold) | 57.7 deg | extracted cells, loops bench | met |
 | Common-mode loops' phase margin | 45 deg | 55.4 deg (ss_cold) | 62.5 deg | extracted cells, loops bench | met |
 | Start-up settling | 10 us | 4.56 us (ss_hot) | 3.98 us | extracted cells, startup bench | met |
-| Channel model's sensitivity against the transistors | 5% | 0.43% (ss_hot) | 0.23% | model, fitted at the corner, against extracted cells, model bench | met |
+| Channel model's sensitivity against the transistors | 5% | 0.43% (ss_hot) | 0.22% | model, fitted at the corner, against extracted cells, model bench | met |
 | Logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | RTL under Icarus, logic bench | met |
 | Flow: violations, setup and hold slack, derate | 0, 0 ns, 0 ns, 5% | 0, 77.88 ns (slow), 0.107 ns (fast), 5% | | routed trim logic, flow bench | met |
 

@@ -81,31 +81,31 @@ Each row of the specification and each row of the project's own configuration is
 limit and its smallest, typical (tt) and largest value over the four corners of section 8.1. All
 figures come from one CI run of this revision (`bash .ci/run` on a clean clone, 24 December 2026,
 `signoff run` of signoff/medrik.toml, core.toml and preamp.toml, SIGNOFF PASS for all three, nothing
-pending, 22 min on 8 cores), with the DA2-DA3 core and the preamp with its dummy from their extracted
-layouts and every other block from its schematic netlist; the bench that gives each figure is named.
+pending), with the DA2-DA3 core and the preamp with its dummy from their extracted layouts and every
+other block from its schematic netlist; the bench that gives each figure is named.
 ENC and the decision noise are estimates from .noise: ngspice has no periodic noise analysis.
 
 | Parameter | Limit | Min | Typ | Max | Bench |
 |---|---|---|---|---|---|
 | Sensitivity, differential peak at DA3 | 8.8-13.2 mV/fC | 9.30 (ss_hot) | 10.37 | 11.33 (ff_cold) | pulse |
-| Nonlinearity, 10 to 80 fC | 2% FS (stretch 1%) | 0.13% | 0.13% | 0.22% (ff_cold) | pulse |
+| Nonlinearity, 10 to 80 fC | 2% FS (stretch 1%) | 0.13% | 0.13% | 0.23% (ff_cold) | pulse |
 | Peaking time | 12-22 ns | 12.53 ns (ff_cold) | 14.34-14.35 ns | 16.40 ns (ss_hot) | pulse |
 | ENC, estimate from .noise | 1.2 fC (stretch 0.8) | 0.67 fC (ff_cold) | 0.78 fC | 0.92 fC (ss_hot) | noise |
 | Bias lines' share of the output noise | 10% at ss_hot | 3.4% (ss_cold) | 4.2% | 4.8% (ss_hot) | noise |
 | Decision noise with CAL high, estimate from .noise | reported | 0.049 fC (ff_cold) | 0.057 fC | 0.070 fC (ss_hot) | noise |
 | Recovery after the ion tail, from 500 ns | 2% of peak | 1.90% | 1.90% | 1.98% (ff_cold) | recovery |
 | Residual offset after calibration | 0.3 fC | 0.0010 fC (ff_cold) | 0.0014 fC | 0.0024 fC (ss_cold) | calib |
-| Residual offset, 10 mismatch seeds a corner | 0.3 fC | 0.0002 fC | | 0.127 fC (ff_cold, seed 8) | calib |
-| Calibration cycles from the release of RSTN to DONE | 64 | 22.51 | 22.51 | 22.52 (ff_cold) | calib |
+| Residual offset, 10 mismatch seeds a corner | 0.3 fC | 0.0007 fC | | 0.127 fC (ff_cold, seed 8) | calib |
+| Calibration cycles from the release of RSTN to DONE | 64 | 22.51 | 22.51 | 22.51 | calib |
 | Offset before trim, nominal | reported | 0.043 fC (ff_cold) | 0.054 fC | 0.071 fC (ss_cold) | calib |
-| Offset before trim, 10 mismatch seeds a corner | reported | -2.52 fC (ff_cold) | | 1.69 fC (ss_cold) | calib |
+| Offset before trim, 10 mismatch seeds a corner | reported | -2.50 fC (ff_cold) | | 1.69 fC (ss_cold) | calib |
 | Trim step | 0.2375-0.2625 fC at tt, 0.20-0.30 fC | 0.231 fC (ss_cold) | 0.253 fC | 0.258 fC (ss_hot) | trim |
 | Trim range, code 0 against code 32 | -8 fC at tt, -6.4 fC | -8.26 fC (ss_hot) | -8.09 fC | -7.40 fC (ss_cold) | trim |
 | Trim range, code 63 against code 32 | 7.75 fC at tt, 6.4 fC | 7.18 fC (ss_cold) | 7.84 fC | 8.01 fC (ss_hot) | trim |
 | Shift of the offset between CAL high and low, at 60 mV at DA3's inputs | 0.05 fC | 0.006 fC (ss_hot) | 0.020 fC | 0.029 fC (ff_cold) | trim |
 | Hysteresis at IHYS 1 uA | at least 0.05 fC | 0.135 fC (ff_cold) | 0.188 fC | 0.271 fC (ss_hot) | trim |
-| Hysteresis at IHYS 2 uA | | 0.325 fC (ff_cold) | 0.451 fC | 0.653 fC (ss_hot) | trim |
-| Hysteresis growth, 2 uA against 1 uA | at least 1.5 | 2.40 | 2.40 | 2.42 (ss_cold) | trim |
+| Hysteresis at IHYS 2 uA | | 0.324 fC (ff_cold) | 0.451 fC | 0.653 fC (ss_hot) | trim |
+| Hysteresis growth, 2 uA against 1 uA | at least 1.5 | 2.40 | 2.40 | 2.43 (ss_cold) | trim |
 | Threshold pins: pulses of 0.95 and 1.05 times THP - THN over the sensitivity stay quiet and fire once, at 0.1, 0.2 and 0.45 V | 1 | 1 | 1 | 1 | threshold |
 | COMP pulses for -800 fC, and for 30 fC 1 us later | 1 and 1 | 1 and 1 | 1 and 1 | 1 and 1 | overload |
 | Largest charge with one COMP pulse and a clean follower, at a 10 fC threshold (110 mV) and IHYS 2 uA | 800 fC | 12800 fC | 12800 fC | 12800 fC | overload |
@@ -115,7 +115,7 @@ ENC and the decision noise are estimates from .noise: ngspice has no periodic no
 | Preamp loops' phase margin (loop, booster, both preamps) | 45 deg | 51.2 deg (ss_cold) | 57.7 deg | | loops |
 | Common-mode loops' phase margin (DA2, DA3, DA4) | 45 deg | 55.4 deg (ss_cold) | 62.5 deg | | loops |
 | DAC-current loop's phase margin | 45 deg | 71.9 deg (ss_cold) | 73.4 deg | 74.3 deg (ff_cold) | loops |
-| Start-up settling from the supply ramp | 10 us | 3.56 us (ff_cold) | 3.98 us | 4.56 us (ss_hot) | startup |
+| Start-up settling from the supply ramp | 10 us | 3.57 us (ff_cold) | 3.98 us | 4.56 us (ss_hot) | startup |
 | Supply current, VDDA plus VDDD, at rest after calibration | 7 mA at tt | | 5.36 mA | | supply |
 | Whole channel works: calibration, then one COMP pulse at 30 fC and none at 3 fC or quiet | 1 | 1 | 1 | 1 | channel |
 | Capacitance difference of the core's partner nets, over the larger of 2 fF and 2% | at most 1 | | 0.20 (0.40 fF) | | symmetry |
@@ -124,7 +124,7 @@ ENC and the decision noise are estimates from .noise: ngspice has no periodic no
 | Drawn preamp's size and area, the preamp and its dummy | | | 175.2 x 251.2 um, 44023 um2 | | preamp.toml |
 | Farthest N+Activ from a substrate tie, drawn core | 20 um (LU.b) | | 19.00 um | | make layout |
 | Farthest N+Activ from a substrate tie, drawn preamp | 20 um (LU.b) | | 18.83 um | | make layout |
-| Model sensitivity against the transistors, magnitude | 5% | 0.08% (ff_cold) | 0.23% | 0.43% (ss_hot) | model |
+| Model sensitivity against the transistors, magnitude | 5% | 0.08% (ff_cold) | 0.22% | 0.43% (ss_hot) | model |
 | Model's fitted preamp feedback resistance (project row, tt) | 0.39-0.47 Mohm | | 0.427 Mohm | | model |
 
 The residual offset is a magnitude; its signed value spans -0.127 to +0.106 fC over the 40 seeds. The
@@ -210,7 +210,7 @@ the way the pulse bench measures it:
 
 | Quantity | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| Preamp a0, fa, fb | 1.40e5, 68 kHz, 208 MHz | 1.12e5, 71 kHz, 188 MHz | 1.50e5, 70 kHz, 222 MHz | 1.46e5, 76 kHz, 226 MHz |
+| Preamp a0, fa, fb | 1.40e5, 68 kHz, 207 MHz | 1.12e5, 71 kHz, 188 MHz | 1.50e5, 70 kHz, 221 MHz | 1.46e5, 76 kHz, 226 MHz |
 | Preamp rf, cf, cin | 427 k, 371 fF, 8.5 pF | 482 k, 403 fF, 6.9 pF | 466 k, 408 fF, 7.4 pF | 379 k, 337 fF, 10.2 pF |
 | Preamp crf, ccl, tcl | 58 fF, 68 fF, 122 ns | 56 fF, 64 fF, 148 ns | 51 fF, 66 fF, 148 ns | 61 fF, 72 fF, 98 ns |
 | DA2 g2, tz, tp | 1.53, 434 ns, 270 ns | 1.47, 515 ns, 320 ns | 1.52, 516 ns, 319 ns | 1.59, 347 ns, 217 ns |
@@ -221,16 +221,16 @@ the way the pulse bench measures it:
 | Hysteresis rhys (at DA3's output an ampere of IHYS) | 1290 V/A | 1632 V/A | 1450 V/A | 1040 V/A |
 | Gain against amplitude kpa, k2, k3 (1/V) | -0.024, -0.004, -0.004 | -0.051, 0.010, -0.004 | -0.051, 0.011, -0.003 | -0.026, -0.006, -0.004 |
 | Largest fit error: preamp, DA2, DA3, DA4 | 1.7, 0.5, 0.35, 1.2% | 1.1, 0.7, 0.7, 1.0% | 0.9, 0.7, 0.14, 0.9% | 2.0, 0.3, 0.21, 1.4% |
-| Sensitivity, model and transistors (mV/fC) | 10.40, 10.37 | 9.35, 9.30 | 10.06, 10.04 | 11.34, 11.33 |
+| Sensitivity, model and transistors (mV/fC) | 10.39, 10.37 | 9.35, 9.30 | 10.06, 10.04 | 11.34, 11.33 |
 | Peaking time at 30 fC, model and transistors (ns) | 14.26, 14.35 | 16.26, 16.37 | 15.71, 15.74 | 12.49, 12.56 |
-| Nonlinearity over the four charges, model and transistors | 0.06, 0.13% | 0.09, 0.17% | 0.16, 0.21% | 0.09, 0.22% |
+| Nonlinearity over the four charges, model and transistors | 0.06, 0.13% | 0.09, 0.17% | 0.17, 0.21% | 0.09, 0.23% |
 
 The fitted trim step agrees with the trim bench's within 1.2% at every corner (0.253 fC a code at tt
 is 2.62 mV at 10.37 mV/fC, against 2.64 mV), and CAL's unit is half a step against the code's
 direction, as the trim logic's bench models it. The model's hysteresis is fitted on the comparator
 alone, its inputs driven through 1 kohm; its full width at 2 uA, 2 rhys I over the sensitivity, is
 0.498 fC at tt, against 0.451 fC that the trim bench measures through the whole channel (section 6):
-the model's comparator holds about 10% more hysteresis than the channel (8-13% over the corners).
+the model's comparator holds about 10% more hysteresis than the channel (7-13% over the corners).
 
 ## 7. Main curves
 

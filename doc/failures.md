@@ -410,3 +410,11 @@ the supply and temperature ends (doc/datasheet.md, section 7).
     and `make layout` judges each part (medrik/latchup.py): farthest 19.00 um in the core and 18.83
     um in the preamp; DRC, LVS and the drawn cells' pulse benches at tt pass, the sensitivity within
     0.02% of before (10.345 and 10.606 mV/fC).
+80. **The startup bench stopped on a time step too small at ff_cold** (433 ns into the supply ramp,
+    at VDDA 1.56 V, trouble at the tube's node; first whole CI run after entry 79), where it had run
+    through before. The extracted cells' capacitances had moved by a few fF, and with the deck's
+    10 ns largest step the Newton iteration failed at that point with KLU and with Sparse alike. With
+    a 5 ns largest step, reltol 5e-5, trapezoidal integration or chgtol 1e-16 it runs through, and
+    the four settle within 3.565-3.571 us; with abstol or gmin 1e-13 it stops at the same point
+    (startup deck at ff_cold, run by hand). The deck now takes 5 ns at most, as the channel and
+    supply decks do: 3.566 us at ff_cold.
