@@ -35,6 +35,7 @@ ORDER = [1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 10, 9, 8, 7, 6, 5, 4, 3, 2, 1]
 TIE_GAPS = (7, 13)              # units left of each tie in the row
 TIE_GAP = 1.0                   # added to the 0.5 um gap there: a 0.5 um tie, 0.5 um each side
 INPUT_X = [i * PITCH_INPUT + TIE_GAP * sum(i >= after for after in TIE_GAPS) for i in range(len(ORDER))]
+TIE_X = [INPUT_X[after] - (0.5 + TIE_GAP) / 2 for after in TIE_GAPS]   # centres of the ties in the gaps
 MOS = [(f"xinput{unit}.{'ab'[i // 10]}", "n", 240, 0.45, 4, INPUT_X[i], 0.0, "both", "d")
        for i, unit in enumerate(ORDER)] + [
     # output stage right of the row: cascode on the drain plate's end
@@ -225,7 +226,7 @@ def port(level, x, y, net):
 # ============================================================================
 # thick oxide, wells, ties
 # ============================================================================
-ROW_END = INPUT_X[-1] + 3.62                               # right edge of the input row's active
+ROW_END = INPUT_X[-1] + PITCH_INPUT - 0.5                  # right edge of the input row's active
 for box in ((-1.6, -1.2, ROW_END + 0.9, 61.2),             # input row and its ties
             (84.1, 7.1, 88.7, 61.7),                        # cascode, boost
             (92.1, 23.1, 114.6, 50.7),                      # follower, sink, diode
@@ -239,8 +240,8 @@ D.box("nwell", -0.5, 66.5, 72.3, 108.3)                     # PMOS row on VDDA
 D.box("nwell", 97.3, 70.0, 104.1, 85.5)                     # limiter PMOS on OUT
 tie(-1.0, -3.6, 91.0, -2.6)                                 # under the input row
 tie(-1.0, 0.3, -0.5, 59.7)                                  # in the row, clear of its gate bars
-for after in TIE_GAPS:
-    tie(INPUT_X[after] - 1.0, 0.3, INPUT_X[after] - 0.5, 59.7)
+for x in TIE_X:
+    tie(x - 0.25, 0.3, x + 0.25, 59.7)
 tie(-30.0, 20.0, -29.5, 60.0)                               # beside the clamp, whose source is IN
 tie(89.2, 8.0, 90.0, 60.0)                                  # beside the cascode
 tie(74.0, 69.5, 95.0, 70.5)                                 # bias sinks, beside the PMOS references they feed
@@ -422,8 +423,7 @@ D.box("m2", P["xlimit_input.d"][0], P["xlimit_input.d"][1], P["xlimit_input.d"][
 for x in (10.0, 45.0, 80.0):                                 # the row's tie to the ring
     wire(2, 1.0, (x, -3.1), (x, RING[1] - 0.6))
 D.box("m1", -0.95, -3.0, -0.55, 0.5)                          # ties in the row: at its end to the one under it,
-for after in TIE_GAPS:                                       # in its gaps up to the sources' plate
-    x = INPUT_X[after] - 0.75
+for x in TIE_X:                                              # in its gaps up to the sources' plate
     D.box("m2", x - 0.2, 0.5, x + 0.2, 29.5)
     array("via1", x - 0.2, 0.5, x + 0.2, 29.5, pitch=0.6)
     array("via2", x - 0.2, 0.5, x + 0.2, 29.5)

@@ -103,7 +103,7 @@ def main(argv):
         except LatchupError as error:
             print(f"latchup: {error}", file=sys.stderr)
             return 2
-        shown = "no tie within reach" if distance is None else f"{distance:.2f} um"
+        shown = f"over {4 * REACH:g} um, or no tie" if distance is None else f"{distance:.2f} um"
         print(f"{name}: farthest N+Activ from a substrate tie {shown} (LU.b: {REACH:g} um)")
         if places:
             status = 1
